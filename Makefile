@@ -1,0 +1,60 @@
+BUILD ?= build
+PDK_ROOT ?= /opt/pdk
+KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+LIBERTY := $(KIT_CELLS)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+CELL_SPICE := $(KIT_CELLS)/spice/sg13g2_stdcell.spice
+CELL_VERILOG := $(KIT_CELLS)/verilog/sg13g2_udp.v $(KIT_CELLS)/verilog/sg13g2_stdcell.v
+
+SAR_RTL := rtl/rigmac_cg.sv rtl/rigmac_sar.sv
+SAR_PORTS := CLK RST_N CMP B0 B1 B2 B3 B4 RSTX LATCH CODE0 CODE1 CODE2 CODE3 CODE4 DONE VDD VSS
+
+# abc hangs with a long TMPDIR
+export TMPDIR := /tmp
+
+.PHONY: cosim synth sar_rtl sar_gates clean
+.DELETE_ON_ERROR:
+
+# LOGIC
+sar_rtl:
+	scripts/sar_rtl.sh $(BUILD)/sar_rtl
+
+sar_gates: $(BUILD)/synth/rigmac_sar.v
+	scripts/sar_rtl.sh $(BUILD)/sar_gates $(abspath $(CELL_VERILOG) $<)
+
+# D_COSIM MODEL
+# vlnggen names its output after the first .v source; with .sv sources it writes ".so".
+cosim: $(BUILD)/cosim/rigmac_sar_cosim.so
+
+$(BUILD)/cosim/rigmac_sar_cosim.so: $(SAR_RTL) rtl/rigmac_sar_cosim.sv
+	rm -rf $(@D)
+	mkdir -p $(@D)
+	cd $(@D) && ngspice vlnggen -- --top-module rigmac_sar_cosim --build-jobs 2 -Wall \
+		$(abspath $^) > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
+	test -f $(@D)/.so || { cat $(@D)/vlnggen.log; exit 1; }
+	mv $(@D)/.so $@
+
+# SYNTHESIS
+synth: $(BUILD)/synth/rigmac_sar.sp
+
+$(BUILD)/synth/rigmac_sar.json $(BUILD)/synth/rigmac_sar.v &: $(SAR_RTL)
+	mkdir -p $(@D)
+	yosys -q -l $(@D)/yosys.log -p "\
+		read_liberty -lib $(LIBERTY); \
+		read_verilog -sv -DSYNTHESIS $^; \
+		hierarchy -check -top rigmac_sar; \
+		synth -top rigmac_sar -flatten; \
+		dfflibmap -liberty $(LIBERTY); \
+		abc -liberty $(LIBERTY); \
+		hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; \
+		opt_clean -purge; \
+		tee -q -o $(@D)/stat.txt stat -liberty $(LIBERTY); \
+		check -assert; \
+		write_json $(@D)/rigmac_sar.json; \
+		write_verilog -noattr $(@D)/rigmac_sar.v"
+
+$(BUILD)/synth/rigmac_sar.sp: $(BUILD)/synth/rigmac_sar.json scripts/netlist_spice.py
+	python3 scripts/netlist_spice.py $< $@ --top rigmac_sar --subckt rigmac_sar_gates \
+		--ports "$(SAR_PORTS)" --kit-spice $(CELL_SPICE)
+
+clean:
+	rm -rf $(BUILD)

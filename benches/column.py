@@ -1,0 +1,168 @@
+#!/usr/bin/env python3
+"""Types out the column benches (column.sp at 40 MS/s, column60.sp at 60 MS/s) and their frame files.
+
+The sequence: write the complement of a pattern with eight zeros, write the pattern over it, read it
+back row by row, read all rows at once, write all ones, then the 17 counts in an order that holds 0 to
+16, 16 to 0, 0 to 15, 16 to 15, and 11 and 8 each after 0 and after 16.
+"""
+import os
+
+ROWS = 16
+CYCLES = 12                     # clock cycles a conversion
+FIRST_EDGE = 16                 # first c0 edge after the reset synchroniser lets go
+T0 = 1e-9                       # first rising clock edge
+EDGE = 50e-12                   # rise and fall of every stimulus
+PATTERN = [1, 0, 1, 1, 0, 0, 1, 0, 0, 1, 1, 0, 1, 0, 0, 1]
+COUNTS = [0, 16, 0, 15, 16, 15, 0, 11, 16, 11, 0, 8, 16, 8, 5, 13, 2, 9, 14, 1, 7, 12, 3, 10, 6, 4]
+WRITE_SLOT = 2e-9               # time for one row's write
+
+
+def schedule():
+    """Slots of one conversion each: the rows active and the code expected, and the writes."""
+    slots = [("write", None)] * 2                                        # pattern over its complement
+    slots += [({row}, PATTERN[row]) for row in range(ROWS)]               # read back row by row
+    slots += [(set(range(ROWS)), sum(PATTERN))]                           # all rows at once
+    slots += [("write", None)] * 2                                        # all ones
+    for index, count in enumerate(COUNTS):
+        start = (5 * index) % ROWS
+        slots.append(({(start + k) % ROWS for k in range(count)}, count))
+    return slots
+
+
+def pwl(points):
+    """PWL text from (time, level) steps, each level held until the next step's edge."""
+    text, level = [], None
+    for time, value in points:
+        if value == level:
+            continue
+        if level is None:
+            text.append(f"0 {value}")
+        else:
+            text.append(f"{time * 1e9:.4f}n {level}")
+            text.append(f"{(time + EDGE) * 1e9:.4f}n {value}")
+        level = value
+    return "pwl(" + " ".join(text) + ")"
+
+
+def deck(rate):
+    period = 1 / (rate * CYCLES)
+    slots = schedule()
+    edge = lambda k: T0 + k * period
+    start = lambda slot: edge(FIRST_EDGE + CYCLES * slot)
+    t_stop = start(len(slots)) + 2 * period
+
+    # writes: the complement before slot 0, the pattern in slots 0-1, all ones in the later write slots
+    writes = [(T0 + 0.5e-9 + row * WRITE_SLOT, row, 1 - PATTERN[row]) for row in range(ROWS)]
+    later = [k for k, (rows, _) in enumerate(slots) if rows == "write"]
+    writes += [(start(later[0]) + 0.5e-9 + row * WRITE_SLOT, row, PATTERN[row]) for row in range(ROWS)]
+    writes += [(start(later[2]) + 0.5e-9 + row * WRITE_SLOT, row, 1) for row in range(ROWS)]
+
+    lines = [
+        f"rigmac column at {rate / 1e6:g} MS/s: pattern written and read back, then the 17 counts",
+        "* Typed out by benches/column.py; edit that script, not this file.",
+        ".include ../ip/rigmac_column.sp",
+        "",
+        "* SUPPLY AND REFERENCES",
+        "VDD vdd 0 {vdd}",
+        "IREF vdd iref 5u",
+        "RIREF vdd iref 10Meg",
+        "VCL vcl_src 0 0.25",
+        "RCL vcl_src vclamp 1k",
+        "VCM vcm_src 0 0.25",
+        "RCM vcm_src vcmp 1k",
+        "",
+        "* COLUMN",
+        "XCOL " + " ".join(f"act{i}" for i in range(ROWS)),
+        "+ " + " ".join(f"wl{i}" for i in range(ROWS)) + " bl blb",
+        "+ iref vclamp vcmp b0_a b1_a b2_a b3_a b4_a rstx_a latch_a cmp vdd 0 rigmac_column",
+        "",
+        "* CLOCK AND RESET",
+        f"VCLK clk_pwl 0 pwl(0 0 {(T0 - EDGE / 2) * 1e9:.6f}n 0 {(T0 + EDGE / 2) * 1e9:.6f}n {{vdd}} "
+        f"{(T0 + period / 2 - EDGE / 2) * 1e9:.6f}n {{vdd}} {(T0 + period / 2 + EDGE / 2) * 1e9:.6f}n 0 "
+        f"{(T0 + period - EDGE / 2) * 1e9:.6f}n 0) r={(T0 - EDGE / 2) * 1e9:.6f}n",
+        "VRST rst_pwl 0 pwl(0 0 6n 0 6.05n {vdd})",
+        "RCLK clk_pwl clk_in 100",
+        "RRST rst_pwl rst_in 100",
+        "XCLKBUF clk clk_in vdd 0 sg13g2_buf_1",
+        "XRSTBUF rst_n rst_in vdd 0 sg13g2_buf_1",
+        "XCMPBUF cmp_l cmp vdd 0 sg13g2_buf_1",
+        "",
+        "* SAR LOGIC",
+        "* din = {CMP, RST_N, CLK}, dout = {DONE, CODE[4:0], LATCH, RSTX, B[4:0]}, MSB first.",
+        "AIN [cmp_l rst_n clk] [cmp_d rst_n_d clk_d] to_digital",
+        "ASAR [cmp_d rst_n_d clk_d]",
+        "+ [done_d code4_d code3_d code2_d code1_d code0_d latch_d rstx_d b4_d b3_d b2_d b1_d b0_d] sar_logic",
+        "AOUT [done_d code4_d code3_d code2_d code1_d code0_d latch_d rstx_d b4_d b3_d b2_d b1_d b0_d]",
+        "+ [done_a code4_a code3_a code2_a code1_a code0_a latch_a rstx_a b4_a b3_a b2_a b1_a b0_a] to_analog",
+        "XDONE done done_a vdd 0 sg13g2_buf_1",
+    ]
+    lines += [f"XCODE{bit} code{bit} code{bit}_a vdd 0 sg13g2_buf_1" for bit in range(5)]
+    lines += [
+        "* Bridge and d_cosim delays default to 1 ns; the real delay comes from the kit buffers.",
+        ".model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p",
+        ".model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=10p t_fall=10p",
+        '.model sar_logic d_cosim simulation="$ROOT/build/cosim/rigmac_sar_cosim.so" delay=10p',
+        "",
+        "* ROW DRIVERS",
+        "* Activation changes at the clock edge that starts a conversion; kit inverters sized for a row",
+        "* of sixteen columns drive the lines.",
+    ]
+    for row in range(ROWS):
+        steps = [(0, "{vdd}")]
+        for k, (rows, _) in enumerate(slots):
+            active = rows != "write" and row in rows
+            steps.append((start(k), "0" if active else "{vdd}"))
+        lines.append(f"VA{row} ain{row} 0 {pwl(steps)}")
+        lines.append(f"XIA{row} act{row} ain{row} vdd 0 sg13g2_inv_4")
+    lines += ["", "* WRITES", "* Word-line pulses of 1.2 ns, bit lines set 0.3 ns before and held high between writes."]
+    for row in range(ROWS):
+        steps = [(0, "{vdd}")]
+        for time, target, _ in sorted(writes):
+            if target == row:
+                steps += [(time + 0.3e-9, "0"), (time + 1.5e-9, "{vdd}")]
+        lines.append(f"VW{row} win{row} 0 {pwl(steps)}")
+        lines.append(f"XIW{row} wl{row} win{row} vdd 0 sg13g2_inv_1")
+    bl_steps, blb_steps = [(0, "0")], [(0, "0")]
+    for time, _, value in sorted(writes):
+        bl_steps += [(time, "0" if value else "{vdd}"), (time + 1.8e-9, "0")]
+        blb_steps += [(time, "{vdd}" if value else "0"), (time + 1.8e-9, "0")]
+    lines += [
+        f"VBL blin 0 {pwl(bl_steps)}",
+        f"VBLB blbin 0 {pwl(blb_steps)}",
+        "XIBL bl blin vdd 0 sg13g2_inv_2",
+        "XIBLB blb blbin vdd 0 sg13g2_inv_2",
+        "",
+        "* START",
+        "* Cells and the comparator's latch start from a defined state, not the solver's balance point.",
+    ]
+    lines += [f".ic v(xcol.xarray.xc{row}.q)=0 v(xcol.xarray.xc{row}.qb)=0.9" for row in range(ROWS)]
+    lines += [
+        "",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save done code0 code1 code2 code3 code4 clk cmp xcol.x xcol.sl xcol.vbn",
+        f"tran 0.1n {t_stop * 1e9:.3f}n",
+        "let x = v(xcol.x)",
+        "let sl = v(xcol.sl)",
+        "let vbn = v(xcol.vbn)",
+        "wrdata column.txt done code0 code1 code2 code3 code4 clk cmp x sl vbn",
+        ".endc",
+        ".end",
+    ]
+
+    frames = [f"# {rate / 1e6:g} MS/s: DONE window (ns) and the code it must carry, typed out by benches/column.py"]
+    for k, (rows, code) in enumerate(slots):
+        done_edge = start(k + 1)
+        frames.append(f"{(done_edge - period / 2) * 1e9:.3f} {(done_edge + period) * 1e9:.3f} {code if code is not None else 0}")
+    return "\n".join(lines) + "\n", "\n".join(frames) + "\n"
+
+
+if __name__ == "__main__":
+    here = os.path.dirname(os.path.abspath(__file__))
+    for name, rate in (("column", 40e6), ("column60", 60e6)):
+        netlist, frames = deck(rate)
+        with open(os.path.join(here, f"{name}.sp"), "w") as handle:
+            handle.write(netlist)
+        with open(os.path.join(here, f"{name}_frames.txt"), "w") as handle:
+            handle.write(frames)

@@ -1,0 +1,87 @@
+rigmac mismatch: input-referred error at threshold 16.5 (N = 16, code 16), one sample
+.include ../ip/rigmac_array.sp
+.include lib/supplies.sp
+.include lib/array.sp
+.include lib/weights_one.sp
+.include lib/count.sp
+
+.param nact=16 itest=0
+
+* COLUMN AT N = 16, CODE 16
+XBIAS iref vbn vcp vbp vdd 0 rigmac_bias
+XCORE sl vclamp x vbn vcp vbp b0 b1 b2 b3 b4 vdd 0 rigmac_core
+XCMP x xr vcmp rstx latch cmp vdd 0 rigmac_cmp
+XCMPBUF cmp_l cmp vdd 0 sg13g2_buf_1
+cw_sl sl 0 20f
+cw_x x 0 10f
+cw_xr xr 0 10f
+VCM vcm_src 0 0.25
+RCM vcm_src vcmp 1k
+XIB0 b0 0 vdd 0 sg13g2_buf_1
+XIB1 b1 0 vdd 0 sg13g2_buf_1
+XIB2 b2 0 vdd 0 sg13g2_buf_2
+XIB3 b3 0 vdd 0 sg13g2_buf_2
+XIB4 b4 vdd vdd 0 sg13g2_buf_4
+
+* ONE A CYCLE AND ONE B CYCLE AT 480 MHz
+* RSTX high until 1.04 ns, X integrates until LATCH rises at 2.08 ns; CMP is read at 3.4 ns.
+VR rin 0 pwl(0 {vdd} 1.017n {vdd} 1.067n 0)
+VL lin 0 pwl(0 0 2.058n 0 2.108n {vdd} 3.100n {vdd} 3.150n 0)
+XDR rstx rin vdd 0 sg13g2_buf_2
+XDL latch lin vdd 0 sg13g2_buf_2
+
+* TEST CURRENT INTO X
+ITEST 0 x {itest}
+
+.control
+* net current of cells, mirror and DAC, X held at VCMP through the reset switch
+op
+let inet_op = i(vcm)
+set inet = "$&inet_op"
+* Flip point of the whole path: the test current at which CMP turns to 1, bisected over +-2 LSB
+* around the ideal +1 unit. The bounds are kept in the constants plot, which every run can see.
+setplot const
+let lo = 5e-6 - 20e-6
+let hi = 5e-6 + 20e-6
+let probe = lo
+alterparam itest = $&probe
+reset
+tran 5p 3.4n
+meas tran decided find v(cmp) at=3.4n
+set decided = "$&decided"
+setplot const
+let state_lo = $decided gt 0.6
+let probe = hi
+alterparam itest = $&probe
+reset
+tran 5p 3.4n
+meas tran decided find v(cmp) at=3.4n
+set decided = "$&decided"
+setplot const
+let state_hi = $decided gt 0.6
+if state_lo eq state_hi
+  echo "error: no flip between -1.5 and +2.5 LSB"
+  quit 1
+end
+let step = 0
+while step < 10
+  let probe = (lo + hi) / 2
+  alterparam itest = $&probe
+  reset
+  tran 5p 3.4n
+  meas tran decided find v(cmp) at=3.4n
+  set decided = "$&decided"
+  setplot const
+  if $decided gt 0.6
+    let hi = probe
+  else
+    let lo = probe
+  end
+  let step = step + 1
+end
+let flip = (lo + hi) / 2
+let vos_i = 0 - $inet - flip
+echo "inet = $inet" > mismatch.txt
+echo "vos_i = $&vos_i" >> mismatch.txt
+.endc
+.end

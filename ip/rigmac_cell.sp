@@ -1,0 +1,24 @@
+* 6T cell with a current read port
+.subckt rigmac_cell SL WL BL BLB ACT VBN VDD VSS
+
+* STORAGE
+XMPU1 Q QB VDD VDD sg13_lv_pmos w=0.15u l=0.13u   ; minimum pull-up, loses to the access device on write
+XMPU2 QB Q VDD VDD sg13_lv_pmos w=0.15u l=0.13u
+XMPD1 Q QB VSS VSS sg13_lv_nmos w=0.40u l=0.13u   ; cell ratio 2 over the access device for read-free hold
+XMPD2 QB Q VSS VSS sg13_lv_nmos w=0.40u l=0.13u
+XMAX1 BL WL Q VSS sg13_lv_nmos w=0.20u l=0.13u
+XMAX2 BLB WL QB VSS sg13_lv_nmos w=0.20u l=0.13u
+
+* READ PORT
+XMW SL Q RM VSS sg13_lv_nmos w=0.50u l=0.13u      ; weight switch at SL, 1 mV drop at 5 uA
+XMA RM ACT RD VSS sg13_lv_nmos w=0.50u l=0.13u    ; activation switch below it, keeps the ACT edge off SL
+XMS RD VBN VSS VSS sg13_lv_nmos w=3u l=3u         ; unit source: 9 um2 for 1.3 % sigma at gm/Id near 10, saturated above 0.12 V
+
+* KEEPER
+* While the cell is not counted the source keeps its 5 uA through this path, so it stays saturated and
+* its channel charge does not move VBN on an ACT edge. The diode holds RD near VDD - 0.6 V, which keeps
+* the charge that RD returns to SL on the next ACT edge small.
+XMKA RK ACT VDD VDD sg13_lv_pmos w=0.30u l=0.13u  ; on while ACT is low
+XMKQ RK Q VDD VDD sg13_lv_pmos w=0.30u l=0.13u    ; on while the weight is 0
+XMKD RK RK RD VSS sg13_lv_nmos w=0.30u l=0.13u    ; level shift, off once RD is pulled to SL
+.ends rigmac_cell

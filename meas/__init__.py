@@ -1,0 +1,1 @@
+"""Measurements run as the benches' post scripts: arrays in, figures out."""

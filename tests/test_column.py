@@ -1,0 +1,139 @@
+import re
+
+import numpy as np
+import pytest
+
+from meas import column
+from meas.common import MeasureError
+
+VDD = 1.2
+T = np.arange(0, 120e-9, 10e-12)
+RISES = [10e-9, 35e-9, 60e-9, 85e-9]
+CODES = [1, 16, 11, 24]
+FIGURE = re.compile(r"^\s*\w+\s*=\s*[-+0-9.eE]+\s*$")
+
+
+def pulse(start, stop, edge=50e-12):
+    """1 between start and stop, with linear edges centred on them."""
+    return np.clip((T - start) / edge + 0.5, 0, 1) * np.clip((stop - T) / edge + 0.5, 0, 1)
+
+
+def waveforms(rises=RISES, codes=CODES, done_rises=None):
+    """DONE high for 2 ns from each rise; CODE right only from 0.3 to 1.7 ns into the pulse, its
+    complement from 0.5 ns before to 0.5 ns after it, so that reading at either edge gives a wrong code."""
+    done_rises = rises if done_rises is None else done_rises
+    data = {"time": T, "done": VDD * sum((pulse(t, t + 2e-9) for t in done_rises), 0 * T)}
+    for k in range(5):
+        level = 0 * T
+        for t, code in zip(rises, codes):
+            right, wrong = (code >> k) & 1, (~code >> k) & 1
+            level += wrong * pulse(t - 0.5e-9, t + 2.5e-9) + (right - wrong) * pulse(t + 0.3e-9, t + 1.7e-9)
+        data[f"code{k}"] = VDD * level
+    return data
+
+
+def frames_file(tmp_path, before=1e-9, after=1e-9, codes=CODES):
+    lines = ["# t_lo_ns t_hi_ns code"]
+    for t, code in zip(RISES, codes):
+        lines.append(f"{(t - before) * 1e9:g} {(t + after) * 1e9:g} {code}  # frame")
+    path = tmp_path / "frames.txt"
+    path.write_text("\n".join(lines) + "\n")
+    return str(path)
+
+
+def run(write_wrdata, tmp_path, data, **frames):
+    frames = frames_file(tmp_path, **frames)
+    return column.main([str(write_wrdata(data)), "--expected", frames, "--vdd", "1.2"])
+
+
+def test_all_codes_right(write_wrdata, tmp_path, capsys):
+    assert run(write_wrdata, tmp_path, waveforms()) == {"code_errors": 0, "conversions": 4}
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[:4] == [f"frame {k + 1}: expected {code} got {code}" for k, code in enumerate(CODES)]
+    assert not any(FIGURE.match(line) for line in lines[:4])
+    assert lines[4:] == ["code_errors = 0", "conversions = 4"]
+
+
+def test_wrong_code(write_wrdata, tmp_path, capsys):
+    figures = run(write_wrdata, tmp_path, waveforms(codes=[1, 16, 10, 24]))
+    assert figures == {"code_errors": 1, "conversions": 4}
+    assert "frame 3: expected 11 got 10" in capsys.readouterr().out
+
+
+def test_bit_order(write_wrdata, tmp_path):
+    figures = run(write_wrdata, tmp_path, waveforms(), codes=[16, 1, 26, 3])
+    assert figures == {"code_errors": 4, "conversions": 4}
+
+
+def test_missing_pulse(write_wrdata, tmp_path, capsys):
+    figures = run(write_wrdata, tmp_path, waveforms(done_rises=[10e-9, 60e-9, 85e-9]))
+    assert figures == {"code_errors": 1, "conversions": 3}
+    assert "frame 2: expected 16 got none" in capsys.readouterr().out
+
+
+def test_stray_pulse(write_wrdata, tmp_path, capsys):
+    figures = run(write_wrdata, tmp_path, waveforms(done_rises=RISES + [110e-9]))
+    assert figures == {"code_errors": 1, "conversions": 4}
+    assert "stray DONE at 110.000 ns" in capsys.readouterr().out
+
+
+def test_two_pulses_in_one_window(write_wrdata, tmp_path):
+    figures = run(write_wrdata, tmp_path, waveforms(done_rises=RISES + [37.5e-9]), after=3e-9)
+    assert figures["code_errors"] == 1
+
+
+def test_window_holds_the_rising_edge(write_wrdata, tmp_path):
+    """DONE falls 2 ns after it rises: windows around the rises find every pulse, around the falls none."""
+    assert run(write_wrdata, tmp_path, waveforms(), before=0.5e-9, after=0.5e-9)["code_errors"] == 0
+    assert run(write_wrdata, tmp_path, waveforms(), before=-1.5e-9, after=2.5e-9) == {
+        "code_errors": 8, "conversions": 0}
+
+
+def test_done_high_at_the_end(write_wrdata, tmp_path, capsys):
+    data = waveforms(rises=RISES[:3] + [118.5e-9], done_rises=RISES[:3] + [118.5e-9])
+    path = tmp_path / "frames.txt"
+    path.write_text("9 11 1\n34 36 16\n59 61 11\n118 119 24\n")
+    figures = column.main([str(write_wrdata(data)), "--expected", str(path), "--vdd", "1.2"])
+    assert figures == {"code_errors": 1, "conversions": 4}
+    assert "frame 4: expected 24 got none (DONE still high at the end)" in capsys.readouterr().out
+
+
+def test_supply_level(write_wrdata, tmp_path, monkeypatch):
+    data = waveforms()
+    frames = frames_file(tmp_path)
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    assert column.main([str(write_wrdata(data)), "--expected", frames])["code_errors"] == 0
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    data["done"] = 0 * T
+    figures = column.main([str(write_wrdata(data)), "--expected", frames])
+    assert figures == {"code_errors": 4, "conversions": 0}
+    monkeypatch.delenv("SIGNOFF_VDD")
+    with pytest.raises(MeasureError, match="DONE never rises"):
+        column.main([str(write_wrdata(data)), "--expected", frames])
+
+
+@pytest.mark.parametrize("text, message", [
+    ("9 11 1\n34 36\n", "line 2: expected 't_lo_ns t_hi_ns code'"),
+    ("9 11 1\n34 36 x\n", "line 2: expected"),
+    ("9 11 1\n12 10 3\n", "line 2: empty window"),
+    ("9 11 1\n10 12 3\n", "windows overlap"),
+    ("# nothing\n", "no frames"),
+    ("9 11 40\n", "does not fit in 5 bits"),
+])
+def test_refuses_frames(write_wrdata, tmp_path, text, message):
+    path = tmp_path / "frames.txt"
+    path.write_text(text)
+    with pytest.raises(MeasureError, match=message):
+        column.main([str(write_wrdata(waveforms())), "--expected", str(path), "--vdd", "1.2"])
+
+
+def test_refuses_a_missing_frames_file(write_wrdata, tmp_path):
+    with pytest.raises(MeasureError, match="frames.txt: missing file"):
+        column.main([str(write_wrdata(waveforms())), "--expected", str(tmp_path / "frames.txt")])
+
+
+def test_refuses_code_columns_with_a_gap(write_wrdata, tmp_path):
+    data = waveforms()
+    del data["code2"]
+    with pytest.raises(MeasureError, match="code0, code1"):
+        run(write_wrdata, tmp_path, data)
