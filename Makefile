@@ -11,8 +11,28 @@ SAR_PORTS := CLK RST_N CMP B0 B1 B2 B3 B4 RSTX LATCH CODE0 CODE1 CODE2 CODE3 COD
 # abc hangs with a long TMPDIR
 export TMPDIR := /tmp
 
-.PHONY: cosim synth sar_rtl sar_gates clean
+.PHONY: build test column netlists cosim synth sar_rtl sar_gates clean
 .DELETE_ON_ERROR:
+
+# TOP
+build: cosim synth
+
+test: build
+	python3 -m pytest -q tests
+	signoff run signoff/rigmac.toml
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+# The column at typical, with the code of every conversion
+column: build
+	signoff sim signoff/rigmac.toml column --corner tt --out $(BUILD)/column
+	@grep -h '^frame' $(BUILD)/column/spec/column/tt/post.log
+
+# Regular netlists and benches typed out by their scripts
+netlists:
+	python3 ip/rigmac_dac.py ip/rigmac_dac.sp
+	python3 ip/rigmac_array.py ip/rigmac_array.sp
+	python3 benches/column.py
 
 # LOGIC
 sar_rtl:

@@ -77,9 +77,7 @@ def deck(rate):
         "+ iref vclamp vcmp b0_a b1_a b2_a b3_a b4_a rstx_a latch_a cmp vdd 0 rigmac_column",
         "",
         "* CLOCK AND RESET",
-        f"VCLK clk_pwl 0 pwl(0 0 {(T0 - EDGE / 2) * 1e9:.6f}n 0 {(T0 + EDGE / 2) * 1e9:.6f}n {{vdd}} "
-        f"{(T0 + period / 2 - EDGE / 2) * 1e9:.6f}n {{vdd}} {(T0 + period / 2 + EDGE / 2) * 1e9:.6f}n 0 "
-        f"{(T0 + period - EDGE / 2) * 1e9:.6f}n 0) r={(T0 - EDGE / 2) * 1e9:.6f}n",
+        clock(period),
         "VRST rst_pwl 0 pwl(0 0 6n 0 6.05n {vdd})",
         "RCLK clk_pwl clk_in 100",
         "RRST rst_pwl rst_in 100",
@@ -138,15 +136,20 @@ def deck(rate):
     lines += [f".ic v(xcol.xarray.xc{row}.q)=0 v(xcol.xarray.xc{row}.qb)=0.9" for row in range(ROWS)]
     lines += [
         "",
+        "* The default relative tolerance halves the run time of this long record; a decision rests on",
+        "* some 20 mV at X, far above what it changes.",
+        ".option reltol=1e-3",
+        "",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        "save done code0 code1 code2 code3 code4 clk cmp xcol.x xcol.sl xcol.vbn",
+        "save done code0 code1 code2 code3 code4 clk cmp xcol.x xcol.sl xcol.vbn xcol.xcore.mi",
         f"tran 0.1n {t_stop * 1e9:.3f}n",
         "let x = v(xcol.x)",
         "let sl = v(xcol.sl)",
         "let vbn = v(xcol.vbn)",
-        "wrdata column.txt done code0 code1 code2 code3 code4 clk cmp x sl vbn",
+        "let mi = v(xcol.xcore.mi)",
+        "wrdata column.txt done code0 code1 code2 code3 code4 clk cmp x sl vbn mi",
         ".endc",
         ".end",
     ]
@@ -158,6 +161,86 @@ def deck(rate):
     return "\n".join(lines) + "\n", "\n".join(frames) + "\n"
 
 
+def clock(period):
+    """The clock's PWL, repeated every period from its first edge."""
+    return (f"VCLK clk_pwl 0 pwl(0 0 {(T0 - EDGE / 2) * 1e9:.6f}n 0 {(T0 + EDGE / 2) * 1e9:.6f}n {{vdd}} "
+            f"{(T0 + period / 2 - EDGE / 2) * 1e9:.6f}n {{vdd}} {(T0 + period / 2 + EDGE / 2) * 1e9:.6f}n 0 "
+            f"{(T0 + period - EDGE / 2) * 1e9:.6f}n 0) r={(T0 - EDGE / 2) * 1e9:.6f}n")
+
+
+def power_deck(rate=40e6, conversions=3):
+    """N = 16 at full rate with the SAR as kit-cell transistors; power over whole conversions."""
+    period = 1 / (rate * CYCLES)
+    edge = lambda k: T0 + k * period
+    t_start = edge(FIRST_EDGE + CYCLES)
+    t_stop = edge(FIRST_EDGE + CYCLES * (conversions + 1))
+    lines = [
+        f"rigmac power at {rate / 1e6:g} MS/s and N = 16, SAR logic as kit-cell transistors",
+        "* Typed out by benches/column.py; edit that script, not this file.",
+        ".include ../ip/rigmac_column.sp",
+        ".include ../build/synth/rigmac_sar.sp",
+        "",
+        "* SUPPLIES",
+        "* The column and the logic have supplies of their own; the bench's drivers sit on a third.",
+        "VDD vdd 0 {vdd}",
+        "VDDL vddl 0 {vdd}",
+        "VDDB vddb 0 {vdd}",
+        "IREF vddb iref 5u",
+        "RIREF vddb iref 10Meg",
+        "VCL vcl_src 0 0.25",
+        "RCL vcl_src vclamp 1k",
+        "VCM vcm_src 0 0.25",
+        "RCM vcm_src vcmp 1k",
+        "",
+        "* COLUMN",
+        "XCOL " + " ".join(f"act{i}" for i in range(ROWS)),
+        "+ " + " ".join(f"wl{i}" for i in range(ROWS)) + " bl blb",
+        "+ iref vclamp vcmp b0 b1 b2 b3 b4 rstx latch cmp vdd 0 rigmac_column",
+        "",
+        "* SAR LOGIC",
+        "XSAR clk rst_n cmp b0 b1 b2 b3 b4 rstx latch code0 code1 code2 code3 code4 done vddl 0 rigmac_sar_gates",
+        "",
+        "* CLOCK AND RESET",
+        clock(period),
+        "VRST rst_pwl 0 pwl(0 0 6n 0 6.05n {vdd})",
+        "RCLK clk_pwl clk_in 100",
+        "RRST rst_pwl rst_in 100",
+        "XCLKBUF clk clk_in vddb 0 sg13g2_buf_1",
+        "XRSTBUF rst_n rst_in vddb 0 sg13g2_buf_1",
+        "XDONE done_l done vddb 0 sg13g2_buf_1",
+    ]
+    lines += [f"XCODE{bit} code{bit}_l code{bit} vddb 0 sg13g2_buf_1" for bit in range(5)]
+    lines += ["", "* ALL ROWS ACTIVE, ONES HELD IN EVERY CELL"]
+    lines += [f"XIA{row} act{row} 0 vddb 0 sg13g2_inv_4" for row in range(ROWS)]
+    lines += ["XIWL wl_off vddb vddb 0 sg13g2_inv_1"]
+    lines += [f"XIW{row} wl{row} wl_off vddb 0 sg13g2_inv_1" for row in range(ROWS)]
+    lines += [
+        "XIBL bl 0 vddb 0 sg13g2_inv_16",
+        "XIBLB blb bl vddb 0 sg13g2_inv_16",
+        "",
+        ".option reltol=1e-3",
+        "",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save vdd vddl vdd#branch vddl#branch done code0 code1 code2 code3 code4",
+        f"tran 0.1n {(t_stop + 2 * period) * 1e9:.3f}n",
+        "let idd = i(vdd)",
+        "let idd_logic = i(vddl)",
+        "let vdd_logic = v(vddl)",
+        "wrdata power.txt idd vdd idd_logic vdd_logic",
+        "wrdata column.txt done code0 code1 code2 code3 code4",
+        ".endc",
+        ".end",
+    ]
+    frames = [f"# power bench: DONE window (ns) and the code it must carry, typed out by benches/column.py"]
+    for k in range(1, conversions + 2):
+        done_edge = edge(FIRST_EDGE + CYCLES * k)
+        frames.append(f"{(done_edge - period / 2) * 1e9:.3f} {(done_edge + period) * 1e9:.3f} 16")
+    window = f"--t-start {t_start:.6e} --t-stop {t_stop:.6e}"
+    return "\n".join(lines) + "\n", "\n".join(frames) + "\n", window
+
+
 if __name__ == "__main__":
     here = os.path.dirname(os.path.abspath(__file__))
     for name, rate in (("column", 40e6), ("column60", 60e6)):
@@ -166,3 +249,9 @@ if __name__ == "__main__":
             handle.write(netlist)
         with open(os.path.join(here, f"{name}_frames.txt"), "w") as handle:
             handle.write(frames)
+    netlist, frames, window = power_deck()
+    with open(os.path.join(here, "power.sp"), "w") as handle:
+        handle.write(netlist)
+    with open(os.path.join(here, "power_frames.txt"), "w") as handle:
+        handle.write(frames)
+    print(f"power window: {window}")

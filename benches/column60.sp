@@ -137,14 +137,19 @@ XIBLB blb blbin vdd 0 sg13g2_inv_2
 .ic v(xcol.xarray.xc14.q)=0 v(xcol.xarray.xc14.qb)=0.9
 .ic v(xcol.xarray.xc15.q)=0 v(xcol.xarray.xc15.qb)=0.9
 
+* The default relative tolerance halves the run time of this long record; a decision rests on
+* some 20 mV at X, far above what it changes.
+.option reltol=1e-3
+
 .control
 set wr_singlescale
 set wr_vecnames
-save done code0 code1 code2 code3 code4 clk cmp xcol.x xcol.sl xcol.vbn
+save done code0 code1 code2 code3 code4 clk cmp xcol.x xcol.sl xcol.vbn xcol.xcore.mi
 tran 0.1n 809.333n
 let x = v(xcol.x)
 let sl = v(xcol.sl)
 let vbn = v(xcol.vbn)
-wrdata column.txt done code0 code1 code2 code3 code4 clk cmp x sl vbn
+let mi = v(xcol.xcore.mi)
+wrdata column.txt done code0 code1 code2 code3 code4 clk cmp x sl vbn mi
 .endc
 .end

@@ -95,6 +95,75 @@ def check(t, done, bits, frames, vdd):
     return lines, {"code_errors": errors, "conversions": conversions}
 
 
+def frame_edges(frames):
+    """Per frame, the capture edges of its five decisions: the last is the next conversion's c0 edge,
+    t_lo + T/2, and the four before it lie 2, 4, 6 and 8 periods earlier (T = (t_hi - t_lo) / 1.5)."""
+    edges = []
+    for t_lo, t_hi, _ in frames:
+        period = (t_hi - t_lo) / 1.5
+        last = t_lo + period / 2
+        edges.append((period, [last - 2 * k * period for k in (4, 3, 2, 1, 0)]))
+    return edges
+
+
+def capture_margin(t, clk, cmp, frames, vdd):
+    """Least time from CMP's last crossing in a B cycle to the clock edge that captures it, in s.
+
+    The capture edge is the bench clock's rising crossing nearest its nominal time; a decision whose
+    CMP did not move in the cycle before its capture gives no figure."""
+    rises = crossings(t, clk, vdd / 2, True)
+    turns = np.concatenate((crossings(t, cmp, vdd / 2, True), crossings(t, cmp, vdd / 2, False)))
+    if not rises.size:
+        raise MeasureError("the clock never rises")
+    margins = []
+    for period, nominal in frame_edges(frames):
+        for when in nominal:
+            if when > t[-1] or when - period < t[0]:
+                continue
+            edge = rises[np.argmin(np.abs(rises - when))]
+            if abs(edge - when) > period / 2:
+                raise MeasureError(f"no clock edge near {when * 1e9:.3f} ns")
+            inside = turns[(turns > edge - period) & (turns <= edge)]
+            if inside.size:
+                margins.append(edge - inside.max())
+    if not margins:
+        raise MeasureError("CMP never moved in a B cycle: no capture margin to measure")
+    return min(margins)
+
+
+def drift(t, node, frames):
+    """Largest change of a node between the first and the last integration start of a conversion.
+
+    An integration starts half a period after each capture edge but the last; N and the DAC's bias
+    hold still through a conversion, so what moves is memory of the conversion before."""
+    worst = 0.0
+    for period, nominal in frame_edges(frames):
+        first, last = nominal[0] - 2 * period + period / 2, nominal[-2] + period / 2
+        if first < t[0] or last > t[-1]:
+            continue
+        worst = max(worst, abs(np.interp(last, t, node) - np.interp(first, t, node)))
+    return worst
+
+
+def extras(data, t, frames, vdd, source):
+    """Figures from the optional columns clk and cmp, x, vbn and mi."""
+    figures = {}
+    if "clk" in data and "cmp" in data:
+        margin = capture_margin(t, real_column(data, "clk", source), real_column(data, "cmp", source),
+                                frames, vdd)
+        figures["cmp_margin_ns"] = margin * 1e9
+    if "x" in data:
+        first = min(t_lo for t_lo, _, _ in frames) - 12 * (frames[0][1] - frames[0][0]) / 1.5
+        x = real_column(data, "x", source)[t >= first]
+        if not x.size:
+            raise MeasureError(f"{source}: no samples of x after the first conversion starts")
+        figures["x_min_v"], figures["x_max_v"] = float(x.min()), float(x.max())
+    for name in ("vbn", "mi"):
+        if name in data:
+            figures[f"{name}_drift_mv"] = drift(t, real_column(data, name, source), frames) * 1e3
+    return figures
+
+
 def code_columns(data, source):
     numbers = sorted(int(m.group(1)) for m in map(CODE.match, data) if m)
     if not numbers or numbers != list(range(len(numbers))):
@@ -120,8 +189,9 @@ def supply(option, done, source):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m meas.column", description=__doc__)
     parser.add_argument("file", nargs="?", default="column.txt",
-                        help="wrdata file with time, done, code0..code4 (V); relative to $SIGNOFF_DIR "
-                             "(default: column.txt)")
+                        help="wrdata file with time, done, code0..code4 (V), and optionally clk and cmp "
+                             "(capture margin), x (its range), vbn and mi (drift within a conversion); "
+                             "relative to $SIGNOFF_DIR (default: column.txt)")
     parser.add_argument("--expected", required=True,
                         help="frames file, relative to the project root: lines 't_lo_ns t_hi_ns code' "
                              "(the window holding DONE's rising edge), '#' comments")
@@ -142,6 +212,7 @@ def main(argv=None):
     if not vdd > 0:
         raise MeasureError(f"VDD {vdd:g} V is not positive")
     lines, figures = check(t, done, bits, frames, vdd)
+    figures.update(extras(data, t, frames, vdd, path))
     print("\n".join(lines))
     print_figures(figures)
     return figures

@@ -10,8 +10,12 @@ from meas.common import (
 
 
 def mean_power(t, vdd, idd, t_start, t_stop):
-    """(1 / (t_stop - t_start)) * integral of |vdd * idd| dt, trapezoid."""
-    return window_mean(t, np.abs(vdd * idd), t_start, t_stop)
+    """|(1 / (t_stop - t_start)) * integral of vdd * idd dt|, trapezoid.
+
+    The magnitude is taken of the mean, not of each sample: charge that flows back into the supply
+    for a moment (a node discharging through it) is returned energy, not spent energy.
+    """
+    return abs(window_mean(t, vdd * idd, t_start, t_stop))
 
 
 def supplies(data, source):

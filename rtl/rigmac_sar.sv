@@ -11,10 +11,19 @@ module rigmac_sar (
 );
 
   // RESET SYNCHRONISER
+  // Its clock stops once the release has passed through, which saves two flip-flops' clock power
+  // every cycle; RST_N clears it asynchronously and so opens the gate again.
   logic [1:0] sync;
   logic       reset_n;
+  logic       sync_clock;
 
-  always_ff @(posedge CLK or negedge RST_N)
+  rigmac_cg gate_sync (
+      .CLK (CLK),
+      .GATE(!sync[1]),
+      .GCLK(sync_clock)
+  );
+
+  always_ff @(posedge sync_clock or negedge RST_N)
     if (!RST_N) sync <= 2'b00;
     else sync <= {sync[0], 1'b1};
 

@@ -137,3 +137,61 @@ def test_refuses_code_columns_with_a_gap(write_wrdata, tmp_path):
     del data["code2"]
     with pytest.raises(MeasureError, match="code0, code1"):
         run(write_wrdata, tmp_path, data)
+
+
+# CAPTURE MARGIN, X RANGE AND DRIFT
+# One frame whose DONE window is 49 to 52 ns: period 2 ns, the next c0 edge at 50 ns, and the five
+# capture edges two periods apart, at 34, 38, 42, 46 and 50 ns.
+PERIOD = 2e-9
+CAPTURES = [34e-9, 38e-9, 42e-9, 46e-9, 50e-9]
+ONE_FRAME = [(49e-9, 52e-9, 0)]
+
+
+def clock():
+    """Rising edges every 2 ns at even ns, 50 ps edges."""
+    return VDD * sum((pulse(t, t + PERIOD / 2) for t in np.arange(0, 120e-9, PERIOD)), 0 * T)
+
+
+def test_frame_edges():
+    ((period, edges),) = column.frame_edges(ONE_FRAME)
+    assert period == pytest.approx(PERIOD)
+    assert edges == pytest.approx(CAPTURES)
+
+
+@pytest.mark.parametrize("lead", [(0.9e-9, 0.3e-9), (0.3e-9, 0.9e-9)])
+def test_capture_margin_is_the_least_lead(lead):
+    """CMP turns 0.9 ns before one capture and 0.3 ns before another, in either order: 0.3 ns."""
+    first, second = lead
+    cmp = VDD * pulse(CAPTURES[1] - first, CAPTURES[2] - second)
+    margin = column.capture_margin(T, clock(), cmp, ONE_FRAME, VDD)
+    assert margin == pytest.approx(0.3e-9, abs=20e-12)
+
+
+def test_capture_margin_ignores_a_turn_outside_its_b_cycle():
+    """A turn 0.2 ns after a capture is 3.8 ns before the next one, outside that capture's B cycle;
+    the one turn inside a B cycle, 1.5 ns before its capture, sets the margin."""
+    cmp = VDD * pulse(CAPTURES[1] + 0.2e-9, CAPTURES[3] - 1.5e-9)
+    margin = column.capture_margin(T, clock(), cmp, ONE_FRAME, VDD)
+    assert margin == pytest.approx(1.5e-9, abs=20e-12)
+
+
+def test_capture_margin_needs_a_moving_cmp():
+    with pytest.raises(MeasureError, match="never moved"):
+        column.capture_margin(T, clock(), 0 * T, ONE_FRAME, VDD)
+
+
+def test_drift_between_first_and_last_integration():
+    """Integrations start at 31, 35, 39, 43, 47 ns; a node moving 1 mV/ns drifts 16 mV over them."""
+    node = 0.4 - 1e6 * T
+    assert column.drift(T, node, ONE_FRAME) == pytest.approx(16e-3, rel=1e-3)
+    assert column.drift(T, 0.4 + 1e6 * T, ONE_FRAME) == pytest.approx(16e-3, rel=1e-3)
+    assert column.drift(T, 0.4 + 0 * T, ONE_FRAME) == 0
+
+
+def test_extras_x_range_after_the_first_conversion_starts(write_wrdata):
+    """The conversion of the one frame starts at 26 ns; an excursion before it is not counted."""
+    assert 26e-9 == pytest.approx(CAPTURES[-1] - 12 * PERIOD)
+    x = 0.25 + 0.3 * pulse(60e-9, 61e-9) - 0.1 * pulse(30e-9, 31e-9) - 0.2 * pulse(5e-9, 6e-9)
+    figures = column.extras({"x": x}, T, ONE_FRAME, VDD, "test")
+    assert figures["x_min_v"] == pytest.approx(0.15, abs=1e-3)
+    assert figures["x_max_v"] == pytest.approx(0.55, abs=1e-3)

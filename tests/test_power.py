@@ -16,6 +16,13 @@ def test_mean_power_of_a_step_inside_the_window():
     assert power.mean_power(T, VDD, idd, 60e-9, 100e-9) == pytest.approx(360e-6, rel=1e-9)
 
 
+def test_current_flowing_back_is_returned_energy():
+    """-300 uA for 25 ns, then +100 uA for 25 ns: 100 uA net, 120 uW at 1.2 V, not the 240 uW of |v i|."""
+    idd = np.where(T < 50e-9, -300e-6, 100e-6)
+    assert power.mean_power(T, VDD, idd, 25e-9, 75e-9) == pytest.approx(120e-6, rel=2e-2)
+    assert power.mean_power(T, VDD, -idd, 25e-9, 75e-9) == pytest.approx(120e-6, rel=2e-2)
+
+
 def test_window_ends_between_samples():
     """p = 1.2 V x 1 mA x t / 100 ns: its mean over 10.05 to 20.05 ns is 1.2 mW x 15.05 / 100."""
     idd = -1e-3 * T / 100e-9

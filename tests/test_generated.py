@@ -1,0 +1,44 @@
+"""The committed netlists and benches that scripts type out are what those scripts type out now."""
+
+import importlib.util
+import pathlib
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+
+
+def load(path):
+    spec = importlib.util.spec_from_file_location(path.stem, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+@pytest.mark.parametrize("script, output", [
+    ("ip/rigmac_dac.py", "ip/rigmac_dac.sp"),
+    ("ip/rigmac_array.py", "ip/rigmac_array.sp"),
+])
+def test_netlist_is_current(script, output):
+    assert load(ROOT / script).netlist() == (ROOT / output).read_text()
+
+
+@pytest.mark.parametrize("name, rate", [("column", 40e6), ("column60", 60e6)])
+def test_column_bench_is_current(name, rate):
+    netlist, frames = load(ROOT / "benches/column.py").deck(rate)
+    assert netlist == (ROOT / f"benches/{name}.sp").read_text()
+    assert frames == (ROOT / f"benches/{name}_frames.txt").read_text()
+
+
+def test_power_bench_is_current():
+    netlist, frames, window = load(ROOT / "benches/column.py").power_deck()
+    assert netlist == (ROOT / "benches/power.sp").read_text()
+    assert frames == (ROOT / "benches/power_frames.txt").read_text()
+    assert window in (ROOT / "signoff/rigmac.toml").read_text()
+
+
+def test_dac_weights():
+    text = (ROOT / "ip/rigmac_dac.sp").read_text()
+    units = {bit: text.count(f"XS{bit}_") for bit in range(5)}
+    assert units == {0: 2, 1: 4, 2: 8, 3: 16, 4: 32}
+    assert text.count("XSF_") == 3
