@@ -11,6 +11,7 @@ rigmac_cmp bench: +-0.5 LSB decisions in both orders, decision delay, power, X b
 * SUPPLIES
 VDD vdd 0 {vdd}
 VDDC vddc 0 {vdd}
+* VDDC feeds the block alone, for its power
 VCM vcm_src 0 0.25
 RCM vcm_src vcmp 1k
 
@@ -32,7 +33,7 @@ VPAT pat 0 PWL(0 0 1n 0 1.05n 50 4.05n 50 4.1n -50 7.1n -50 7.15n 0 {ts+0*tp} 0 
 GX 0 x pat 0 {iu}
 
 * LOADS
-* mirror and DAC outside the block, representative
+* Mirror and DAC load on X, 200 fF, as a MIM cap like XR's matching cap, so that corners move both alike.
 XCX x 0 cap_cmim w=11.5u l=11.5u
 XBCM cmp_out cmp vdd 0 sg13g2_buf_1
 
@@ -44,6 +45,9 @@ set num_threads=1
 option method=gear reltol=1e-4
 save v(x) v(xr) v(cmp) v(latch) v(rstx) v(pat) i(vddc) v(vcmp)
 tran 2p $&tstop 0 10p
+* DECISIONS AND DELAY
+* CMP read a quarter cycle after LATCH falls. Delay to the last crossing of CMP in the B cycle, with CMP
+* forced opposite before it and to the expected level after it, so a pair that keeps CMP adds no delay.
 let vh = vddc/2
 let nerr = 0
 let tdw = 0
@@ -68,6 +72,7 @@ while k < np
   end
   let k = k + 1
 end
+* BOUNDS AND POWER
 meas tran xmin min v(x) from=1n to=7.5n
 meas tran xmax max v(x) from=1n to=7.5n
 let tp0 = ts + 2*tp

@@ -1,7 +1,7 @@
 .subckt rigmac_cmp X XR VCMP RSTX LATCH CMP VDD VSS
 * RESET TO VCMP
 * The dummies are driven one gate after the switches open, so they take back the switches' channel charge.
-XMRX X RSTX VCMP VSS sg13_lv_nmos w=6u l=0.13u ng=3 $ 300 Ohm, X from a bound in one reset
+XMRX X RSTX VCMP VSS sg13_lv_nmos w=6u l=0.13u ng=3 $ 190-350 Ohm, X from a bound in one reset
 XMRR XR RSTX VCMP VSS sg13_lv_nmos w=6u l=0.13u ng=3 $ copy of XMRX
 XMRIN RSTXB RSTX VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ dummy driver
 XMRIP RSTXB RSTX VDD VDD sg13_lv_pmos w=1u l=0.13u $ dummy driver
@@ -44,7 +44,7 @@ XMUP2 UND O2 NU VDD sg13_lv_pmos w=0.6u l=0.13u $ undecided NOR
 * SAMPLING SWITCHES
 * The gates G1 and G2 follow X and XR until EVALB falls; the first stage then starts on held copies, so its
 * kickback stays off X and XR, whose capacitances need not match.
-XMSX G1 EVALB X VSS sg13_lv_nmos w=1u l=0.13u $ 1.5 kOhm, G1 tracks X in the window
+XMSX G1 EVALB X VSS sg13_lv_nmos w=1u l=0.13u $ 1.2-2.4 kOhm, G1 tracks X
 XMSR G2 EVALB XR VSS sg13_lv_nmos w=1u l=0.13u $ copy of XMSX
 XCG1 G1 VSS cap_cmim w=5.1u l=5.1u $ 40 fF, limits gate bootstrap
 XCG2 G2 VSS cap_cmim w=5.1u l=5.1u $ copy of XCG1
