@@ -64,8 +64,40 @@ while the supply was still below the replica switches' threshold, and VBN then h
 real reference cannot rise above its supply, so the bench now feeds IREF through a pMOS mirror. The
 bias itself is unchanged.
 
-## Summing line dip on a full-scale step
+## Slow settling on a full-scale step
 
-In `step` at ss_cold SL dips by 110 mV when all 16 rows turn on, because the booster must slew VG by
-about 100 mV (the clamp's Vgs from 5 to 85 uA) through 0.3 pF. The summed current settles to
-0.25 LSB in 11.4 ns against the 4 ns row. This row is on the pending list.
+The first `step` run at ss_cold (0 to 16 rows, code 0) settled to 0.25 LSB in 11.4 ns against the
+4 ns row, and `column` at tt read 15 for the first 16 after a 0. Three causes showed in the
+waveforms:
+
+- VCP, the mirror's cascode gate line, jumped 146 mV at tt, because the twenty cascode gates take
+  about 0.2 pC from it when the mirror current rises 17 times, and its diode at 5 uA has some 20 kOhm.
+  The mains then fell out of saturation and the ratio crept back over 30 ns. A 6 pF MIM capacitor on
+  VCP (to VSS, so that VCP starts low and the diode charges it fast at power-up) holds it within
+  6 mV. `step` at ss_cold went from 11.4 to 5.1 ns, and `column` at tt reads every code.
+- SL first jumps up (115 mV at tt) as the keepers' drains, held near 0.5 V, empty into it, and the
+  booster pulls VG down before the cells' current arrives. A keeper level near SL would avoid it; we
+  found no bias for it that holds over the supply range (the diode from VDD moves with VDD).
+- The booster then slews VG up by about 0.12 V with 20 uA into 0.3 pF, while SL dips near 0.15 V.
+  A smaller compensation capacitor (0.15 pF) raised the bandwidth but left more overshoot (5.4 ns)
+  and 46 deg of phase margin, so it was not kept. More booster current would help, but the power row
+  has no room left (719.7 uW of 720 at tt).
+
+The row stays on the pending list with these three attempts.
+
+## DAC bits kicking VBN
+
+Each DAC group sits under a series switch and collapses to ground when its bit is off, as planned
+(no dump, for power). When a group turns on, its units leave triode and their channel charge lifts
+VBN: `column` at tt shows VBN moving up to 14.7 mV within a conversion. Cells and DAC share VBN, so
+the error at X is the kick times the net current (one unit at a threshold), and no code error came
+of it at tt. It is listed against R5.
+
+## Comparator kickback and bounds
+
+A StrongARM with its inputs on X and XR kicked both by 90 to 150 mV when LATCH rose, so any mismatch
+between X's real load and XR's capacitor became an offset of several uA. The comparator now samples X
+and XR onto 40 fF copies that open as LATCH rises, and dummy switches take back the reset switches'
+charge. Its lower bound cannot reach 0.15 V: a source follower strong enough to hold 250 uA there
+leaks several uA at 0.25 V, and the mismatch of that leak would dominate the offset. X stays above
+0.04 V in the bound test and above 0.063 V in `column` at tt.

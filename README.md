@@ -1,0 +1,76 @@
+# rigmac
+
+rigmac is a current-domain multiply-accumulate column on IHP SG13G2. Sixteen 6T cells hold one weight
+bit each; a cell whose row activation is high and whose weight is 1 sinks one unit current (5 uA) from
+a summing line held at 0.25 V by a regulated-cascode clamp. A 1 : 2 pMOS mirror copies the sum onto
+node X, where a binary current DAC takes it away again, and a comparator decides the sign of what is
+left. Successive-approximation logic in SystemVerilog runs the DAC and the comparator, so that the
+column returns popcount(activation AND weight), 0 to 16, as a 5-bit code at 40 MS/s from 1.2 V.
+
+```
+ VDD ----+--------------------------------+            rigmac_mirror: 1 : 2, wide-swing cascode
+      [1x]==========gates==============[2x]             (VCP from rigmac_bias)
+         | MI                             | X ----+---------------------+
+ booster-+-> clamp nMOS                   |       |                     |
+ (+)VCLAMP  | SL = 0.25 V              rigmac_dac  rigmac_cmp: X against XR, sampled,
+ (-)SL      |                          2b + 3 units   two-stage latch, NOR SR latch -> CMP
+   +--------+---------+-----------+       |
+   | 16 x rigmac_cell | standing  |     B[4:0]            RSTX, LATCH
+   | weight, ACT,     | unit      |       ^                  ^
+   | unit source, keeper          |       |                  |
+   +------------------+-----------+    rigmac_sar (SystemVerilog, d_cosim): CLK RST_N CMP
+   VBN, VCP, VBP <- rigmac_bias (replica of the read stack on IREF = 5 uA)
+```
+
+Each cell counted sinks one unit from SL, and the clamp carries one standing unit as well, so the
+mirror sources 2(N + 1) units into X. The DAC sinks 2b + 3 units, so CMP = 1 exactly when N >= b + 1
+and every threshold lies half an LSB from the counts on either side. The logic tests T = 16 first
+and keeps each bit whose test says N >= T. A conversion takes twelve clock cycles (480 MHz at 40
+MS/s): two and a half for the sum to settle, then an A cycle (reset X, integrate) and a B cycle
+(latch) for each bit. DONE pulses for one cycle with each new code.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| ACT0..ACT15 | in | row activations, CMOS, changed at the clock edge that starts a conversion |
+| WL0..WL15, BL, BLB | in | cell write: word lines and bit lines |
+| IREF | in | 5 uA reference current |
+| VCLAMP | in | 0.25 V clamp reference |
+| VCMP | in | 0.25 V comparator reset level |
+| CLK, RST_N | in | 480 MHz clock, asynchronous reset (synchronised inside) |
+| CODE[4:0], DONE | out | result and its one-cycle strobe |
+| VDD, VSS | supply | 1.2 V (1.08 to 1.32 V), -40 to 105 C |
+
+## Results
+
+RESULTS_TABLE
+
+## Use
+
+The project needs the sign-off command `signoff`, which judges the design against the locked rows
+of its specification (see `signoff help`). Only a run whose last line is SIGNOFF PASS is signed
+off; SIGNOFF OPEN means that every failing item is on the pending list, `signoff/pending`.
+
+On a fresh machine with the tools of the `chip` image (ngspice 45 with d_cosim, Verilator, Icarus
+Verilog, Yosys, the IHP SG13G2 kit under `$PDK_ROOT`) and Python 3 with numpy, scipy and pytest:
+
+```
+make column    # builds the logic, runs the whole column at typical, prints the code of every conversion
+bash .ci/run   # installs the Python packages, builds everything and runs the tests, as CI does
+```
+
+The tests are `make test`: pytest on the measurement code and the generated netlists, then
+`signoff run signoff/rigmac.toml`, then the pending list.
+
+## Layout of the repository
+
+| Folder | What it holds |
+|---|---|
+| `ip/` | one block a file, hand-written SPICE; `rigmac_dac.sp` and `rigmac_array.sp` are typed out by the scripts beside them |
+| `rtl/` | SAR logic, its clock gate and the d_cosim wrapper |
+| `tb/` | Icarus benches of the logic (self-checking, reset) |
+| `benches/` | ngspice decks; `column.py` types out the column and power decks and their frame files |
+| `meas/` | measurements run after the decks, with their tests in `tests/` |
+| `signoff/` | the configuration, the locked limits and the pending list |
+| `docs/` | design notes and the review findings with their runs |
