@@ -5,16 +5,24 @@ The sequence: write the complement of a pattern with eight zeros, write the patt
 back row by row, read all rows at once, write all ones, then the 17 counts in an order that holds 0 to
 16, 16 to 0, 0 to 15, 16 to 15, and 11 and 8 each after 0 and after 16.
 """
+import math
 import os
 
 ROWS = 16
 CYCLES = 12                     # clock cycles a conversion
-FIRST_EDGE = 16                 # first c0 edge after the reset synchroniser lets go
 T0 = 1e-9                       # first rising clock edge
+RESET_RISE = 6e-9               # RST_N's release, before the rising edge it is first sampled on
 EDGE = 50e-12                   # rise and fall of every stimulus
 PATTERN = [1, 0, 1, 1, 0, 0, 1, 0, 0, 1, 1, 0, 1, 0, 0, 1]
 COUNTS = [0, 16, 0, 15, 16, 15, 0, 11, 16, 11, 0, 8, 16, 8, 5, 13, 2, 9, 14, 1, 7, 12, 3, 10, 6, 4]
 WRITE_SLOT = 2e-9               # time for one row's write
+
+
+def first_edge(period):
+    """The c0 edge of the first conversion that reports: the synchroniser passes the release on the
+    second edge after RST_N rises, that edge is a c0, and the frame it starts gives no DONE."""
+    sampled = math.ceil((RESET_RISE + EDGE - T0) / period)
+    return sampled + 1 + CYCLES
 
 
 def schedule():
@@ -48,7 +56,7 @@ def deck(rate):
     period = 1 / (rate * CYCLES)
     slots = schedule()
     edge = lambda k: T0 + k * period
-    start = lambda slot: edge(FIRST_EDGE + CYCLES * slot)
+    start = lambda slot: edge(first_edge(period) + CYCLES * slot)
     t_stop = start(len(slots)) + 2 * period
 
     # writes: the complement before slot 0, the pattern in slots 0-1, all ones in the later write slots
@@ -78,7 +86,7 @@ def deck(rate):
         "",
         "* CLOCK AND RESET",
         clock(period),
-        "VRST rst_pwl 0 pwl(0 0 6n 0 6.05n {vdd})",
+        f"VRST rst_pwl 0 pwl(0 0 {RESET_RISE * 1e9:g}n 0 {(RESET_RISE + EDGE) * 1e9:g}n {{vdd}})",
         "RCLK clk_pwl clk_in 100",
         "RRST rst_pwl rst_in 100",
         "XCLKBUF clk clk_in vdd 0 sg13g2_buf_1",
@@ -172,8 +180,8 @@ def power_deck(rate=40e6, conversions=3):
     """N = 16 at full rate with the SAR as kit-cell transistors; power over whole conversions."""
     period = 1 / (rate * CYCLES)
     edge = lambda k: T0 + k * period
-    t_start = edge(FIRST_EDGE + CYCLES)
-    t_stop = edge(FIRST_EDGE + CYCLES * (conversions + 1))
+    t_start = edge(first_edge(period) + CYCLES)
+    t_stop = edge(first_edge(period) + CYCLES * (conversions + 1))
     lines = [
         f"rigmac power at {rate / 1e6:g} MS/s and N = 16, SAR logic as kit-cell transistors",
         "* Typed out by benches/column.py; edit that script, not this file.",
@@ -202,7 +210,7 @@ def power_deck(rate=40e6, conversions=3):
         "",
         "* CLOCK AND RESET",
         clock(period),
-        "VRST rst_pwl 0 pwl(0 0 6n 0 6.05n {vdd})",
+        f"VRST rst_pwl 0 pwl(0 0 {RESET_RISE * 1e9:g}n 0 {(RESET_RISE + EDGE) * 1e9:g}n {{vdd}})",
         "RCLK clk_pwl clk_in 100",
         "RRST rst_pwl rst_in 100",
         "XCLKBUF clk clk_in vddb 0 sg13g2_buf_1",
@@ -235,7 +243,7 @@ def power_deck(rate=40e6, conversions=3):
     ]
     frames = [f"# power bench: DONE window (ns) and the code it must carry, typed out by benches/column.py"]
     for k in range(1, conversions + 2):
-        done_edge = edge(FIRST_EDGE + CYCLES * k)
+        done_edge = edge(first_edge(period) + CYCLES * k)
         frames.append(f"{(done_edge - period / 2) * 1e9:.3f} {(done_edge + period) * 1e9:.3f} 16")
     window = f"--t-start {t_start:.6e} --t-stop {t_stop:.6e}"
     return "\n".join(lines) + "\n", "\n".join(frames) + "\n", window

@@ -15,10 +15,10 @@ XMA RM ACT RD VSS sg13_lv_nmos w=0.50u l=0.13u    ; activation switch below it, 
 XMS RD VBN VSS VSS sg13_lv_nmos w=3u l=3u         ; unit source: 9 um2 for 1.3 % sigma at gm/Id near 10, saturated above 0.12 V
 
 * KEEPER
-* While the cell is not counted the source keeps its 5 uA through this path, so it stays saturated and
-* its channel charge does not move VBN on an ACT edge. The diode holds RD near VDD - 0.6 V, which keeps
-* the charge that RD returns to SL on the next ACT edge small.
+* While the cell is not counted the source keeps its current through this path, so it stays near
+* saturation and its channel charge does not move VBN on an ACT edge. The weak diode lets RD rest
+* low, near 0.2 V, so that little charge empties into SL on the next ACT edge.
 XMKA RK ACT VDD VDD sg13_lv_pmos w=0.30u l=0.13u  ; on while ACT is low
 XMKQ RK Q VDD VDD sg13_lv_pmos w=0.30u l=0.13u    ; on while the weight is 0
-XMKD RK RK RD VSS sg13_lv_nmos w=0.30u l=0.13u    ; level shift, off once RD is pulled to SL
+XMKD RK RK RD VSS sg13_lv_nmos w=0.15u l=2u      ; long and narrow: RD rests near 0.2 V at 1.32 V and the knee at 1.08 V
 .ends rigmac_cell

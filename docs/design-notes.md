@@ -28,10 +28,10 @@ With the read port as planned, a cell that is not counted lets its source device
 triode, and the next ACT edge moves its channel charge onto VBN (about 7 fC a cell, 0.1 pC for 16
 cells, several mV on VBN with a recovery time of hundreds of ns). We added a keeper to every cell: two
 pMOS devices, on while ACT or the weight is low, feed the source device through a diode-connected nMOS,
-so the source keeps its 5 uA and stays saturated whether or not it is counted. Its drain then swings
-only between about 0.23 and 0.6 V. In `step` at ss_cold (0 to 16, code 0) VBN moves by 1.3 mV and is
-back within 0.1 mV by 15 ns. The keeper draws 5 uA for every cell that is not counted, which costs no
-power at full activity.
+so the source keeps its current and stays near saturation whether or not it is counted. In `step` at
+ss_cold (0 to 16, code 0) VBN then moves by under 1 mV. The keeper draws up to 5 uA for every cell
+that is not counted, which costs no power at full activity. Its diode is long and narrow (see the
+next notes), so RD rests near the source's knee at low supply and near 0.2 V at 1.32 V.
 
 ## Mirror length and headroom
 
@@ -75,9 +75,13 @@ waveforms:
   The mains then fell out of saturation and the ratio crept back over 30 ns. A 6 pF MIM capacitor on
   VCP (to VSS, so that VCP starts low and the diode charges it fast at power-up) holds it within
   6 mV. `step` at ss_cold went from 11.4 to 5.1 ns, and `column` at tt reads every code.
-- SL first jumps up (115 mV at tt) as the keepers' drains, held near 0.5 V, empty into it, and the
-  booster pulls VG down before the cells' current arrives. A keeper level near SL would avoid it; we
-  found no bias for it that holds over the supply range (the diode from VDD moves with VDD).
+- SL first jumps up (115 mV at tt, 190 mV at ff_hot) as the keepers' drains, held at VDD less a
+  diode drop, empty into it, and the booster pulls VG down before the cells' current arrives. With
+  that keeper `column` read 15 for the first 16 after a 0 at ff_hot and fs_hot. A long, narrow keeper
+  diode (0.15/2 um) cannot pass 5 uA with much less than VDD - 0.2 V across it, so RD rests near 0.2 V
+  at 1.32 V and at the source's knee at 1.08 V, and the jump shrinks. In `step` the error over the
+  first integration window (5.2 to 6.25 ns) went from -22..-0.5 uA to -12..+2.5 uA at ff_hot;
+  `step` at ss_cold went from 5.09 to 5.79 ns, since the source now leaves saturation a little.
 - The booster then slews VG up by about 0.12 V with 20 uA into 0.3 pF, while SL dips near 0.15 V.
   A smaller compensation capacitor (0.15 pF) raised the bandwidth but left more overshoot (5.4 ns)
   and 46 deg of phase margin, so it was not kept. More booster current would help, but the power row
