@@ -87,7 +87,7 @@ waveforms:
   and 46 deg of phase margin, so it was not kept. More booster current would help, but the power row
   has no room left (719.7 uW of 720 at tt).
 
-The row stays on the pending list with these three attempts.
+The row stays on the pending list with these attempts: 11.4, 5.09, 5.41 (not kept) and 5.79 ns.
 
 ## DAC bits kicking VBN
 
