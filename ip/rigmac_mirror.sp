@@ -2,8 +2,8 @@
 .subckt rigmac_mirror MI X VCP VDD
 
 * Three equal units of five instances each, L = 0.5 um: W/L = 100 puts Vov near 0.18 V at 85 uA,
-* so MI clears the clamp at the cold corners, and keeps the gate line near 0.7 pF for a 0.7 ns
-* time constant. Five instances a unit average the length mismatch.
+* so MI clears the clamp at the cold corners, and keeps the gate line near 0.7 pF: a time constant
+* of 0.5 ns at tt, 0.65 ns at ff_hot (mirror bench). Five instances a unit average the length mismatch.
 
 * INPUT UNIT
 XMA1 PA MI VDD VDD sg13_lv_pmos w=10u l=0.5u

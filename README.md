@@ -44,7 +44,30 @@ MS/s): two and a half for the sum to settle, then an A cycle (reset X, integrate
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no layout is drawn yet), taken from the `signoff run
+signoff/rigmac.toml` that CI made on a clean clone on 2026-12-25, at the corner named; the worst of
+the five corners (tt at 1.2 V, 27 C; ss and sf at 1.08 V, -40 C; ff at 1.32 V and fs at 1.08 V, 105 C) unless a row names fewer. The
+mirror's rows are the plan's budgets, the project's own. The last line of that run was SIGNOFF OPEN:
+what is missed stands in `signoff/pending`.
+
+| Row | Limit | Figure | Corner | State |
+|---|---|---|---|---|
+| Whole column at typical: wrong codes (`column`) | 0 | 0 of 47 conversions | tt | met |
+| Code errors at 40 MS/s, every corner (`column`) | 0 | 1 (the first 16 after a 0 reads 15) | ff_hot, fs_hot | missed, pending |
+| Summing-line excursion, N = 0 to 16 (`transfer`) | <= 15 mV | 5.6 mV | fs_hot | met |
+| Summed-current INL, endpoint fit (`transfer`) | <= 0.25 LSB | 0.035 LSB | ff_hot | met |
+| Settling to 0.25 LSB after 0 to 16 (`step`) | <= 4 ns | 5.79 ns (8.15 ns at ff_hot, outside the row's corner, from `signoff sim`) | ss_cold | missed, pending |
+| Error sigma at threshold 16.5 (`mismatch`, 40 samples) | <= 0.2 LSB | 0.195 LSB | tt | met |
+| Power, 40 MS/s, N = 16, logic on kit-cell transistors (`power`) | <= 720 uW | 719.7 uW, 243.7 uW of it logic | tt | met |
+| Clamp loop phase margin, N = 0 and 16 (`loop`) | >= 45 deg | 54.3 deg | ff_hot | met |
+| Start-up from the supply ramp (`startup`) | <= 2 us | 1.47 us | ff_hot | met |
+| SAR logic self-checking bench and reset (`sar_rtl`, Icarus) | 0, 0 | 0 failures, 0 unknowns | none | met |
+| Model INL against the transistors (`model`) | <= 0.1 LSB | not built | | pending |
+| SAR logic through the kit's flow: violations, setup and hold slack (`sar_flow`) | 0, >= 0, >= 0 | not built | | pending |
+| Stretch: code errors at 60 MS/s (`column60`) | 0 | 4 | tt | missed, listed |
+| Stretch: input-referred noise, estimated from .noise (`noise`) | <= 0.05 LSB | 0.028 LSB | ff_hot | met |
+| Plan: mirror time constant at N = 16 (`mirror`) | <= 0.6 ns | 0.65 ns | ff_hot | missed, pending |
+| Plan: mirror ratio error sigma (`mirror`, 40 samples) | <= 0.6 % | 0.600 % | tt | missed, pending |
 
 ## Use
 

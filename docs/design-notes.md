@@ -40,6 +40,14 @@ The plan asks for L >= 1 um in the mirror. At the W/L that the cold-corner headr
 past the 0.6 ns line. The mirror uses L = 0.5 um, five 10 um instances a unit, about 0.7 pF on the gate
 line. Length mismatch (2 nm an instance) then adds about 0.2 % to the ratio sigma.
 
+Against the plan's line of 0.6 ns and 0.6 %, the `mirror` bench (the mirror alone at N = 16, ideal
+input, X held at VCMP; `signoff sim` at each corner named) reads a time constant of 0.51 ns at tt,
+0.45 ns at ss_cold and 0.65 ns at ff_hot, the slowest, where the hot pMOS has the least gm; and a
+ratio error sigma over 40 mismatch samples of 0.600 % at tt (0.67 % at ss_cold, 0.54 % at ff_hot).
+Both sit on or just past the line, and both stay on the pending list. The plan's way out is to buffer
+the gate line rather than trade one figure against the other; the whole error sigma at threshold
+16.5, with this mirror in it, is 0.195 LSB of the 0.2 allowed (`mismatch`, signoff run at tt).
+
 ## Mirror input cascode in triode at low current
 
 At ff_hot the input cascode of the wide-swing mirror falls into triode at low counts (Vds 4 mV at
@@ -47,7 +55,7 @@ N = 0), because the hot, fast pMOS threshold (0.23 V) is smaller than the main d
 cascode's Vdsat. The two main devices then see different Vsd and the ratio moves with the count. A
 lower VCP makes it worse, since the main devices' Vsd grows while their Vsg does not. We kept VCP at
 VDD - |Vt| - 0.35 V (0.3/0.5 um diode at one unit), which gives the smallest gain error over the
-corners: 0.6 % at ff_hot, 0.3 % or less elsewhere (`transfer`). INL stays at or below 0.035 LSB.
+corners: 0.82 % at ff_hot, 0.35 % or less elsewhere (`transfer`, signoff run). INL stays at or below 0.035 LSB.
 
 ## Booster offset and loop stability
 
@@ -105,3 +113,25 @@ and XR onto 40 fF copies that open as LATCH rises, and dummy switches take back 
 charge. Its lower bound cannot reach 0.15 V: a source follower strong enough to hold 250 uA there
 leaks several uA at 0.25 V, and the mismatch of that leak would dominate the offset. X stays above
 0.04 V in the bound test and above 0.063 V in `column` at tt.
+
+## The first 16 after a 0 at the hot corners
+
+The signoff run at every corner read one code wrong in `column` at ff_hot and at fs_hot: frame 23,
+the first 16 after a 0, read 15; tt, ss_cold and sf_cold read every code. The first test (T = 16,
+threshold 15.5, half an LSB = 5 uA at X) integrates from 5.2 to 6.25 ns after the ACT edge.
+`step` at ff_hot with SL, VG and MI saved (`signoff sim` at ff_hot, the nodes added to a copy of its
+deck) shows the summed current arriving late: SL first rises from 0.26 to 0.37 V as the sixteen read
+ports' inner nodes empty into it, so the booster pulls VG down for half a nanosecond; SL then falls
+to 0.14 V, and VG has to climb 0.16 V (0.32 to 0.48 V, the pass device's gate swing from 1 to 17
+units) at about 32 mV/ns, the booster's whole output current (20 uA) into the compensation capacitor
+and the pass gates. The current at X first comes within 2.5 uA of its final value 5.5 ns after the
+edge, overshoots by 4.3 uA and stays within 2.5 uA from 8.1 ns (5.8 ns at ss_cold, the row's corner).
+In that run the first window's current averages 0.5 uA short, starting 8 uA short. `column` drives
+ACT through kit inverters and wire loads and has the DAC and comparator on X; it was not rerun with
+these nodes saved, so how the last few uA were lost there is not shown.
+
+The long keeper diode (see the settling note) was the first attempt at this fault; SL's first jump
+at ff_hot went from 190 to 110 mV, but the slew stayed. The booster is class A, so its slew current
+equals its standing output current, and the power row has 0.3 uW left at tt. The fix that remains is
+a class-AB output for the booster (slew current not bound to the tail), paid for out of the logic's
+244 uW. The row `conversion_40ms` stays on the pending list with these figures, beside `settling`.
