@@ -72,25 +72,11 @@ def deck(rate):
         "",
         "* SUPPLY AND REFERENCES",
         "VDD vdd 0 {vdd}",
-        "IREF vdd iref 5u",
-        "RIREF vdd iref 10Meg",
-        "VCL vcl_src 0 0.25",
-        "RCL vcl_src vclamp 1k",
-        "VCM vcm_src 0 0.25",
-        "RCM vcm_src vcmp 1k",
+        *references("vdd"),
         "",
-        "* COLUMN",
-        "XCOL " + " ".join(f"act{i}" for i in range(ROWS)),
-        "+ " + " ".join(f"wl{i}" for i in range(ROWS)) + " bl blb",
-        "+ iref vclamp vcmp b0_a b1_a b2_a b3_a b4_a rstx_a latch_a cmp vdd 0 rigmac_column",
+        *column_instance("_a"),
         "",
-        "* CLOCK AND RESET",
-        clock(period),
-        f"VRST rst_pwl 0 pwl(0 0 {RESET_RISE * 1e9:g}n 0 {(RESET_RISE + EDGE) * 1e9:g}n {{vdd}})",
-        "RCLK clk_pwl clk_in 100",
-        "RRST rst_pwl rst_in 100",
-        "XCLKBUF clk clk_in vdd 0 sg13g2_buf_1",
-        "XRSTBUF rst_n rst_in vdd 0 sg13g2_buf_1",
+        *clock_and_reset(period, "vdd"),
         "XCMPBUF cmp_l cmp vdd 0 sg13g2_buf_1",
         "",
         "* SAR LOGIC",
@@ -176,6 +162,42 @@ def clock(period):
             f"{(T0 + period - EDGE / 2) * 1e9:.6f}n 0) r={(T0 - EDGE / 2) * 1e9:.6f}n")
 
 
+def references(supply):
+    """IREF with its shunt from the supply named, VCLAMP and VCMP each through its own 1 kOhm."""
+    return [
+        f"IREF {supply} iref 5u",
+        f"RIREF {supply} iref 10Meg",
+        "VCL vcl_src 0 0.25",
+        "RCL vcl_src vclamp 1k",
+        "VCM vcm_src 0 0.25",
+        "RCM vcm_src vcmp 1k",
+    ]
+
+
+def column_instance(suffix):
+    """The column, its logic inputs B, RSTX and LATCH on nets ending in the suffix given."""
+    logic = " ".join(f"{net}{suffix}" for net in ("b0", "b1", "b2", "b3", "b4", "rstx", "latch"))
+    return [
+        "* COLUMN",
+        "XCOL " + " ".join(f"act{i}" for i in range(ROWS)),
+        "+ " + " ".join(f"wl{i}" for i in range(ROWS)) + " bl blb",
+        f"+ iref vclamp vcmp {logic} cmp vdd 0 rigmac_column",
+    ]
+
+
+def clock_and_reset(period, supply):
+    """Clock and RST_N as PWL sources behind 100 Ohm and kit buffers on the supply named."""
+    return [
+        "* CLOCK AND RESET",
+        clock(period),
+        f"VRST rst_pwl 0 pwl(0 0 {RESET_RISE * 1e9:g}n 0 {(RESET_RISE + EDGE) * 1e9:g}n {{vdd}})",
+        "RCLK clk_pwl clk_in 100",
+        "RRST rst_pwl rst_in 100",
+        f"XCLKBUF clk clk_in {supply} 0 sg13g2_buf_1",
+        f"XRSTBUF rst_n rst_in {supply} 0 sg13g2_buf_1",
+    ]
+
+
 def power_deck(rate=40e6, conversions=3):
     """N = 16 at full rate with the SAR as kit-cell transistors; power over whole conversions."""
     period = 1 / (rate * CYCLES)
@@ -193,28 +215,14 @@ def power_deck(rate=40e6, conversions=3):
         "VDD vdd 0 {vdd}",
         "VDDL vddl 0 {vdd}",
         "VDDB vddb 0 {vdd}",
-        "IREF vddb iref 5u",
-        "RIREF vddb iref 10Meg",
-        "VCL vcl_src 0 0.25",
-        "RCL vcl_src vclamp 1k",
-        "VCM vcm_src 0 0.25",
-        "RCM vcm_src vcmp 1k",
+        *references("vddb"),
         "",
-        "* COLUMN",
-        "XCOL " + " ".join(f"act{i}" for i in range(ROWS)),
-        "+ " + " ".join(f"wl{i}" for i in range(ROWS)) + " bl blb",
-        "+ iref vclamp vcmp b0 b1 b2 b3 b4 rstx latch cmp vdd 0 rigmac_column",
+        *column_instance(""),
         "",
         "* SAR LOGIC",
         "XSAR clk rst_n cmp b0 b1 b2 b3 b4 rstx latch code0 code1 code2 code3 code4 done vddl 0 rigmac_sar_gates",
         "",
-        "* CLOCK AND RESET",
-        clock(period),
-        f"VRST rst_pwl 0 pwl(0 0 {RESET_RISE * 1e9:g}n 0 {(RESET_RISE + EDGE) * 1e9:g}n {{vdd}})",
-        "RCLK clk_pwl clk_in 100",
-        "RRST rst_pwl rst_in 100",
-        "XCLKBUF clk clk_in vddb 0 sg13g2_buf_1",
-        "XRSTBUF rst_n rst_in vddb 0 sg13g2_buf_1",
+        *clock_and_reset(period, "vddb"),
         "XDONE done_l done vddb 0 sg13g2_buf_1",
     ]
     lines += [f"XCODE{bit} code{bit}_l code{bit} vddb 0 sg13g2_buf_1" for bit in range(5)]

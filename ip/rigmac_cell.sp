@@ -3,11 +3,11 @@
 
 * STORAGE
 XMPU1 Q QB VDD VDD sg13_lv_pmos w=0.15u l=0.13u   ; minimum pull-up, loses to the access device on write
-XMPU2 QB Q VDD VDD sg13_lv_pmos w=0.15u l=0.13u
+XMPU2 QB Q VDD VDD sg13_lv_pmos w=0.15u l=0.13u   ; copy of XMPU1
 XMPD1 Q QB VSS VSS sg13_lv_nmos w=0.40u l=0.13u   ; cell ratio 2 over the access device for read-free hold
-XMPD2 QB Q VSS VSS sg13_lv_nmos w=0.40u l=0.13u
-XMAX1 BL WL Q VSS sg13_lv_nmos w=0.20u l=0.13u
-XMAX2 BLB WL QB VSS sg13_lv_nmos w=0.20u l=0.13u
+XMPD2 QB Q VSS VSS sg13_lv_nmos w=0.40u l=0.13u   ; copy of XMPD1
+XMAX1 BL WL Q VSS sg13_lv_nmos w=0.20u l=0.13u    ; half the pull-down, still beats the 0.15 um pull-up on write
+XMAX2 BLB WL QB VSS sg13_lv_nmos w=0.20u l=0.13u  ; copy of XMAX1
 
 * READ PORT
 XMW SL Q RM VSS sg13_lv_nmos w=0.50u l=0.13u      ; weight switch at SL, 1 mV drop at 5 uA

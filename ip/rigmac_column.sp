@@ -14,24 +14,24 @@ XCMP X XR VCMP RSTX LATCH CMP VDD VSS rigmac_cmp
 
 * LOGIC TO ANALOG DRIVERS
 XDB0 B0 BI0 VDD VSS sg13g2_buf_1    ; 2.5 um switch
-XDB1 B1 BI1 VDD VSS sg13g2_buf_1
-XDB2 B2 BI2 VDD VSS sg13g2_buf_2
-XDB3 B3 BI3 VDD VSS sg13g2_buf_2
+XDB1 B1 BI1 VDD VSS sg13g2_buf_1    ; 5 um switch
+XDB2 B2 BI2 VDD VSS sg13g2_buf_2    ; 10 um switch
+XDB3 B3 BI3 VDD VSS sg13g2_buf_2    ; 20 um switch
 XDB4 B4 BI4 VDD VSS sg13g2_buf_4    ; 40 um switch
-XDR RSTX RSTXI VDD VSS sg13g2_buf_2
-XDL LATCH LATCHI VDD VSS sg13g2_buf_2
+XDR RSTX RSTXI VDD VSS sg13g2_buf_2  ; two 6 um reset switches and the dummies' inverter
+XDL LATCH LATCHI VDD VSS sg13g2_buf_2 ; the evaluate latch's NOR inputs, a sharp start to each decision
 
 * WIRE LOADS
 cw_sl SL VSS 20f       ; array to clamp
 cw_x X VSS 10f         ; mirror and DAC to comparator
 cw_xr XR VSS 10f       ; its matched dummy route
 cw_vbn VBN VSS 30f     ; bias to array and DAC
-cw_b0 B0 VSS 5f
-cw_b1 B1 VSS 5f
-cw_b2 B2 VSS 5f
-cw_b3 B3 VSS 5f
-cw_b4 B4 VSS 5f
-cw_rstx RSTX VSS 5f
-cw_latch LATCH VSS 5f
-cw_cmp CMP VSS 5f
+cw_b0 B0 VSS 5f       ; logic to the block, estimated route
+cw_b1 B1 VSS 5f       ; logic to the block, estimated route
+cw_b2 B2 VSS 5f       ; logic to the block, estimated route
+cw_b3 B3 VSS 5f       ; logic to the block, estimated route
+cw_b4 B4 VSS 5f       ; logic to the block, estimated route
+cw_rstx RSTX VSS 5f       ; logic to the block, estimated route
+cw_latch LATCH VSS 5f       ; logic to the block, estimated route
+cw_cmp CMP VSS 5f       ; logic to the block, estimated route
 .ends rigmac_column

@@ -7,16 +7,17 @@ UNIT_SWITCH_UM = 1.25  # series switch width per unit: 31 Ohm at 32 units, 5 mV 
 
 def unit(name, top):
     return [
-        f"XW{name} {top} VDD M{name} VSS sg13_lv_nmos w=0.50u l=0.13u",
-        f"XA{name} M{name} VDD D{name} VSS sg13_lv_nmos w=0.50u l=0.13u",
-        f"XS{name} D{name} VBN VSS VSS sg13_lv_nmos w=3u l=3u",
+        f"XW{name} {top} VDD M{name} VSS sg13_lv_nmos w=0.50u l=0.13u   ; the cell's weight switch, held on",
+        f"XA{name} M{name} VDD D{name} VSS sg13_lv_nmos w=0.50u l=0.13u   ; the cell's activation switch, held on",
+        f"XS{name} D{name} VBN VSS VSS sg13_lv_nmos w=3u l=3u          ; the cell's unit source, 9 um2 for 1.3 % sigma",
     ]
 
 
 def switch(name, gate, group, units):
     fingers = max(1, units // 4)
     width = UNIT_SWITCH_UM * units
-    return f"XSW{name} X {gate} {group} VSS sg13_lv_nmos w={width:g}u l=0.13u ng={fingers}"
+    return (f"XSW{name} X {gate} {group} VSS sg13_lv_nmos w={width:g}u l=0.13u ng={fingers}"
+            f"   ; {UNIT_SWITCH_UM:g} um a unit: 5 mV drop at its {units} units")
 
 
 def netlist():

@@ -110,9 +110,12 @@ of it at tt. It is listed against R5.
 A StrongARM with its inputs on X and XR kicked both by 90 to 150 mV when LATCH rose, so any mismatch
 between X's real load and XR's capacitor became an offset of several uA. The comparator now samples X
 and XR onto 40 fF copies that open as LATCH rises, and dummy switches take back the reset switches'
-charge. Its lower bound cannot reach 0.15 V: a source follower strong enough to hold 250 uA there
-leaks several uA at 0.25 V, and the mismatch of that leak would dominate the offset. X stays above
-0.04 V in the bound test and above 0.063 V in `column` at tt.
+charge. The single StrongARM also became two stages, so that the held copies see only a pMOS input
+pair: that pair's tail turns off as soon as one side has decided, and a cross-coupled latch behind it makes
+the decision full swing. Its lower bound cannot reach 0.15 V: a source follower strong enough to hold
+250 uA there leaks several uA at 0.25 V, and the mismatch of that leak would dominate the offset. X
+stays above 0.031 V in `cmp`'s bound test at tt (0.014 V at ss_cold; signoff sim) and above 0.063 V
+in `column` at tt (0.050 V at ss_cold; signoff run).
 
 ## The first 16 after a 0 at the hot corners
 
