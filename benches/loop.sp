@@ -1,8 +1,5 @@
 rigmac loop: Tian probe between the booster output and the clamp gate, N = 0 and 16
 .include ../ip/rigmac_array.sp
-.include ../ip/rigmac_clamp.sp
-.include ../ip/rigmac_mirror.sp
-.include ../ip/rigmac_dac.sp
 .include lib/supplies.sp
 .include lib/array.sp
 .include lib/weights_one.sp
@@ -11,13 +8,10 @@ rigmac loop: Tian probe between the booster output and the clamp gate, N = 0 and
 
 .param nact=0
 
-* CORE, ONE BLOCK AT A TIME
-* The core's three blocks are instantiated one by one, so that the probe can sit inside the clamp loop.
+* BLOCKS
+* The core's booster output and pass gates are separate ports, so the probe breaks the loop between them.
 XBIAS iref vbn vcp vbp vdd 0 rigmac_bias
-XBOOST vclamp sl vgo vbp vdd 0 rigmac_booster
-XPASS mi vg sl vbn vdd 0 rigmac_clamp_pass
-XMIRROR mi x vcp vdd rigmac_mirror
-XDAC x b0 b1 b2 b3 b4 vbn vdd 0 rigmac_dac
+XCORE sl vclamp x vbn vcp vbp b0 b1 b2 b3 b4 vgo vg vdd 0 rigmac_core
 cw_sl sl 0 20f
 VX x 0 0.25
 

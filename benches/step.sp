@@ -6,7 +6,7 @@ rigmac step: summed current at X after a 0-to-16 activation step, DAC code held 
 .include lib/code_zero.sp
 
 XBIAS iref vbn vcp vbp vdd 0 rigmac_bias
-XCORE sl vclamp x vbn vcp vbp b0 b1 b2 b3 b4 vdd 0 rigmac_core
+XCORE sl vclamp x vbn vcp vbp b0 b1 b2 b3 b4 vg vg vdd 0 rigmac_core
 cw_sl sl 0 20f
 
 * X HELD AT VCMP THROUGH A 0 V PROBE

@@ -6,7 +6,7 @@ rigmac transfer: summed current and SL against the count, X held at VCMP
 
 * BLOCKS
 XBIAS iref vbn vcp vbp vdd 0 rigmac_bias
-XCORE sl vclamp x vbn vcp vbp b0 b1 b2 b3 b4 vdd 0 rigmac_core
+XCORE sl vclamp x vbn vcp vbp b0 b1 b2 b3 b4 vg vg vdd 0 rigmac_core
 
 * X HELD AT VCMP THROUGH A 0 V PROBE
 * The probe reads the mirror current less the three always-on DAC units, which the control adds back.
@@ -74,7 +74,7 @@ foreach count 0 16
   let dac = @n.xcore.xdac.xsf_0.nsg13_lv_nmos[vds] - @n.xcore.xdac.xsf_0.nsg13_lv_nmos[vdss]
   let dac = min(dac, @n.xcore.xdac.xs0_0.nsg13_lv_nmos[vds] - @n.xcore.xdac.xs0_0.nsg13_lv_nmos[vdss])
   let dac = min(dac, @n.xcore.xdac.xs4_0.nsg13_lv_nmos[vds] - @n.xcore.xdac.xs4_0.nsg13_lv_nmos[vdss])
-  let booster = v(vdd) - v(xcore.xclamp.vg) + @n.xcore.xclamp.xboost.xmp2.nsg13_lv_pmos[vds] * 0
+  let booster = v(vdd) - v(vg) + @n.xcore.xclamp.xboost.xmp2.nsg13_lv_pmos[vds] * 0
   let booster = booster - @n.xcore.xclamp.xboost.xmp2.nsg13_lv_pmos[vdss]
   let clamp_mv = clamp * 1000
   let mirror_mv = mirror * 1000

@@ -29,7 +29,7 @@ XMSA SS1 VDD SS2 VSS sg13_lv_nmos w=0.50u l=0.13u  ; the cell's activation switc
 XMSS SS2 VBN VSS VSS sg13_lv_nmos w=3u l=3u        ; the cell's unit source, one unit
 .ends rigmac_clamp_pass
 
-.subckt rigmac_clamp SL MI VCLAMP VBN VBP VDD VSS
-XBOOST VCLAMP SL VG VBP VDD VSS rigmac_booster
+.subckt rigmac_clamp SL MI VCLAMP VBN VBP VGO VG VDD VSS
+XBOOST VCLAMP SL VGO VBP VDD VSS rigmac_booster
 XPASS MI VG SL VBN VDD VSS rigmac_clamp_pass
 .ends rigmac_clamp
