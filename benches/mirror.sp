@@ -4,7 +4,7 @@ rigmac mirror: the 1 : 2 mirror alone at N = 16, its ratio error and its time co
 
 * The bias gives VCP as in the column; the mirror's input carries 17 units (N = 16 and the standing
 * unit) from an ideal current source, and its output is held at VCMP through a 0 V probe.
-XBIAS iref vbn vcp vbp vdd 0 rigmac_bias
+XBIAS iref vclamp vbn vcp vbp vkp vdd 0 rigmac_bias
 XMIRROR mi x vcp vdd rigmac_mirror
 IIN mi 0 dc 85u ac 1
 VX x 0 0.25

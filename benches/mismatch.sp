@@ -8,7 +8,7 @@ rigmac mismatch: input-referred error at threshold 16.5 (N = 16, code 16), one s
 .param nact=16 itest=0
 
 * COLUMN AT N = 16, CODE 16
-XBIAS iref vbn vcp vbp vdd 0 rigmac_bias
+XBIAS iref vclamp vbn vcp vbp vkp vdd 0 rigmac_bias
 XCORE sl vclamp x vbn vcp vbp b0 b1 b2 b3 b4 vg vg vdd 0 rigmac_core
 XCMP x xr vcmp rstx latch cmp vdd 0 rigmac_cmp
 XCMPBUF cmp_l cmp vdd 0 sg13g2_buf_1

@@ -5,11 +5,11 @@ rigmac transfer: summed current and SL against the count, X held at VCMP
 .include lib/weights_one.sp
 
 * BLOCKS
-XBIAS iref vbn vcp vbp vdd 0 rigmac_bias
+XBIAS iref vclamp vbn vcp vbp vkp vdd 0 rigmac_bias
 XCORE sl vclamp x vbn vcp vbp b0 b1 b2 b3 b4 vg vg vdd 0 rigmac_core
 
 * X HELD AT VCMP THROUGH A 0 V PROBE
-* The probe reads the mirror current less the three always-on DAC units, which the control adds back.
+* The probe reads the mirror current less the seven always-on DAC units, which the control adds back.
 VX x 0 0.25
 
 * COUNT AND CODE
@@ -52,38 +52,12 @@ set iunit_dac = "$&iunit_dac"
 alter VB dc = 0
 dc VN 0 16 1
 let n = v(nact)
-let isum = i(vx) + 3 * $iunit_dac
+let isum = i(vx) + 7 * $iunit_dac
 let vsl = v(sl)
 let unit = n * 0 + 2 * $iunit_dac
 set wr_singlescale
 set wr_vecnames
 wrdata transfer.txt n isum vsl unit
 
-* HEADROOM AT N = 0 AND 16, EVERY DAC GROUP ON
-* Vds - Vdsat of the clamp, the mirror's four kinds of device and one unit of every DAC group, and
-* the booster's output swing left at the top (VDD - VG less its pull-up's Vdsat), in mV.
-alter VB dc = 31
-foreach count 0 16
-  alter VN dc = $count
-  op
-  let clamp = @n.xcore.xclamp.xpass.xmc1.nsg13_lv_nmos[vds] - @n.xcore.xclamp.xpass.xmc1.nsg13_lv_nmos[vdss]
-  let mirror = @n.xcore.xmirror.xma1.nsg13_lv_pmos[vds] - @n.xcore.xmirror.xma1.nsg13_lv_pmos[vdss]
-  let mirror = min(mirror, @n.xcore.xmirror.xca1.nsg13_lv_pmos[vds] - @n.xcore.xmirror.xca1.nsg13_lv_pmos[vdss])
-  let mirror = min(mirror, @n.xcore.xmirror.xmb1.nsg13_lv_pmos[vds] - @n.xcore.xmirror.xmb1.nsg13_lv_pmos[vdss])
-  let mirror = min(mirror, @n.xcore.xmirror.xcb1.nsg13_lv_pmos[vds] - @n.xcore.xmirror.xcb1.nsg13_lv_pmos[vdss])
-  let dac = @n.xcore.xdac.xsf_0.nsg13_lv_nmos[vds] - @n.xcore.xdac.xsf_0.nsg13_lv_nmos[vdss]
-  let dac = min(dac, @n.xcore.xdac.xs0_0.nsg13_lv_nmos[vds] - @n.xcore.xdac.xs0_0.nsg13_lv_nmos[vdss])
-  let dac = min(dac, @n.xcore.xdac.xs4_0.nsg13_lv_nmos[vds] - @n.xcore.xdac.xs4_0.nsg13_lv_nmos[vdss])
-  let booster = v(vdd) - v(vg) + @n.xcore.xclamp.xboost.xmp2.nsg13_lv_pmos[vds] * 0
-  let booster = booster - @n.xcore.xclamp.xboost.xmp2.nsg13_lv_pmos[vdss]
-  let clamp_mv = clamp * 1000
-  let mirror_mv = mirror * 1000
-  let dac_mv = dac * 1000
-  let booster_mv = booster * 1000
-  echo "clamp_margin_mv_n$count = $&clamp_mv"
-  echo "mirror_margin_mv_n$count = $&mirror_mv"
-  echo "dac_margin_mv_n$count = $&dac_mv"
-  echo "booster_margin_mv_n$count = $&booster_mv"
-end
 .endc
 .end

@@ -14,15 +14,15 @@ def netlist():
         "* One row of the other columns as seen by an activation line: their activation switches and",
         "* keepers, gates only, one finger a column.",
         ".subckt rigmac_actload ACT VDD VSS",
-        f"XN VSS ACT VSS VSS sg13_lv_nmos w={0.5 * OTHER_COLUMNS:g}u l=0.13u ng={OTHER_COLUMNS}",
-        f"XP VDD ACT VDD VDD sg13_lv_pmos w={0.3 * OTHER_COLUMNS:g}u l=0.13u ng={OTHER_COLUMNS}",
+        f"XN VSS ACT VSS VSS sg13_lv_nmos w={0.15 * OTHER_COLUMNS:g}u l=0.13u ng={OTHER_COLUMNS}",
+        f"XP VDD ACT VDD VDD sg13_lv_pmos w={0.15 * OTHER_COLUMNS:g}u l=0.13u ng={OTHER_COLUMNS}",
         ".ends rigmac_actload",
         "",
     ]
 
     ports = ["SL"] + [f"WL{i}" for i in ROWS] + ["BL", "BLB"] + [f"ACT{i}" for i in ROWS]
-    lines += [f".subckt rigmac_array {' '.join(ports)} VBN VDD VSS", "", "* CELLS"]
-    lines += [f"XC{i} SL WL{i} BL BLB ACT{i} VBN VDD VSS rigmac_cell" for i in ROWS]
+    lines += [f".subckt rigmac_array {' '.join(ports)} VBN VKP VDD VSS", "", "* CELLS"]
+    lines += [f"XC{i} SL WL{i} BL BLB ACT{i} VBN VKP VDD VSS rigmac_cell" for i in ROWS]
     lines += ["", "* OTHER COLUMNS ON THE ACTIVATION LINES"]
     lines += [f"XL{i} ACT{i} VDD VSS rigmac_actload" for i in ROWS]
     lines += [
@@ -33,6 +33,7 @@ def netlist():
         "cw_bl BL VSS 12f",
         "cw_blb BLB VSS 12f",
         "cw_vbn VBN VSS 15f",
+        "cw_vkp VKP VSS 15f",
     ]
     lines += [f"cw_act{i} ACT{i} VSS 40f" for i in ROWS]
     lines += [f"cw_wl{i} WL{i} VSS 40f" for i in ROWS]

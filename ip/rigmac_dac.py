@@ -1,14 +1,15 @@
 #!/usr/bin/env python3
-"""Types out ip/rigmac_dac.sp, the binary current DAC: 62 switched units, 1 fixed and 2 cancelling."""
+"""Types out ip/rigmac_dac.sp, the binary current DAC: 62 switched units, 1 fixed and 6 cancelling."""
 import sys
 
 UNIT_SWITCH_UM = 1.25  # series switch width per unit: 31 Ohm at 32 units, 5 mV at 160 uA
+STANDING = 3  # standing units through the clamp and the mirror
 
 
 def unit(name, top):
     return [
         f"XW{name} {top} VDD M{name} VSS sg13_lv_nmos w=0.50u l=0.13u   ; the cell's weight switch, held on",
-        f"XA{name} M{name} VDD D{name} VSS sg13_lv_nmos w=0.50u l=0.13u   ; the cell's activation switch, held on",
+        f"XA{name} M{name} VDD D{name} VSS sg13_lv_nmos w=0.15u l=0.13u   ; the cell's activation switch, held on",
         f"XS{name} D{name} VBN VSS VSS sg13_lv_nmos w=3u l=3u          ; the cell's unit source, 9 um2 for 1.3 % sigma",
     ]
 
@@ -18,6 +19,23 @@ def switch(name, gate, group, units):
     width = UNIT_SWITCH_UM * units
     return (f"XSW{name} X {gate} {group} VSS sg13_lv_nmos w={width:g}u l=0.13u ng={fingers}"
             f"   ; {UNIT_SWITCH_UM:g} um a unit: 5 mV drop at its {units} units")
+
+
+def compensation(bit, units):
+    """Devices whose channel charge on VBN cancels the group's as it switches.
+
+    A group's units go from triode (switch off, drains at VSS) to saturation (drains near X) when its
+    bit turns on, and give back a third of their channel charge to VBN. Gates of a third of the group's
+    area on VBN take that charge back: their sources and drains, on the bit's complement, fall to VSS
+    as the bit turns on and invert their channels.
+    """
+    width = 0.25 * 2 ** bit
+    lines = [f"XINV{bit}P NB{bit} B{bit} VDD VDD sg13_lv_pmos w={2 * width:g}u l=0.13u",
+             f"XINV{bit}N NB{bit} B{bit} VSS VSS sg13_lv_nmos w={width:g}u l=0.13u"
+             f"   ; empties the devices below in the time the group's drains take to rise"]
+    for k in range(units // 2):
+        lines.append(f"XC{bit}_{k} NB{bit} VBN NB{bit} VSS sg13_lv_nmos w=2u l=3u   ; a third of two units' gate area")
+    return lines
 
 
 def netlist():
@@ -35,11 +53,12 @@ def netlist():
                   switch(f"B{bit}", f"B{bit}", f"G{bit}", units)]
         for k in range(units):
             lines += unit(f"{bit}_{k}", f"G{bit}")
+        lines += compensation(bit, units)
     lines += ["", "* FIXED AND CANCELLING UNITS",
-              "* One fixed unit puts each threshold half an LSB between counts; two more cancel the",
-              "* mirror's copy of the standing unit. Their switch is an always-on copy of the bit switches.",
-              switch("F", "VDD", "GF", 3)]
-    for k in range(3):
+              "* One fixed unit puts each threshold half an LSB between counts; the others cancel the",
+              f"* mirror's copy of the {STANDING} standing units. Their switch is an always-on copy of the bit switches.",
+              switch("F", "VDD", "GF", 1 + 2 * STANDING)]
+    for k in range(1 + 2 * STANDING):
         lines += unit(f"F_{k}", "GF")
     lines += [".ends rigmac_dac", ""]
     return "\n".join(lines)
