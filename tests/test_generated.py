@@ -41,4 +41,14 @@ def test_dac_weights():
     text = (ROOT / "ip/rigmac_dac.sp").read_text()
     units = {bit: text.count(f"XS{bit}_") for bit in range(5)}
     assert units == {0: 2, 1: 4, 2: 8, 3: 16, 4: 32}
-    assert text.count("XSF_") == 3
+    clamp = (ROOT / "ip/rigmac_clamp.sp").read_text()
+    standing = clamp.count("VBN VSS VSS sg13_lv_nmos w=3u l=3u")
+    assert standing == 3
+    assert text.count("XSF_") == 1 + 2 * standing
+
+
+def test_dac_compensation_is_a_third_of_each_group():
+    text = (ROOT / "ip/rigmac_dac.sp").read_text()
+    for bit in range(5):
+        area = sum(2 * 3 for line in text.splitlines() if line.startswith(f"XC{bit}_"))
+        assert area * 3 == 2 ** (bit + 1) * 9
