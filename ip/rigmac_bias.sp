@@ -13,7 +13,7 @@ XCBN VBN VSS cap_cmim w=40u l=40u                   ; 2.4 pF beside 6 pF of unit
 * Cascode gate for the mirror: one unit through a narrow pMOS diode whose Vsg is the mirror cascode's
 * Vsg plus the main device's Vsd at full scale, tracking the pMOS threshold.
 XMCS VCP VBN VSS VSS sg13_lv_nmos w=3u l=3u         ; unit sink
-XMCP VCP VCP VDD VDD sg13_lv_pmos w=0.3u l=0.5u     ; Vsg near |Vt| + 0.35 V at 5 uA: mains at Vsd near 0.3 V at full scale
+XMCP VCP VCP VDD VDD sg13_lv_pmos w=0.3u l=0.8u     ; Vsg near |Vt| + 0.35 V at 5 uA: mains at Vsd near 0.3 V at full scale
 XCCP VCP VSS cap_cmim w=63u l=63u                   ; 6 pF holds VCP within 30 mV of the 0.2 pC that the cascode gates take on a full-scale step
 
 * VBP

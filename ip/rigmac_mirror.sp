@@ -6,36 +6,36 @@
 * of 0.5 ns at tt, 0.65 ns at ff_hot (mirror bench). Five instances a unit average the length mismatch.
 
 * INPUT UNIT
-XMA1 PA MI VDD VDD sg13_lv_pmos w=10u l=0.5u
-XMA2 PA MI VDD VDD sg13_lv_pmos w=10u l=0.5u
-XMA3 PA MI VDD VDD sg13_lv_pmos w=10u l=0.5u
-XMA4 PA MI VDD VDD sg13_lv_pmos w=10u l=0.5u
-XMA5 PA MI VDD VDD sg13_lv_pmos w=10u l=0.5u
-XCA1 MI VCP PA VDD sg13_lv_pmos w=10u l=0.5u        ; cascodes sized as the mains, Vsd of the mains about 0.3 V
-XCA2 MI VCP PA VDD sg13_lv_pmos w=10u l=0.5u
-XCA3 MI VCP PA VDD sg13_lv_pmos w=10u l=0.5u
-XCA4 MI VCP PA VDD sg13_lv_pmos w=10u l=0.5u
-XCA5 MI VCP PA VDD sg13_lv_pmos w=10u l=0.5u
+XMA1 PA MI VDD VDD sg13_lv_pmos w=6u l=0.6u
+XMA2 PA MI VDD VDD sg13_lv_pmos w=6u l=0.6u
+XMA3 PA MI VDD VDD sg13_lv_pmos w=6u l=0.6u
+XMA4 PA MI VDD VDD sg13_lv_pmos w=6u l=0.6u
+XMA5 PA MI VDD VDD sg13_lv_pmos w=6u l=0.6u
+XCA1 MI VCP PA VDD sg13_lv_pmos w=6u l=0.6u        ; cascodes sized as the mains, Vsd of the mains about 0.3 V
+XCA2 MI VCP PA VDD sg13_lv_pmos w=6u l=0.6u
+XCA3 MI VCP PA VDD sg13_lv_pmos w=6u l=0.6u
+XCA4 MI VCP PA VDD sg13_lv_pmos w=6u l=0.6u
+XCA5 MI VCP PA VDD sg13_lv_pmos w=6u l=0.6u
 
 * OUTPUT UNITS
-XMB1 PB MI VDD VDD sg13_lv_pmos w=10u l=0.5u
-XMB2 PB MI VDD VDD sg13_lv_pmos w=10u l=0.5u
-XMB3 PB MI VDD VDD sg13_lv_pmos w=10u l=0.5u
-XMB4 PB MI VDD VDD sg13_lv_pmos w=10u l=0.5u
-XMB5 PB MI VDD VDD sg13_lv_pmos w=10u l=0.5u
-XMC1 PB MI VDD VDD sg13_lv_pmos w=10u l=0.5u
-XMC2 PB MI VDD VDD sg13_lv_pmos w=10u l=0.5u
-XMC3 PB MI VDD VDD sg13_lv_pmos w=10u l=0.5u
-XMC4 PB MI VDD VDD sg13_lv_pmos w=10u l=0.5u
-XMC5 PB MI VDD VDD sg13_lv_pmos w=10u l=0.5u
-XCB1 X VCP PB VDD sg13_lv_pmos w=10u l=0.5u         ; keeps X's swing off PB and MI
-XCB2 X VCP PB VDD sg13_lv_pmos w=10u l=0.5u
-XCB3 X VCP PB VDD sg13_lv_pmos w=10u l=0.5u
-XCB4 X VCP PB VDD sg13_lv_pmos w=10u l=0.5u
-XCB5 X VCP PB VDD sg13_lv_pmos w=10u l=0.5u
-XCC1 X VCP PB VDD sg13_lv_pmos w=10u l=0.5u
-XCC2 X VCP PB VDD sg13_lv_pmos w=10u l=0.5u
-XCC3 X VCP PB VDD sg13_lv_pmos w=10u l=0.5u
-XCC4 X VCP PB VDD sg13_lv_pmos w=10u l=0.5u
-XCC5 X VCP PB VDD sg13_lv_pmos w=10u l=0.5u
+XMB1 PB MI VDD VDD sg13_lv_pmos w=6u l=0.6u
+XMB2 PB MI VDD VDD sg13_lv_pmos w=6u l=0.6u
+XMB3 PB MI VDD VDD sg13_lv_pmos w=6u l=0.6u
+XMB4 PB MI VDD VDD sg13_lv_pmos w=6u l=0.6u
+XMB5 PB MI VDD VDD sg13_lv_pmos w=6u l=0.6u
+XMC1 PB MI VDD VDD sg13_lv_pmos w=6u l=0.6u
+XMC2 PB MI VDD VDD sg13_lv_pmos w=6u l=0.6u
+XMC3 PB MI VDD VDD sg13_lv_pmos w=6u l=0.6u
+XMC4 PB MI VDD VDD sg13_lv_pmos w=6u l=0.6u
+XMC5 PB MI VDD VDD sg13_lv_pmos w=6u l=0.6u
+XCB1 X VCP PB VDD sg13_lv_pmos w=6u l=0.6u         ; keeps X's swing off PB and MI
+XCB2 X VCP PB VDD sg13_lv_pmos w=6u l=0.6u
+XCB3 X VCP PB VDD sg13_lv_pmos w=6u l=0.6u
+XCB4 X VCP PB VDD sg13_lv_pmos w=6u l=0.6u
+XCB5 X VCP PB VDD sg13_lv_pmos w=6u l=0.6u
+XCC1 X VCP PB VDD sg13_lv_pmos w=6u l=0.6u
+XCC2 X VCP PB VDD sg13_lv_pmos w=6u l=0.6u
+XCC3 X VCP PB VDD sg13_lv_pmos w=6u l=0.6u
+XCC4 X VCP PB VDD sg13_lv_pmos w=6u l=0.6u
+XCC5 X VCP PB VDD sg13_lv_pmos w=6u l=0.6u
 .ends rigmac_mirror
