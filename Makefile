@@ -5,13 +5,14 @@ LIBERTY := $(KIT_CELLS)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CELL_SPICE := $(KIT_CELLS)/spice/sg13g2_stdcell.spice
 CELL_VERILOG := $(KIT_CELLS)/verilog/sg13g2_udp.v $(KIT_CELLS)/verilog/sg13g2_stdcell.v
 
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SAR_RTL := rtl/rigmac_cg.sv rtl/rigmac_sar.sv
 SAR_PORTS := CLK RST_N CMP B0 B1 B2 B3 B4 RSTX LATCH CODE0 CODE1 CODE2 CODE3 CODE4 DONE VDD VSS
 
 # abc hangs with a long TMPDIR
 export TMPDIR := /tmp
 
-.PHONY: build test column netlists cosim synth sar_rtl sar_gates clean
+.PHONY: build test column netlists cosim synth sar_rtl sar_gates layout clean
 .DELETE_ON_ERROR:
 
 # TOP
@@ -33,6 +34,12 @@ netlists:
 	python3 ip/rigmac_dac.py ip/rigmac_dac.sp
 	python3 ip/rigmac_array.py ip/rigmac_array.sp
 	python3 benches/column.py
+
+# LAYOUT
+layout: $(BUILD)/gds/rigmac_core.gds
+
+$(BUILD)/gds/rigmac_core.gds: layout/rigmac_core.py ip/rigmac_core.sp ip/rigmac_clamp.sp ip/rigmac_mirror.sp ip/rigmac_dac.sp
+	$(LAYOUT_PYTHON) layout/rigmac_core.py $@
 
 # LOGIC
 sar_rtl:
