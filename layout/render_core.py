@@ -25,9 +25,9 @@ def main():
             props.visible = False
             view.set_layer_properties(it, props)
         it.next()
-    view.zoom_fit()
-    box = view.box()
-    width = 900
+    box = view.cellview(0).cell.dbbox().enlarged(1.0, 1.0)
+    view.zoom_box(box)
+    width = 800
     view.save_image(png, width, int(width * box.height() / box.width()))
     print(f"wrote {png}: {os.path.getsize(png) // 1024} kB")
 

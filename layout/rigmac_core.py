@@ -6,6 +6,8 @@ KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
 os.environ["KLAYOUT_PATH"] = KIT
 sys.path += [os.path.join(KIT, "python"), os.path.join(KIT, "python", "pycell4klayout-api", "source", "python")]
 
+from collections import Counter  # noqa: E402
+
 import pya  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401
 
@@ -15,8 +17,8 @@ LAYERS = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwel
 WIRE = 0.30
 PITCH = 0.52
 PORTS = "SL VCLAMP X VBN VCP VBP B0 B1 B2 B3 B4 VGO VG VDD VSS".split()
-BUSES = PORTS + ["MI"]
-BUS_X = {net: 0.3 + k * PITCH for k, net in enumerate(BUSES)}
+BUSES = "B0 B1 B2 B3 B4 VBP VCP VCLAMP VG VGO VDD SL VSS X VBN MI".split()
+BUS_X = {net: 0.3 + k * 0.6 for k, net in enumerate(BUSES)}
 BLOCK_X = BUS_X[BUSES[-1]] + 1.5
 
 
@@ -107,16 +109,25 @@ class Core:
 
 
 class Block:
-    """Spines (Metal2, one a net) left of the rows; tracks (Metal3) run to them; exits leave below."""
+    """Spines (Metal2, one a net) left of the rows; tracks (Metal3) run to them; exits leave below or above."""
 
-    def __init__(self, core, spines, bottom):
+    def __init__(self, core, rows, bottom, own=(), exits_above=False):
+        """rows: (kind, devices) from the bottom up; own: nets of the block's own drawing that need spines."""
         self.core = core
+        self.rows = rows
+        uses = Counter(own)
+        for kind, devices in rows:
+            uses.update({net for _, d, _, s, *_ in devices for net in (d, s)} | {"VSS" if kind == "nmos" else "VDD"})
+            uses.update({g for _, _, g, *_ in devices})
+        spines = [net for net in BUSES if net in uses] + sorted(net for net in uses if uses[net] > 1 and net not in BUSES)
         self.spines = {net: BLOCK_X + k * PITCH for k, net in enumerate(spines)}
         self.reach = {net: [] for net in spines}
         self.local = []
         self.x = BLOCK_X + len(spines) * PITCH + 0.8
         self.exit_nets = [net for net in spines if net in BUSES]
-        self.y = bottom + 0.6 + len(self.exit_nets) * PITCH + 0.4
+        self.channel = 0.6 + len(self.exit_nets) * PITCH + 0.4
+        self.exits_above = exits_above
+        self.y = bottom if exits_above else bottom + self.channel
 
     def track(self, net, y, xs):
         xs = list(xs)
@@ -137,9 +148,23 @@ class Block:
         self.core.box("m1", x - 0.15, y - 0.15, x2, y + 0.15)
         self.reach[net].append(y)
 
-    def close(self):
+    def stack(self, y):
+        """Places the block's rows upwards from y; returns the top edge."""
+        kind = None
+        for row_kind, devices in self.rows:
+            if kind is not None:
+                y += 0.6 if kind == row_kind == "nmos" else 0.7 if kind == row_kind else 1.5
+            y = self.row(row_kind, devices, y)
+            kind = row_kind
+        return y
+
+    def close(self, top):
+        """Draws the spines and the exits; returns the block's top edge."""
         for k, net in enumerate(self.exit_nets):
-            y = self.y - 0.4 - PITCH / 2 - k * PITCH
+            if self.exits_above:
+                y = top + 0.6 + PITCH / 2 + k * PITCH
+            else:
+                y = self.y - 0.4 - PITCH / 2 - k * PITCH
             self.core.via(2, self.spines[net], y)
             self.core.wire("m3", BUS_X[net], y, self.spines[net], y)
             self.core.via(3, BUS_X[net], y)
@@ -148,11 +173,13 @@ class Block:
         for net, ys in self.reach.items():
             if ys:
                 self.core.wire("m2", self.spines[net], min(ys), self.spines[net], max(ys))
+        return top + self.channel if self.exits_above else top
 
     def row(self, kind, devices, y_bottom, gap=0.6):
         """Devices in a row on a tap strip; strips go up to source/drain tracks, gates down to gate tracks.
 
-        Each device is (name, drain, gate, source, w, l, fingers). Returns the row's top edge.
+        Each device is (name, drain, gate, source, w, l, fingers). Tracks are spread as far as the fingers
+        allow, to keep coupling off X, SL and MI. Returns the row's top edge.
         """
         sd_nets, gate_nets = [], []
         for _, d, g, s, *_ in devices:
@@ -163,10 +190,12 @@ class Block:
                 gate_nets.append(g)
         height = max(w / ng for *_, w, _, ng in devices)
         tap_height = 0.5 if kind == "nmos" else 1.0
-        below = max(0.91 + (len(gate_nets) - 1) * PITCH + 0.15, 0.85 + tap_height + (0.31 if kind == "pmos" else 0.03))
+        sd_pitch = max(PITCH, min(1.0, (height - 0.5) / max(1, len(sd_nets) - 1)))
+        gate_pitch = 0.7
+        below = max(0.91 + (len(gate_nets) - 1) * gate_pitch + 0.15, 0.85 + tap_height + (0.31 if kind == "pmos" else 0.03))
         y = y_bottom + below
-        sd_y = {net: y + 0.25 + k * PITCH for k, net in enumerate(sd_nets)}
-        gate_y = {net: y - 0.91 - k * PITCH for k, net in enumerate(gate_nets)}
+        sd_y = {net: y + 0.25 + k * sd_pitch for k, net in enumerate(sd_nets)}
+        gate_y = {net: y - 0.91 - k * gate_pitch for k, net in enumerate(gate_nets)}
         reach = {net: [] for net in sd_nets + gate_nets}
 
         x = self.x
@@ -207,6 +236,7 @@ DAC_SWITCHES = [  # name, drain, gate, source, w, l, fingers
     ("XSWB4", "X", "B4", "G4", 40, 0.13, 8),
     ("XSWF", "X", "VDD", "GF", 3.75, 0.13, 1),
 ]
+DAC_PMOS = []
 DAC_ROWS, DAC_COLS = 5, 13
 DAC_PITCH = (4.0, 6.2)
 
@@ -230,15 +260,14 @@ def dac_map():
 
 
 def dac(core, bottom):
-    """Switch row, then the unit array (unit grid with a ring of dummy sources) above it."""
+    """The unit array (unit grid in a ring of dummy sources), then the switch row above it, next to the mirror."""
     nets = [net for net, _ in DAC_GROUPS]
-    block = Block(core, ["VSS", "VDD", "VBN", "X", "B0", "B1", "B2", "B3", "B4"] + nets, bottom)
-    top = block.row("nmos", DAC_SWITCHES, block.y)
-
+    rows = [("nmos", DAC_SWITCHES)] + ([("pmos", DAC_PMOS)] if DAC_PMOS else [])
+    block = Block(core, rows, bottom, own=nets * 2 + ["VBN", "VDD", "VSS"], exits_above=True)
     grid = dac_map()
     sw, sl = DAC_UNIT["switch"]
     x0 = block.x
-    y0 = top + 0.6 + 1.38
+    y0 = block.y + 1.38
     track_y = {net: 0.3 + k * PITCH for k, net in enumerate(nets)}
     for r in range(DAC_ROWS + 2):
         oy = y0 + r * DAC_PITCH[1]
@@ -274,8 +303,8 @@ def dac(core, bottom):
             for net, xs in reach.items():
                 if xs:
                     block.track(net, oy + (track_y[net] if net != "VBN" else -0.365), xs)
-    block.close()
-    return y0 + (DAC_ROWS + 1) * DAC_PITCH[1] + 3.18, grid
+    top = block.stack(y0 + (DAC_ROWS + 1) * DAC_PITCH[1] + 3.18 + 0.6)
+    return block.close(top), grid
 
 
 # CLAMP
@@ -310,13 +339,10 @@ BOOSTER_CAP = 12.0
 
 
 def clamp(core, bottom):
-    block = Block(core, ["VSS", "VDD", "VBN", "VBP", "VCLAMP", "SL", "VG", "VGO", "MI", "D1", "D2", "D5"], bottom)
-    top = block.row("nmos", PASS_ROW, block.y)
-    top = block.row("nmos", BOOSTER_NMOS, top + 0.6)
-    top = block.row("pmos", BOOSTER_PMOS, top + 1.5)
-    block.close()
+    block = Block(core, [("nmos", PASS_ROW), ("nmos", BOOSTER_NMOS), ("pmos", BOOSTER_PMOS)], bottom, own=["VGO"])
+    top = block.stack(block.y)
     booster_cap(core, block.y)
-    return top
+    return block.close(top)
 
 
 def booster_cap(core, y):
@@ -338,17 +364,15 @@ MIRROR_PATTERN = "DBABBABBABBABBABD"
 
 
 def mirror(core, bottom):
-    """Main row below, cascode row above; 1x (A) and 2x (B) units interleaved, dummies at both ends."""
+    """Cascode row below (X and MI next to the DAC's switches), main row above; 1x (A) and 2x (B) units
+    interleaved, dummies at both ends."""
     unit = (10, 0.5, 2)
     nets = {"A": ("PA", "MI", "VDD", "MI", "VCP", "PA"), "B": ("PB", "MI", "VDD", "X", "VCP", "PB"),
             "D": ("VDD",) * 6}
     main = [(k, *nets[k][:3], *unit) for k in MIRROR_PATTERN]
     cascode = [(k, *nets[k][3:], *unit) for k in MIRROR_PATTERN]
-    block = Block(core, ["VDD", "VCP", "MI", "X", "PA", "PB"], bottom)
-    top = block.row("pmos", main, block.y)
-    top = block.row("pmos", cascode, top + 0.7)
-    block.close()
-    return top
+    block = Block(core, [("pmos", cascode), ("pmos", main)], bottom)
+    return block.close(block.stack(block.y))
 
 
 # PORTS
@@ -383,7 +407,7 @@ def measure(core):
             high = mid
         else:
             low = mid
-    lines.append(("LU.b", "N+ Activ outside NWell to a substrate tie", "<= 20", f"{high:.2f}"))
+    lines.append(("LU.b", "N+ Activ outside NWell to a substrate tie", "<= 20", f"<= {high:.2f}"))
 
     rules = [("M1.e", "m1", 0.3, 1.0, 0.22), ("M1.f", "m1", 10.0, 10.0, 0.6)]
     for k in (2, 3, 4, 5):
@@ -397,10 +421,10 @@ def measure(core):
             lines.append((rule, f"{name} wider than {width:g} um, run > {run:g} um", f">= {space:g}", "no such line"))
             continue
         edges = metal.edges()
-        pairs = (edges & wide).separation_check(edges, um(max(2 * space, 1.0)), False, pya.Metrics.Projection,
-                                               None, um(run), None)
+        reach = max(4 * space, 2.0)
+        pairs = (edges & wide).separation_check(edges, um(reach), False, pya.Metrics.Projection, None, um(run), None)
         found = [pair.distance() * layout.dbu for pair in pairs.each()]
-        least = f"{min(found):.3f}" if found else f"> {max(2 * space, 1.0):g}"
+        least = f"{min(found):.3f}" if found else f"> {reach:g}"
         lines.append((rule, f"{name} wider than {width:g} um, run > {run:g} um", f">= {space:g}", least))
     return lines
 
@@ -409,8 +433,8 @@ def main():
     out = sys.argv[1] if len(sys.argv) > 1 else "build/gds/rigmac_core.gds"
     core = Core()
     top, grid = dac(core, 0.0)
-    top = clamp(core, top + 0.6)
-    mirror(core, top + 1.5)
+    top = mirror(core, top + 1.5)
+    clamp(core, top + 1.5)
     buses(core)
 
     os.makedirs(os.path.dirname(os.path.abspath(out)), exist_ok=True)

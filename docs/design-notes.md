@@ -138,3 +138,26 @@ at ff_hot went from 190 to 110 mV, but the slew stayed. The booster is class A, 
 equals its standing output current, and the power row has 0.3 uW left at tt. The fix that remains is
 a class-AB output for the booster (slew current not bound to the tail), paid for out of the logic's
 244 uW. The row `conversion_40ms` stays on the pending list with these figures, beside `settling`.
+
+## Drawing the core
+
+`layout/rigmac_core.py` draws `rigmac_core` from the kit's PCells, one instance at a time, and wires
+it on fixed tracks: Metal1 in the devices, Metal2 risers and spines, Metal3 tracks and exits, Metal4
+buses that carry the ports. The first `signoff run signoff/core.toml --only drc,lvs` failed on three
+rules and one net:
+
+- M2.d, 297 times: a stacked Via1 and Via2 with no riser leaves a 0.3 x 0.3 um Metal2 pad, under the
+  0.144 um2 minimum. Every Metal2 piece between the two vias is now at least 0.5 um long.
+- NW.b: the mirror's two pMOS rows were 0.6 um apart, so their wells left a gap under 0.62 um. The
+  rows are now 0.7 um apart.
+- TM1.b, and in LVS the MIM's top plate on a net of its own: the booster's capacitor sat where the
+  bus order had put the VSS line, while its TopMetal1 lead was drawn over the VGO line, so the lead
+  missed the plate. The MIM now sits over the bus column with its lead inside the plate.
+
+The next run was clean in DRC and matched in LVS. Its extraction put 72 fF of wiring on X and 30 fF
+on SL: X ran the whole height of the core between the DAC's switches, at the bottom, and the mirror,
+and lay 0.22 um from the mirror's PA and PB tracks along its 45 um rows. The switch row now sits
+on top of the DAC array and the mirror's cascode row faces it, each block leaving on the side that
+faces the other, and the tracks in a row spread as far as the fingers allow. The extraction (`signoff
+run signoff/core.toml --only drc,lvs,pex`) then gave 37 fF of wiring on X, 21.5 fF on SL and 53 fF on
+MI, on top of the devices' own capacitance.
