@@ -26,6 +26,11 @@ def um(value):
     return int(round(value * 1000))
 
 
+def mos_step(finger, l):
+    """Pitch of a PCell's source/drain strips."""
+    return l + (0.44 if finger < 0.3 else 0.38)
+
+
 class Core:
     def __init__(self):
         self.layout = pya.Layout()
@@ -70,12 +75,20 @@ class Core:
         self.box(layer, min(x1, x2) - h, min(y1, y2) - h, max(x1, x2) + h, max(y1, y2) + h)
 
     def mos(self, kind, x, y, w, l, ng):
-        """One PCell; returns its strip centres, finger height and poly fingers."""
+        """One PCell; returns its strip centres, contact height and poly fingers.
+
+        A finger under 0.3 um gets the PCell's dog-bone: 0.3 um contact pads and a centred channel.
+        """
+        finger = w / ng
+        narrow = finger < 0.3
         self.pcell(kind, x, y, w=f"{w:g}u", l=f"{l:g}u", ng=str(ng))
-        step = l + 0.38
-        return {"x": x, "y": y, "h": w / ng, "l": l, "ng": ng,
+        step = mos_step(finger, l)
+        offset = 0.37 if narrow else 0.34
+        middle = y + (0.15 if narrow else finger / 2)
+        return {"x": x, "y": y, "h": 0.3 if narrow else finger, "l": l,
                 "strips": [round(x + 0.15 + k * step, 3) for k in range(ng + 1)],
-                "poly": (x + 0.34, x + 0.34 + (ng - 1) * step + l), "right": x + ng * step + 0.3}
+                "poly": (x + offset, x + offset + (ng - 1) * step + l),
+                "poly_y": (middle - finger / 2 - 0.18, middle + finger / 2 + 0.18), "right": x + ng * step + 0.3}
 
     def gate(self, dev, x1=None, x2=None):
         """Poly bar below the fingers with a row of contacts; returns the M1 pad's centre."""
@@ -85,6 +98,10 @@ class Core:
             p1, p2 = mid - 0.15, mid + 0.15
         y = dev["y"]
         self.box("poly", p1, y - 0.55, p2, y - 0.18)
+        if dev["poly_y"][0] > y - 0.18:
+            for k in range(len(dev["strips"]) - 1):
+                fx = dev["poly"][0] + k * (dev["strips"][1] - dev["strips"][0])
+                self.box("poly", fx, y - 0.18, fx + dev["l"], dev["poly_y"][0])
         c1 = max(p1, x1 if x1 is not None else p1) + 0.07
         c2 = min(p2, x2 if x2 is not None else p2) - 0.07
         count = max(1, int((c2 - c1 - 0.16) / 0.36) + 1)
@@ -190,7 +207,7 @@ class Block:
                 gate_nets.append(g)
         height = max(w / ng for *_, w, _, ng in devices)
         tap_height = 0.5 if kind == "nmos" else 1.0
-        sd_pitch = max(PITCH, min(1.0, (height - 0.5) / max(1, len(sd_nets) - 1)))
+        sd_pitch = max(PITCH, min(1.0, int((height - 0.5) / max(1, len(sd_nets) - 1) * 100) / 100))
         gate_pitch = 0.7
         below = max(0.91 + (len(gate_nets) - 1) * gate_pitch + 0.15, 0.85 + tap_height + (0.31 if kind == "pmos" else 0.03))
         y = y_bottom + below
@@ -226,29 +243,51 @@ class Block:
 
 
 # DAC
-DAC_UNIT = {"source": (3.0, 3.0), "switch": (0.5, 0.13)}
-DAC_GROUPS = [("GF", 3), ("G0", 2), ("G1", 4), ("G2", 8), ("G3", 16), ("G4", 32)]
+DAC_UNIT = {"weight": (0.5, 0.13), "activation": (0.15, 0.13), "source": (3.0, 3.0)}
+DAC_GROUPS = [("GF", 7), ("G0", 2), ("G1", 4), ("G2", 8), ("G3", 16), ("G4", 32)]
 DAC_SWITCHES = [  # name, drain, gate, source, w, l, fingers
     ("XSWB0", "X", "B0", "G0", 2.5, 0.13, 1),
     ("XSWB1", "X", "B1", "G1", 5, 0.13, 1),
     ("XSWB2", "X", "B2", "G2", 10, 0.13, 2),
     ("XSWB3", "X", "B3", "G3", 20, 0.13, 4),
     ("XSWB4", "X", "B4", "G4", 40, 0.13, 8),
-    ("XSWF", "X", "VDD", "GF", 3.75, 0.13, 1),
+    ("XSWF", "X", "VDD", "GF", 8.75, 0.13, 1),
 ]
-DAC_PMOS = []
-DAC_ROWS, DAC_COLS = 5, 13
+DAC_COMPENSATION = [  # each bit's XC devices (2u/3u, all on NB) drawn as one device of their whole width
+    ("XINV0N", "NB0", "B0", "VSS", 0.25, 0.13, 1),
+    ("XINV1N", "NB1", "B1", "VSS", 0.5, 0.13, 1),
+    ("XINV2N", "NB2", "B2", "VSS", 1, 0.13, 1),
+    ("XINV3N", "NB3", "B3", "VSS", 2, 0.13, 1),
+    ("XINV4N", "NB4", "B4", "VSS", 4, 0.13, 1),
+    ("XC0", "NB0", "VBN", "NB0", 2, 3, 1),
+    ("XC1", "NB1", "VBN", "NB1", 4, 3, 1),
+    ("XC2", "NB2", "VBN", "NB2", 8, 3, 1),
+    ("XC3", "NB3", "VBN", "NB3", 16, 3, 2),
+    ("XC4", "NB4", "VBN", "NB4", 32, 3, 4),
+]
+DAC_INVERTERS = [
+    ("XINV0P", "NB0", "B0", "VDD", 0.5, 0.13, 1),
+    ("XINV1P", "NB1", "B1", "VDD", 1, 0.13, 1),
+    ("XINV2P", "NB2", "B2", "VDD", 2, 0.13, 1),
+    ("XINV3P", "NB3", "B3", "VDD", 4, 0.13, 1),
+    ("XINV4P", "NB4", "B4", "VDD", 8, 0.13, 2),
+]
+DAC_ROWS, DAC_COLS = 7, 11
 DAC_PITCH = (4.0, 6.2)
 
 
 def dac_map():
-    """Bit groups on the unit grid: point-symmetric pairs about the centre, interleaved by deficit."""
+    """Bit groups on the unit grid: point-symmetric pairs about the centre, interleaved by deficit.
+
+    The grid's spare places, the farthest from the centre, take dummy sources.
+    """
     centre = (DAC_ROWS // 2, DAC_COLS // 2)
     half = [(r, c) for r in range(DAC_ROWS) for c in range(DAC_COLS) if r * DAC_COLS + c < centre[0] * DAC_COLS + centre[1]]
     half.sort(key=lambda p: ((p[0] - centre[0]) * DAC_PITCH[1]) ** 2 + ((p[1] - centre[1]) * DAC_PITCH[0]) ** 2)
     pairs = {net: count // 2 for net, count in DAC_GROUPS}
+    half = half[:sum(pairs.values())]
     placed = {net: 0 for net in pairs}
-    grid = {centre: "GF"}
+    grid = {centre: next(net for net, count in DAC_GROUPS if count % 2)}
     for i, (r, c) in enumerate(half, 1):
         net = max(pairs, key=lambda n: (pairs[n] * i / len(half) - placed[n], -pairs[n]))
         placed[net] += 1
@@ -259,83 +298,116 @@ def dac_map():
     return grid
 
 
+def dac_unit(core, ox, oy, net, track_y, reach):
+    """One unit: the source below, the activation and weight switches above it; None draws a dummy source."""
+    source = core.mos("nmos", ox, oy, *DAC_UNIT["source"], 1)
+    right = source["strips"][-1]
+    core.box("m1", ox + 0.07, oy - 1.1, ox + 0.23, oy)
+    if net is None:
+        core.gate(source, ox + 0.45, ox + 3.2)
+        core.box("m1", ox + 0.07, oy - 0.495, right + 0.08, oy - 0.235)
+        core.box("m1", right - 0.08, oy - 0.495, right + 0.08, oy)
+        return
+    gx, gy = core.gate(source, ox + 0.45, ox + 3.2)
+    core.riser(gx, gy, gy, -1)
+    reach["VBN"].append(gx)
+
+    y = oy + source["h"] + 0.6
+    aw, al = DAC_UNIT["activation"]
+    ww, wl = DAC_UNIT["weight"]
+    ax = right - 0.15 - mos_step(aw, al)
+    activation = core.mos("nmos", ax, y, aw, al, 1)
+    weight = core.mos("nmos", ax - 0.24 - mos_step(ww, wl) - 0.3, y, ww, wl, 1)
+    top = y + max(activation["h"], weight["h"])
+    core.box("m1", right - 0.08, oy + source["h"], right + 0.08, y + 0.02)
+    core.box("m1", weight["strips"][1] - 0.08, y + 0.02, activation["strips"][0] + 0.08, y + min(activation["h"], weight["h"]) - 0.02)
+    bar = top + 0.18
+    for dev in (weight, activation):
+        fx = (dev["poly"][0] + dev["poly"][1]) / 2
+        if dev["poly_y"][1] < bar:
+            core.box("poly", dev["poly"][0], dev["poly_y"][1], dev["poly"][1], bar)
+        core.box("poly", fx - 0.15, bar, fx + 0.15, bar + 0.37)
+        core.box("cont", fx - 0.08, bar + 0.105, fx + 0.08, bar + 0.265)
+    ty = oy + track_y[net]
+    gx = weight["strips"][0]
+    core.box("m1", gx - 0.08, ty, gx + 0.08, y + 0.02)
+    core.riser(gx, ty, ty)
+    reach[net].append(gx)
+    return bar + 0.185
+
+
 def dac(core, bottom):
-    """The unit array (unit grid in a ring of dummy sources), then the switch row above it, next to the mirror."""
+    """The unit array (unit grid in a ring of dummy sources), then the compensation, inverter and switch
+    rows above it, the switches next to the mirror."""
     nets = [net for net, _ in DAC_GROUPS]
-    rows = [("nmos", DAC_SWITCHES)] + ([("pmos", DAC_PMOS)] if DAC_PMOS else [])
+    rows = [("nmos", DAC_COMPENSATION), ("pmos", DAC_INVERTERS), ("nmos", DAC_SWITCHES)]
     block = Block(core, rows, bottom, own=nets * 2 + ["VBN", "VDD", "VSS"], exits_above=True)
     grid = dac_map()
-    sw, sl = DAC_UNIT["switch"]
     x0 = block.x
     y0 = block.y + 1.38
     track_y = {net: 0.3 + k * PITCH for k, net in enumerate(nets)}
     for r in range(DAC_ROWS + 2):
         oy = y0 + r * DAC_PITCH[1]
         reach = {net: [] for net in nets + ["VBN"]}
+        line = None
         for c in range(DAC_COLS + 2):
-            ox = x0 + c * DAC_PITCH[0]
-            net = grid.get((r - 1, c - 1))
-            source = core.mos("nmos", ox, oy, *DAC_UNIT["source"], 1)
-            if net is None:
-                core.gate(source, ox + 0.45, ox + 3.2)
-                core.box("m1", ox + 0.07, oy - 0.495, ox + 3.61, oy - 0.235)
-                core.box("m1", ox + 3.45, oy - 0.495, ox + 3.61, oy)
-            else:
-                gx, gy = core.gate(source, ox + 0.45, ox + 3.2)
-                core.riser(gx, gy, gy, -1)
-                reach["VBN"].append(gx)
-                core.mos("nmos", ox + 2.87, oy + 3.6, sw, sl, 1)
-                weight = core.mos("nmos", ox + 1.76, oy + 3.6, sw, sl, 1)
-                core.box("m1", ox + 3.45, oy + 3.0, ox + 3.61, oy + 3.6)
-                core.box("m1", ox + 2.34, oy + 3.6, ox + 3.10, oy + 4.1)
-                for fx in (2.165, 3.275):
-                    core.box("poly", ox + fx - 0.15, oy + 4.28, ox + fx + 0.15, oy + 4.65)
-                    core.box("cont", ox + fx - 0.08, oy + 4.385, ox + fx + 0.08, oy + 4.545)
-                ty = oy + track_y[net]
-                core.box("m1", ox + 1.83, ty, ox + 1.99, oy + 3.6)
-                core.riser(weight["strips"][0], ty, ty)
-                reach[net].append(weight["strips"][0])
-            core.box("m1", ox + 0.07, oy - 1.1, ox + 0.23, oy)
+            inside = 1 <= r <= DAC_ROWS and 1 <= c <= DAC_COLS
+            line = dac_unit(core, x0 + c * DAC_PITCH[0], oy, grid.get((r - 1, c - 1)) if inside else None, track_y, reach) or line
         right = x0 + (DAC_COLS + 2) * DAC_PITCH[0] - 0.3
         block.line("VSS", core.tap("ptap1", x0, right, oy - 0.85), right)
-        if 1 <= r <= DAC_ROWS:
-            block.line("VDD", oy + 4.465, x0 + (DAC_COLS + 1) * DAC_PITCH[0])
-            for net, xs in reach.items():
-                if xs:
-                    block.track(net, oy + (track_y[net] if net != "VBN" else -0.365), xs)
+        if line is not None:
+            block.line("VDD", line, x0 + (DAC_COLS + 1) * DAC_PITCH[0])
+        for net, xs in reach.items():
+            if xs:
+                block.track(net, oy + (track_y[net] if net != "VBN" else -0.365), xs)
     top = block.stack(y0 + (DAC_ROWS + 1) * DAC_PITCH[1] + 3.18 + 0.6)
     return block.close(top), grid
 
 
 # CLAMP
 PASS_ROW = [  # name, drain, gate, source, w, l, fingers
-    ("dummy", "VSS", "VSS", "VSS", 10, 0.5, 2),
-    ("XMC1", "MI", "VG", "SL", 10, 0.5, 2),
-    ("XMC2", "MI", "VG", "SL", 10, 0.5, 2),
-    ("XMC3", "MI", "VG", "SL", 10, 0.5, 2),
-    ("XMC4", "MI", "VG", "SL", 10, 0.5, 2),
-    ("dummy", "VSS", "VSS", "VSS", 10, 0.5, 2),
-    ("XMSW", "SL", "VDD", "SS1", 0.5, 0.13, 1),
-    ("XMSA", "SS1", "VDD", "SS2", 0.5, 0.13, 1),
-    ("XMSS", "SS2", "VBN", "VSS", 3, 3, 1),
+    ("dummy", "VSS", "VSS", "VSS", 5, 0.5, 1),
+    ("XMC1", "MI", "VG", "SL", 5, 0.5, 1),
+    ("XMC2", "MI", "VG", "SL", 5, 0.5, 1),
+    ("dummy", "VSS", "VSS", "VSS", 5, 0.5, 1),
+    ("XMSW1", "SL", "VDD", "SS1_1", 0.5, 0.13, 1),
+    ("XMSA1", "SS1_1", "VDD", "SS2_1", 0.15, 0.13, 1),
+    ("XMSS1", "SS2_1", "VBN", "VSS", 3, 3, 1),
+    ("XMSW2", "SL", "VDD", "SS1_2", 0.5, 0.13, 1),
+    ("XMSA2", "SS1_2", "VDD", "SS2_2", 0.15, 0.13, 1),
+    ("XMSS2", "SS2_2", "VBN", "VSS", 3, 3, 1),
+    ("XMSW3", "SL", "VDD", "SS1_3", 0.5, 0.13, 1),
+    ("XMSA3", "SS1_3", "VDD", "SS2_3", 0.15, 0.13, 1),
+    ("XMSS3", "SS2_3", "VBN", "VSS", 3, 3, 1),
 ]
-BOOSTER_NMOS = [
-    ("XML1", "D1", "D1", "VSS", 1, 1, 1),
-    ("XML2", "D2", "D2", "VSS", 1, 1, 1),
-    ("XMN1", "D5", "D1", "VSS", 2, 1, 1),
-    ("XMN2", "VGO", "D2", "VSS", 2, 1, 1),
+BOOSTER_NMOS = [  # load, copy and rectifier pairs side by side
+    ("XML1", "D1", "D1", "VSS", 1.5, 0.3, 1),
+    ("XML2", "D2", "D2", "VSS", 1.5, 0.3, 1),
+    ("XMN1", "D5", "D1", "VSS", 3, 0.3, 1),
+    ("XMN2", "VGO", "D2", "VSS", 3, 0.3, 1),
+    ("XMA1", "E1", "D1", "VSS", 0.9, 0.3, 1),
+    ("XMA2", "E2", "D2", "VSS", 0.9, 0.3, 1),
+    ("XMN3", "D6", "D2", "VSS", 0.75, 0.3, 1),
 ]
-BOOSTER_PMOS = [  # the input pair split in halves, ABBA about the row's centre
+BOOSTER_PMOS = [  # tails about the input pair's halves (ABBA), the pull-up pair, the adaptive tail's sides
     ("XMT1", "TS", "VBP", "VDD", 2, 1, 1),
-    ("XMI1", "D1", "SL", "TS", 2, 0.5, 1),
-    ("XMI2", "D2", "VCLAMP", "TS", 2, 0.5, 1),
-    ("XMI2", "D2", "VCLAMP", "TS", 2, 0.5, 1),
-    ("XMI1", "D1", "SL", "TS", 2, 0.5, 1),
+    ("XMI1", "D1", "SL", "TS", 3, 0.3, 1),
+    ("XMI2", "D2", "VCLAMP", "TS", 3, 0.3, 1),
     ("XMT2", "TS", "VBP", "VDD", 2, 1, 1),
-    ("XMP1", "D5", "D5", "VDD", 4, 1, 2),
-    ("XMP2", "VGO", "D5", "VDD", 4, 1, 2),
+    ("XMI2", "D2", "VCLAMP", "TS", 3, 0.3, 1),
+    ("XMI1", "D1", "SL", "TS", 3, 0.3, 1),
+    ("XMT3", "TS", "VBP", "VDD", 2, 1, 1),
+    ("XMP1", "D5", "D5", "VDD", 6, 0.3, 2),
+    ("XMP2", "VGO", "D5", "VDD", 6, 0.3, 2),
+    ("XMU1", "TS", "E1", "VDD", 1.875, 0.3, 1),
+    ("XME1", "E1", "E1", "VDD", 1.5, 0.3, 1),
+    ("XMB1", "E1", "D6", "VDD", 1.5, 0.3, 1),
+    ("XMP6", "D6", "D6", "VDD", 1.5, 0.3, 1),
+    ("XMB2", "E2", "D5", "VDD", 1.5, 0.3, 1),
+    ("XME2", "E2", "E2", "VDD", 1.5, 0.3, 1),
+    ("XMU2", "TS", "E2", "VDD", 1.875, 0.3, 1),
 ]
-BOOSTER_CAP = 12.0
+BOOSTER_CAP = 10.0
 
 
 def clamp(core, bottom):
@@ -441,9 +513,9 @@ def main():
     core.layout.write(out)
     box = core.top.dbbox()
     print(f"wrote {out}: {box.width():.1f} x {box.height():.1f} um")
-    print("DAC groups (row by row, top first; GF fixed and cancelling, G0..G4 bits 0..4, dummies not shown):")
+    print("DAC groups (row by row, top first; GF fixed and cancelling, G0..G4 bits 0..4, . a dummy source, the ring not shown):")
     for r in reversed(range(DAC_ROWS)):
-        print("  " + " ".join(f"{grid[(r, c)][1]}" for c in range(DAC_COLS)))
+        print("  " + " ".join(grid.get((r, c), "G.")[1] for c in range(DAC_COLS)))
     print(f"{'rule':8} {'what':44} {'rule value':>10} {'layout':>12}")
     for rule, what, limit, value in measure(core):
         print(f"{rule:8} {what:44} {limit:>10} {value:>12}")

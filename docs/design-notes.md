@@ -161,3 +161,23 @@ on top of the DAC array and the mirror's cascode row faces it, each block leavin
 faces the other, and the tracks in a row spread as far as the fingers allow. The extraction (`signoff
 run signoff/core.toml --only drc,lvs,pex`) then gave 37 fF of wiring on X, 21.5 fF on SL and 53 fF on
 MI, on top of the devices' own capacitance.
+
+The core was redrawn for the smaller pass device, the adaptive-tail booster, the three standing units
+and the DAC's inverters and compensation gates. Two things needed care:
+
+- The 0.15 um activation switches and the 0.25 um inverter pull-down are under the PCell's 0.3 um
+  contact width, so it draws them as dog-bones: 0.3 um contact pads, a 0.57 um strip pitch and a
+  finger that stops 0.075 um short of the gate bar. The script now takes these from the finger
+  width. The first redraw failed five off-grid rules: spreading nine tracks over a 5 um finger gave a
+  0.5625 um pitch, so the pitch is now rounded down to 10 nm.
+- Each bit's compensation devices have their source and drain on one net, NB; each bit's set is
+  drawn as one device of the set's whole width in 8 um fingers, which LVS merges with the
+  schematic's parallel 2/3 um devices.
+
+The DAC grid is now 7 x 11 (69 units, the 8 places farthest from the centre hold dummy sources) inside
+the ring. `signoff run signoff/core.toml` then passed: DRC clean, LVS with 317 devices and 15 ports
+matched, 1020 fF of wiring (41.5 fF on X, 27 fF on SL, 51 fF on MI), and sl_excursion_core on the
+extracted core from 6.9 mV (sf_cold) to 11.1 mV (fs_hot) against 15 mV. The schematic reads 8.05 mV
+at tt and 11.21 mV at fs_hot (`signoff sim signoff/rigmac.toml transfer`), against 7.95 and 11.08 mV
+extracted, so the rise from the first drawn core's 3.9 to 5.5 mV comes from the new clamp, not from
+the layout.
