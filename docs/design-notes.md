@@ -179,5 +179,7 @@ the ring. `signoff run signoff/core.toml` then passed: DRC clean, LVS with 317 d
 matched, 1020 fF of wiring (41.5 fF on X, 27 fF on SL, 51 fF on MI), and sl_excursion_core on the
 extracted core from 6.9 mV (sf_cold) to 11.1 mV (fs_hot) against 15 mV. The schematic reads 8.05 mV
 at tt and 11.21 mV at fs_hot (`signoff sim signoff/rigmac.toml transfer`), against 7.95 and 11.08 mV
-extracted, so the rise from the first drawn core's 3.9 to 5.5 mV comes from the new clamp, not from
-the layout.
+extracted, so the rise from the first drawn core's 3.2 to 5.5 mV comes from the new clamp, not from
+the layout. (Those first figures came from `signoff sim signoff/core.toml transfer` at each corner,
+read by `python3 -m meas.transfer` from the run's transfer.txt, since the deck then still stopped at
+its device-parameter lines on the extracted netlist.)
