@@ -1,19 +1,30 @@
-rigmac mirror: the 1 : 2 mirror alone at N = 16, its ratio error and its time constant
-.include ../ip/rigmac_mirror.sp
+rigmac mirror: the core's 1 : 2 mirror at N = 16, its ratio error and its time constant
 .include lib/supplies.sp
 
-* The bias gives VCP as in the column; the mirror's input carries 17 units (N = 16 and the standing
-* unit) from an ideal current source, and its output is held at VCMP through a 0 V probe.
+* The core is driven at SL by an ideal current in place of the cells, so the clamp passes it to the
+* mirror; X is held at VCMP through a 0 V probe. The ratio is taken between 0 and 16 units, which
+* leaves out the standing units and the DAC's fixed ones.
 XBIAS iref vclamp vbn vcp vbp vkp vdd 0 rigmac_bias
-XMIRROR mi x vcp vdd rigmac_mirror
-IIN mi 0 dc 85u ac 1
+XCORE sl vclamp x vbn vcp vbp b0 b1 b2 b3 b4 vg vg vdd 0 rigmac_core
+ISL sl 0 dc 80u ac 1
 VX x 0 0.25
+VB0 b0 0 0
+VB1 b1 0 0
+VB2 b2 0 0
+VB3 b3 0 0
+VB4 b4 0 0
 
 .control
 op
-* i(vx) is the current into the probe's + node: the mirror's output flows out of it, so it is positive
-let ratio_err = (i(vx) / (2 * 85e-6) - 1) * 100
+let ifull = i(vx)
+set ifull = "$&ifull"
+alter ISL dc = 0
+op
+let iempty = i(vx)
+* i(vx) is the current into the probe's + node: the mirror's output flows out of it
+let ratio_err = (($ifull - iempty) / (2 * 80e-6) - 1) * 100
 echo "ratio_err_pct = $&ratio_err"
+alter ISL dc = 80u
 ac dec 50 1meg 100g
 let gain = mag(i(vx))
 let g3 = gain[0] / sqrt(2)

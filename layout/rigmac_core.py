@@ -438,7 +438,7 @@ MIRROR_PATTERN = "DBABBABBABBABBABD"
 def mirror(core, bottom):
     """Cascode row below (X and MI next to the DAC's switches), main row above; 1x (A) and 2x (B) units
     interleaved, dummies at both ends."""
-    unit = (10, 0.5, 2)
+    unit = (6, 0.6, 2)
     nets = {"A": ("PA", "MI", "VDD", "MI", "VCP", "PA"), "B": ("PB", "MI", "VDD", "X", "VCP", "PB"),
             "D": ("VDD",) * 6}
     main = [(k, *nets[k][:3], *unit) for k in MIRROR_PATTERN]
