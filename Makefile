@@ -16,10 +16,11 @@ export TMPDIR := /tmp
 .DELETE_ON_ERROR:
 
 # TOP
-build: cosim synth
+build: cosim synth layout
 
 test: build
 	python3 -m pytest -q tests
+	signoff run signoff/core.toml
 	signoff run signoff/rigmac.toml
 	@echo "signoff/pending:"
 	@cat signoff/pending

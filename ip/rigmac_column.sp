@@ -23,7 +23,7 @@ XDL LATCH LATCHI VDD VSS sg13g2_buf_2 ; the evaluate latch's NOR inputs, a sharp
 
 * WIRE LOADS
 cw_sl SL VSS 20f       ; array to clamp
-cw_x X VSS 10f         ; mirror and DAC to comparator
+cw_x X VSS 5f          ; core to comparator
 cw_xr XR VSS 10f       ; its matched dummy route
 cw_vbn VBN VSS 30f     ; bias to array and DAC
 cw_b0 B0 VSS 5f       ; logic to the block, estimated route
