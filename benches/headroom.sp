@@ -11,7 +11,7 @@ rigmac headroom: saturation margins of the clamp, mirror and DAC devices at N = 
 XBIAS iref vclamp vbn vcp vbp vkp vdd 0 rigmac_bias
 * The core's blocks are instantiated one by one, so this deck keeps reading device parameters of the
 * schematic when the configuration simulates the extracted core.
-XCLAMP sl mi vclamp vbn vbp vg vg vdd 0 rigmac_clamp
+XCLAMP sl mi vclamp vbn vbp vg vg ff vdd 0 rigmac_clamp
 XMIRROR mi x vcp vdd rigmac_mirror
 XDAC x b0 b1 b2 b3 b4 vbn vdd 0 rigmac_dac
 

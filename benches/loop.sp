@@ -11,7 +11,7 @@ rigmac loop: Tian probe between the booster output and the clamp gate, N = 0 and
 * BLOCKS
 * The core's booster output and pass gates are separate ports, so the probe breaks the loop between them.
 XBIAS iref vclamp vbn vcp vbp vkp vdd 0 rigmac_bias
-XCORE sl vclamp x vbn vcp vbp b0 b1 b2 b3 b4 vgo vg vdd 0 rigmac_core
+XCORE sl vclamp x vbn vcp vbp b0 b1 b2 b3 b4 vgo vg ff vdd 0 rigmac_core
 cw_sl sl 0 20f
 VX x 0 0.25
 

@@ -5,7 +5,7 @@ rigmac mirror: the core's 1 : 2 mirror at N = 16, its ratio error and its time c
 * mirror; X is held at VCMP through a 0 V probe. The ratio is taken between 0 and 16 units, which
 * leaves out the standing units and the DAC's fixed ones.
 XBIAS iref vclamp vbn vcp vbp vkp vdd 0 rigmac_bias
-XCORE sl vclamp x vbn vcp vbp b0 b1 b2 b3 b4 vg vg vdd 0 rigmac_core
+XCORE sl vclamp x vbn vcp vbp b0 b1 b2 b3 b4 vg vg ff vdd 0 rigmac_core
 ISL sl 0 dc 80u ac 1
 VX x 0 0.25
 VB0 b0 0 0

@@ -9,7 +9,7 @@ rigmac mismatch: input-referred error at threshold 16.5 (N = 16, code 16), one s
 
 * COLUMN AT N = 16, CODE 16
 XBIAS iref vclamp vbn vcp vbp vkp vdd 0 rigmac_bias
-XCORE sl vclamp x vbn vcp vbp b0 b1 b2 b3 b4 vg vg vdd 0 rigmac_core
+XCORE sl vclamp x vbn vcp vbp b0 b1 b2 b3 b4 vg vg ff vdd 0 rigmac_core
 XCMP x xr vcmp rstx latch cmp vdd 0 rigmac_cmp
 XCMPBUF cmp_l cmp vdd 0 sg13g2_buf_1
 cw_sl sl 0 20f

@@ -8,7 +8,7 @@ rigmac noise: output current noise at X, N = 16 and code 16 (threshold 16.5)
 .param nact=16
 
 XBIAS iref vclamp vbn vcp vbp vkp vdd 0 rigmac_bias
-XCORE sl vclamp x vbn vcp vbp b0 b1 b2 b3 b4 vg vg vdd 0 rigmac_core
+XCORE sl vclamp x vbn vcp vbp b0 b1 b2 b3 b4 vg vg ff vdd 0 rigmac_core
 cw_sl sl 0 20f
 XIB0 b0 0 vdd 0 sg13g2_buf_1
 XIB1 b1 0 vdd 0 sg13g2_buf_1

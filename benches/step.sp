@@ -6,7 +6,7 @@ rigmac step: summed current at X and SL after 0-to-16 and 16-to-0 activation ste
 .include lib/code_zero.sp
 
 XBIAS iref vclamp vbn vcp vbp vkp vdd 0 rigmac_bias
-XCORE sl vclamp x vbn vcp vbp b0 b1 b2 b3 b4 vg vg vdd 0 rigmac_core
+XCORE sl vclamp x vbn vcp vbp b0 b1 b2 b3 b4 vg vg ff vdd 0 rigmac_core
 cw_sl sl 0 20f
 
 * X HELD AT VCMP THROUGH A 0 V PROBE

@@ -6,7 +6,7 @@ rigmac transfer: summed current and SL against the count, X held at VCMP
 
 * BLOCKS
 XBIAS iref vclamp vbn vcp vbp vkp vdd 0 rigmac_bias
-XCORE sl vclamp x vbn vcp vbp b0 b1 b2 b3 b4 vg vg vdd 0 rigmac_core
+XCORE sl vclamp x vbn vcp vbp b0 b1 b2 b3 b4 vg vg ff vdd 0 rigmac_core
 
 * X HELD AT VCMP THROUGH A 0 V PROBE
 * The probe reads the mirror current less the seven always-on DAC units, which the control adds back.

@@ -6,7 +6,7 @@ rigmac vbn: VBN's step and the error at X when DAC groups switch, N = 16, X held
 
 * BLOCKS
 XBIAS iref vclamp vbn vcp vbp vkp vdd 0 rigmac_bias
-XCORE sl vclamp x vbn vcp vbp b0 b1 b2 b3 b4 vg vg vdd 0 rigmac_core
+XCORE sl vclamp x vbn vcp vbp b0 b1 b2 b3 b4 vg vg ff vdd 0 rigmac_core
 
 * X HELD AT VCMP THROUGH A 0 V PROBE
 VX x 0 0.25

@@ -21,8 +21,8 @@ def netlist():
     ]
 
     ports = ["SL"] + [f"WL{i}" for i in ROWS] + ["BL", "BLB"] + [f"ACT{i}" for i in ROWS]
-    lines += [f".subckt rigmac_array {' '.join(ports)} VBN VKP VDD VSS", "", "* CELLS"]
-    lines += [f"XC{i} SL WL{i} BL BLB ACT{i} VBN VKP VDD VSS rigmac_cell" for i in ROWS]
+    lines += [f".subckt rigmac_array {' '.join(ports)} VBN VKP FF VDD VSS", "", "* CELLS"]
+    lines += [f"XC{i} SL WL{i} BL BLB ACT{i} VBN VKP FF VDD VSS rigmac_cell" for i in ROWS]
     lines += ["", "* OTHER COLUMNS ON THE ACTIVATION LINES"]
     lines += [f"XL{i} ACT{i} VDD VSS rigmac_actload" for i in ROWS]
     lines += [
@@ -34,6 +34,7 @@ def netlist():
         "cw_blb BLB VSS 12f",
         "cw_vbn VBN VSS 15f",
         "cw_vkp VKP VSS 15f",
+        "cw_ff FF VSS 15f",
     ]
     lines += [f"cw_act{i} ACT{i} VSS 40f" for i in ROWS]
     lines += [f"cw_wl{i} WL{i} VSS 40f" for i in ROWS]

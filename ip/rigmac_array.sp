@@ -8,25 +8,25 @@ XN VSS ACT VSS VSS sg13_lv_nmos w=2.25u l=0.13u ng=15
 XP VDD ACT VDD VDD sg13_lv_pmos w=2.25u l=0.13u ng=15
 .ends rigmac_actload
 
-.subckt rigmac_array SL WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 BL BLB ACT0 ACT1 ACT2 ACT3 ACT4 ACT5 ACT6 ACT7 ACT8 ACT9 ACT10 ACT11 ACT12 ACT13 ACT14 ACT15 VBN VKP VDD VSS
+.subckt rigmac_array SL WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 BL BLB ACT0 ACT1 ACT2 ACT3 ACT4 ACT5 ACT6 ACT7 ACT8 ACT9 ACT10 ACT11 ACT12 ACT13 ACT14 ACT15 VBN VKP FF VDD VSS
 
 * CELLS
-XC0 SL WL0 BL BLB ACT0 VBN VKP VDD VSS rigmac_cell
-XC1 SL WL1 BL BLB ACT1 VBN VKP VDD VSS rigmac_cell
-XC2 SL WL2 BL BLB ACT2 VBN VKP VDD VSS rigmac_cell
-XC3 SL WL3 BL BLB ACT3 VBN VKP VDD VSS rigmac_cell
-XC4 SL WL4 BL BLB ACT4 VBN VKP VDD VSS rigmac_cell
-XC5 SL WL5 BL BLB ACT5 VBN VKP VDD VSS rigmac_cell
-XC6 SL WL6 BL BLB ACT6 VBN VKP VDD VSS rigmac_cell
-XC7 SL WL7 BL BLB ACT7 VBN VKP VDD VSS rigmac_cell
-XC8 SL WL8 BL BLB ACT8 VBN VKP VDD VSS rigmac_cell
-XC9 SL WL9 BL BLB ACT9 VBN VKP VDD VSS rigmac_cell
-XC10 SL WL10 BL BLB ACT10 VBN VKP VDD VSS rigmac_cell
-XC11 SL WL11 BL BLB ACT11 VBN VKP VDD VSS rigmac_cell
-XC12 SL WL12 BL BLB ACT12 VBN VKP VDD VSS rigmac_cell
-XC13 SL WL13 BL BLB ACT13 VBN VKP VDD VSS rigmac_cell
-XC14 SL WL14 BL BLB ACT14 VBN VKP VDD VSS rigmac_cell
-XC15 SL WL15 BL BLB ACT15 VBN VKP VDD VSS rigmac_cell
+XC0 SL WL0 BL BLB ACT0 VBN VKP FF VDD VSS rigmac_cell
+XC1 SL WL1 BL BLB ACT1 VBN VKP FF VDD VSS rigmac_cell
+XC2 SL WL2 BL BLB ACT2 VBN VKP FF VDD VSS rigmac_cell
+XC3 SL WL3 BL BLB ACT3 VBN VKP FF VDD VSS rigmac_cell
+XC4 SL WL4 BL BLB ACT4 VBN VKP FF VDD VSS rigmac_cell
+XC5 SL WL5 BL BLB ACT5 VBN VKP FF VDD VSS rigmac_cell
+XC6 SL WL6 BL BLB ACT6 VBN VKP FF VDD VSS rigmac_cell
+XC7 SL WL7 BL BLB ACT7 VBN VKP FF VDD VSS rigmac_cell
+XC8 SL WL8 BL BLB ACT8 VBN VKP FF VDD VSS rigmac_cell
+XC9 SL WL9 BL BLB ACT9 VBN VKP FF VDD VSS rigmac_cell
+XC10 SL WL10 BL BLB ACT10 VBN VKP FF VDD VSS rigmac_cell
+XC11 SL WL11 BL BLB ACT11 VBN VKP FF VDD VSS rigmac_cell
+XC12 SL WL12 BL BLB ACT12 VBN VKP FF VDD VSS rigmac_cell
+XC13 SL WL13 BL BLB ACT13 VBN VKP FF VDD VSS rigmac_cell
+XC14 SL WL14 BL BLB ACT14 VBN VKP FF VDD VSS rigmac_cell
+XC15 SL WL15 BL BLB ACT15 VBN VKP FF VDD VSS rigmac_cell
 
 * OTHER COLUMNS ON THE ACTIVATION LINES
 XL0 ACT0 VDD VSS rigmac_actload
@@ -53,6 +53,7 @@ cw_bl BL VSS 12f
 cw_blb BLB VSS 12f
 cw_vbn VBN VSS 15f
 cw_vkp VKP VSS 15f
+cw_ff FF VSS 15f
 cw_act0 ACT0 VSS 40f
 cw_act1 ACT1 VSS 40f
 cw_act2 ACT2 VSS 40f

@@ -1,5 +1,5 @@
 * 6T cell with a current read port
-.subckt rigmac_cell SL WL BL BLB ACT VBN VKP VDD VSS
+.subckt rigmac_cell SL WL BL BLB ACT VBN VKP FF VDD VSS
 
 * STORAGE
 XMPU1 Q QB VDD VDD sg13_lv_pmos w=0.15u l=0.13u   ; minimum pull-up, loses to the access device on write
@@ -21,4 +21,10 @@ XMS RD VBN VSS VSS sg13_lv_nmos w=3u l=3u         ; unit source: 9 um2 for 1.3 %
 XMKA RK ACT VDD VDD sg13_lv_pmos w=0.15u l=0.13u  ; on while ACT is low, minimum: RK empties through the follower in under 0.2 ns
 XMKQ RK Q VDD VDD sg13_lv_pmos w=0.15u l=0.13u    ; on while the weight is 0
 XMKF RK VKP RD VSS sg13_lv_nmos w=1u l=0.3u       ; keeper follower, Vgs near 0.65 V at ss_cold so VKP stays 0.15 V under VDD
+
+* FEEDFORWARD
+* RK falls by about 0.9 V exactly when the cell starts to count and rises when it stops. Its charge
+* on the FF line kicks the booster's pull-up mirror, so VG starts to move with the cells' current
+* instead of after SL has dipped.
+XCF RK FF cap_cmim w=1u l=1u                      ; about 2 fF: sixteen cells move VG most of its swing from 0 to 16
 .ends rigmac_cell

@@ -5,7 +5,7 @@
 * compared with the other's; a surplus of either adds up to three times itself to the tail, so a large
 * step at SL drives OUT with several times the standing current. At balance the two rectifiers carry
 * 0.5 uA each and the tail is the plain 10 uA.
-.subckt rigmac_booster INP INN OUT VBP VDD VSS
+.subckt rigmac_booster INP INN OUT KICK VBP VDD VSS
 XMT1 TS VBP VDD VDD sg13_lv_pmos w=2u l=1u          ; tail, two copies of the 5 uA reference
 XMT2 TS VBP VDD VDD sg13_lv_pmos w=2u l=1u          ; copy of XMT1
 XMT3 TS VBP VDD VDD sg13_lv_pmos w=2u l=1u          ; copy of XMT1
@@ -13,9 +13,9 @@ XMI1 D1 INN TS VDD sg13_lv_pmos w=6u l=0.3u         ; inverting input at SL; its
 XMI2 D2 INP TS VDD sg13_lv_pmos w=6u l=0.3u         ; copy of XMI1
 XML1 D1 D1 VSS VSS sg13_lv_nmos w=1.5u l=0.3u         ; diode loads
 XML2 D2 D2 VSS VSS sg13_lv_nmos w=1.5u l=0.3u         ; copy of XML1
-XMN1 D5 D1 VSS VSS sg13_lv_nmos w=3u l=0.3u         ; copies at 2x
-XMP1 D5 D5 VDD VDD sg13_lv_pmos w=6u l=0.3u         ; diode of the pull-up mirror
-XMP2 OUT D5 VDD VDD sg13_lv_pmos w=6u l=0.3u        ; pulls OUT up when INN falls
+XMN1 KICK D1 VSS VSS sg13_lv_nmos w=3u l=0.3u         ; copies at 2x
+XMP1 KICK KICK VDD VDD sg13_lv_pmos w=6u l=0.3u         ; diode of the pull-up mirror
+XMP2 OUT KICK VDD VDD sg13_lv_pmos w=6u l=0.3u        ; pulls OUT up when INN falls
 XMN2 OUT D2 VSS VSS sg13_lv_nmos w=3u l=0.3u        ; pulls OUT down when INP falls
 XCC OUT VSS cap_cmim w=10u l=10u                    ; 0.15 pF dominant pole
 
@@ -29,7 +29,7 @@ XMB1 E1 D6 VDD VDD sg13_lv_pmos w=1.5u l=0.3u         ; I2 / 2
 XME1 E1 E1 VDD VDD sg13_lv_pmos w=1.5u l=0.3u         ; takes the surplus
 XMU1 TS E1 VDD VDD sg13_lv_pmos w=1.875u l=0.3u      ; adds 1.25 times it to the tail
 XMA2 E2 D2 VSS VSS sg13_lv_nmos w=0.9u l=0.3u       ; 0.6 I2
-XMB2 E2 D5 VDD VDD sg13_lv_pmos w=1.5u l=0.3u         ; I1 / 2, from the pull-up mirror at 2 I1
+XMB2 E2 KICK VDD VDD sg13_lv_pmos w=1.5u l=0.3u         ; I1 / 2, from the pull-up mirror at 2 I1
 XME2 E2 E2 VDD VDD sg13_lv_pmos w=1.5u l=0.3u
 XMU2 TS E2 VDD VDD sg13_lv_pmos w=1.875u l=0.3u
 .ends rigmac_booster
@@ -51,7 +51,7 @@ XMSA3 SS1_3 VDD SS2_3 VSS sg13_lv_nmos w=0.15u l=0.13u
 XMSS3 SS2_3 VBN VSS VSS sg13_lv_nmos w=3u l=3u
 .ends rigmac_clamp_pass
 
-.subckt rigmac_clamp SL MI VCLAMP VBN VBP VGO VG VDD VSS
-XBOOST VCLAMP SL VGO VBP VDD VSS rigmac_booster
+.subckt rigmac_clamp SL MI VCLAMP VBN VBP VGO VG FF VDD VSS
+XBOOST VCLAMP SL VGO FF VBP VDD VSS rigmac_booster
 XPASS MI VG SL VBN VDD VSS rigmac_clamp_pass
 .ends rigmac_clamp

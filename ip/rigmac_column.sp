@@ -8,8 +8,8 @@
 * ANALOG BLOCKS
 XBIAS IREF VCLAMP VBN VCP VBP VKP VDD VSS rigmac_bias
 XARRAY SL WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 BL BLB
-+ ACT0 ACT1 ACT2 ACT3 ACT4 ACT5 ACT6 ACT7 ACT8 ACT9 ACT10 ACT11 ACT12 ACT13 ACT14 ACT15 VBN VKP VDD VSS rigmac_array
-XCORE SL VCLAMP X VBN VCP VBP B0 B1 B2 B3 B4 VG VG VDD VSS rigmac_core
++ ACT0 ACT1 ACT2 ACT3 ACT4 ACT5 ACT6 ACT7 ACT8 ACT9 ACT10 ACT11 ACT12 ACT13 ACT14 ACT15 VBN VKP FF VDD VSS rigmac_array
+XCORE SL VCLAMP X VBN VCP VBP B0 B1 B2 B3 B4 VG VG FF VDD VSS rigmac_core
 XCMP X XR VCMP RSTX LATCH CMP VDD VSS rigmac_cmp
 
 * LOGIC TO ANALOG DRIVERS

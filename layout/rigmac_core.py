@@ -16,8 +16,8 @@ LAYERS = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwel
           "m4": (50, 0), "v4": (66, 0), "m5": (67, 0), "tv1": (125, 0), "tm1": (126, 0), "tm2": (134, 0)}
 WIRE = 0.30
 PITCH = 0.52
-PORTS = "SL VCLAMP X VBN VCP VBP B0 B1 B2 B3 B4 VGO VG VDD VSS".split()
-BUSES = "B0 B1 B2 B3 B4 VBP VCP VCLAMP VG VGO VDD SL VSS X VBN MI".split()
+PORTS = "SL VCLAMP X VBN VCP VBP B0 B1 B2 B3 B4 VGO VG FF VDD VSS".split()
+BUSES = "B0 B1 B2 B3 B4 VBP VCP VCLAMP VG VGO FF VDD SL VSS X VBN MI".split()
 BUS_X = {net: 0.3 + k * 0.6 for k, net in enumerate(BUSES)}
 BLOCK_X = BUS_X[BUSES[-1]] + 1.5
 
@@ -383,7 +383,7 @@ PASS_ROW = [  # name, drain, gate, source, w, l, fingers
 BOOSTER_NMOS = [  # load, copy and rectifier pairs side by side
     ("XML1", "D1", "D1", "VSS", 1.5, 0.3, 1),
     ("XML2", "D2", "D2", "VSS", 1.5, 0.3, 1),
-    ("XMN1", "D5", "D1", "VSS", 3, 0.3, 1),
+    ("XMN1", "FF", "D1", "VSS", 3, 0.3, 1),
     ("XMN2", "VGO", "D2", "VSS", 3, 0.3, 1),
     ("XMA1", "E1", "D1", "VSS", 0.9, 0.3, 1),
     ("XMA2", "E2", "D2", "VSS", 0.9, 0.3, 1),
@@ -397,13 +397,13 @@ BOOSTER_PMOS = [  # tails about the input pair's halves (ABBA), the pull-up pair
     ("XMI2", "D2", "VCLAMP", "TS", 3, 0.3, 1),
     ("XMI1", "D1", "SL", "TS", 3, 0.3, 1),
     ("XMT3", "TS", "VBP", "VDD", 2, 1, 1),
-    ("XMP1", "D5", "D5", "VDD", 6, 0.3, 2),
-    ("XMP2", "VGO", "D5", "VDD", 6, 0.3, 2),
+    ("XMP1", "FF", "FF", "VDD", 6, 0.3, 2),
+    ("XMP2", "VGO", "FF", "VDD", 6, 0.3, 2),
     ("XMU1", "TS", "E1", "VDD", 1.875, 0.3, 1),
     ("XME1", "E1", "E1", "VDD", 1.5, 0.3, 1),
     ("XMB1", "E1", "D6", "VDD", 1.5, 0.3, 1),
     ("XMP6", "D6", "D6", "VDD", 1.5, 0.3, 1),
-    ("XMB2", "E2", "D5", "VDD", 1.5, 0.3, 1),
+    ("XMB2", "E2", "FF", "VDD", 1.5, 0.3, 1),
     ("XME2", "E2", "E2", "VDD", 1.5, 0.3, 1),
     ("XMU2", "TS", "E2", "VDD", 1.875, 0.3, 1),
 ]

@@ -1,7 +1,7 @@
 * The sixteen cells on sl, rows driven from ain0..ain15 through kit inverters sized for a row
 * of sixteen columns
 XARRAY sl wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 bl blb
-+ act0 act1 act2 act3 act4 act5 act6 act7 act8 act9 act10 act11 act12 act13 act14 act15 vbn vkp vdd 0 rigmac_array
++ act0 act1 act2 act3 act4 act5 act6 act7 act8 act9 act10 act11 act12 act13 act14 act15 vbn vkp ff vdd 0 rigmac_array
 XIA0 act0 ain0 vdd 0 sg13g2_inv_4
 XIA1 act1 ain1 vdd 0 sg13g2_inv_4
 XIA2 act2 ain2 vdd 0 sg13g2_inv_4
