@@ -26,5 +26,5 @@ XMKF RK VKP RD VSS sg13_lv_nmos w=1u l=0.3u       ; keeper follower, Vgs near 0.
 * RK falls by about 0.9 V exactly when the cell starts to count and rises when it stops. Its charge
 * on the FF line kicks the booster's pull-up mirror, so VG starts to move with the cells' current
 * instead of after SL has dipped.
-XCF RK FF cap_cmim w=1u l=1u                      ; about 2 fF: sixteen cells move VG most of its swing from 0 to 16
+XCF RK FF cap_cmim w=1.2u l=1.2u                  ; about 2 fF: sixteen cells move VG most of its swing from 0 to 16
 .ends rigmac_cell

@@ -8,30 +8,29 @@
 .subckt rigmac_booster INP INN OUT KICK VBP VDD VSS
 XMT1 TS VBP VDD VDD sg13_lv_pmos w=2u l=1u          ; tail, two copies of the 5 uA reference
 XMT2 TS VBP VDD VDD sg13_lv_pmos w=2u l=1u          ; copy of XMT1
-XMT3 TS VBP VDD VDD sg13_lv_pmos w=2u l=1u          ; copy of XMT1
-XMI1 D1 INN TS VDD sg13_lv_pmos w=6u l=0.3u         ; inverting input at SL; its gate is part of SL.s load
-XMI2 D2 INP TS VDD sg13_lv_pmos w=6u l=0.3u         ; copy of XMI1
-XML1 D1 D1 VSS VSS sg13_lv_nmos w=1.5u l=0.3u         ; diode loads
-XML2 D2 D2 VSS VSS sg13_lv_nmos w=1.5u l=0.3u         ; copy of XML1
-XMN1 KICK D1 VSS VSS sg13_lv_nmos w=3u l=0.3u         ; copies at 2x
-XMP1 KICK KICK VDD VDD sg13_lv_pmos w=6u l=0.3u         ; diode of the pull-up mirror
-XMP2 OUT KICK VDD VDD sg13_lv_pmos w=6u l=0.3u        ; pulls OUT up when INN falls
-XMN2 OUT D2 VSS VSS sg13_lv_nmos w=3u l=0.3u        ; pulls OUT down when INP falls
+XMI1 D1 INN TS VDD sg13_lv_pmos w=4u l=0.3u         ; inverting input at SL; its gate is part of SL.s load
+XMI2 D2 INP TS VDD sg13_lv_pmos w=4u l=0.3u         ; copy of XMI1
+XML1 D1 D1 VSS VSS sg13_lv_nmos w=1u l=0.3u         ; diode loads
+XML2 D2 D2 VSS VSS sg13_lv_nmos w=1u l=0.3u         ; copy of XML1
+XMN1 KICK D1 VSS VSS sg13_lv_nmos w=2u l=0.3u         ; copies at 2x
+XMP1 KICK KICK VDD VDD sg13_lv_pmos w=4u l=0.3u         ; diode of the pull-up mirror
+XMP2 OUT KICK VDD VDD sg13_lv_pmos w=4u l=0.3u        ; pulls OUT up when INN falls
+XMN2 OUT D2 VSS VSS sg13_lv_nmos w=2u l=0.3u        ; pulls OUT down when INP falls
 XCC OUT VSS cap_cmim w=10u l=10u                    ; 0.15 pF dominant pole
 
 * ADAPTIVE TAIL
 * E1 carries 0.6 I1 - 0.5 I2 when positive, E2 0.6 I2 - 0.5 I1; each adds 1.25 times its current to
 * the tail. The loop gain of the tail, 0.75 at full imbalance, stays under one.
-XMN3 D6 D2 VSS VSS sg13_lv_nmos w=0.75u l=0.3u       ; I2 / 2
-XMP6 D6 D6 VDD VDD sg13_lv_pmos w=1.5u l=0.3u
-XMA1 E1 D1 VSS VSS sg13_lv_nmos w=0.9u l=0.3u       ; 0.6 I1
-XMB1 E1 D6 VDD VDD sg13_lv_pmos w=1.5u l=0.3u         ; I2 / 2
-XME1 E1 E1 VDD VDD sg13_lv_pmos w=1.5u l=0.3u         ; takes the surplus
-XMU1 TS E1 VDD VDD sg13_lv_pmos w=1.875u l=0.3u      ; adds 1.25 times it to the tail
-XMA2 E2 D2 VSS VSS sg13_lv_nmos w=0.9u l=0.3u       ; 0.6 I2
-XMB2 E2 KICK VDD VDD sg13_lv_pmos w=1.5u l=0.3u         ; I1 / 2, from the pull-up mirror at 2 I1
-XME2 E2 E2 VDD VDD sg13_lv_pmos w=1.5u l=0.3u
-XMU2 TS E2 VDD VDD sg13_lv_pmos w=1.875u l=0.3u
+XMN3 D6 D2 VSS VSS sg13_lv_nmos w=0.5u l=0.3u       ; I2 / 2
+XMP6 D6 D6 VDD VDD sg13_lv_pmos w=1u l=0.3u
+XMA1 E1 D1 VSS VSS sg13_lv_nmos w=0.6u l=0.3u       ; 0.6 I1
+XMB1 E1 D6 VDD VDD sg13_lv_pmos w=1u l=0.3u         ; I2 / 2
+XME1 E1 E1 VDD VDD sg13_lv_pmos w=1u l=0.3u         ; takes the surplus
+XMU1 TS E1 VDD VDD sg13_lv_pmos w=1.25u l=0.3u      ; adds 1.25 times it to the tail
+XMA2 E2 D2 VSS VSS sg13_lv_nmos w=0.6u l=0.3u       ; 0.6 I2
+XMB2 E2 KICK VDD VDD sg13_lv_pmos w=1u l=0.3u         ; I1 / 2, from the pull-up mirror at 2 I1
+XME2 E2 E2 VDD VDD sg13_lv_pmos w=1u l=0.3u
+XMU2 TS E2 VDD VDD sg13_lv_pmos w=1.25u l=0.3u
 .ends rigmac_booster
 
 * PASS DEVICE AND STANDING UNITS
