@@ -26,44 +26,57 @@ drivers, which writes ones during the operating point. The transient benches sta
 
 With the read port as planned, a cell that is not counted lets its source device fall into deep
 triode, and the next ACT edge moves its channel charge onto VBN (about 7 fC a cell, 0.1 pC for 16
-cells, several mV on VBN with a recovery time of hundreds of ns). We added a keeper to every cell: two
-pMOS devices, on while ACT or the weight is low, feed the source device through a diode-connected nMOS,
-so the source keeps its current and stays near saturation whether or not it is counted. In `step` at
-ss_cold (0 to 16, code 0) VBN then moves by under 1 mV. The keeper draws up to 5 uA for every cell
-that is not counted, which costs no power at full activity. Its diode is long and narrow (see the
-next notes), so RD rests near the source's knee at low supply and near 0.2 V at 1.32 V.
+cells, several mV on VBN with a recovery time of hundreds of ns). The first cut added a keeper: two
+pMOS devices, on while ACT or the weight is low, fed the source through a diode-connected nMOS. Its
+node RK sat near VDD, and when the cell turned on RK emptied through the diode into RD and up into
+SL: SL jumped 93 mV at ff_hot before the cells' current arrived (`step`, signoff sim).
+
+The keeper now ends in a follower whose gate is VKP, a line set in `rigmac_bias` by a half-current
+replica of an idle keeper whose source is held at VCLAMP by a small OTA. An idle cell's RD then rests
+at SL's potential, and when the cell turns on RK empties through the follower at no more than the
+unit current, so nothing reaches SL. The activation switch is also minimum width (0.15 um), which
+keeps its own channel charge near 0.1 fC. SL's jump at the ACT edge fell to 16 mV at ff_hot
+(`step`, signoff sim, schematic).
 
 ## Mirror length and headroom
 
-The plan asks for L >= 1 um in the mirror. At the W/L that the cold-corner headroom needs (Vov near
-0.18 V at 85 uA, W/L = 100), L = 1 um puts 2.8 pF on the gate line and a time constant near 3 ns, far
-past the 0.6 ns line. The mirror uses L = 0.5 um, five 10 um instances a unit, about 0.7 pF on the gate
-line. Length mismatch (2 nm an instance) then adds about 0.2 % to the ratio sigma.
-
-Against the plan's line of 0.6 ns and 0.6 %, the `mirror` bench (the mirror alone at N = 16, ideal
-input, X held at VCMP; `signoff sim` at each corner named) reads a time constant of 0.51 ns at tt,
-0.45 ns at ss_cold and 0.65 ns at ff_hot, the slowest, where the hot pMOS has the least gm; and a
-ratio error sigma over 40 mismatch samples of 0.600 % at tt (0.67 % at ss_cold, 0.54 % at ff_hot).
-Both sit on or just past the line, and both stay on the pending list. The plan's way out is to buffer
-the gate line rather than trade one figure against the other; the whole error sigma at threshold
-16.5, with this mirror in it, is 0.195 LSB of the 0.2 allowed (`mismatch`, signoff run at tt).
+The plan asks for L >= 1 um in the mirror. At the W/L that the cold-corner headroom needs, L = 1 um
+puts about 2.8 pF on the gate line and a time constant near 3 ns, far past the 0.6 ns line. The first
+cut used five 10/0.5 um instances a unit (0.51 ns at tt, 0.65 ns at ff_hot, 0.600 % ratio sigma at tt
+with the mirror alone). The mirror now has five 6/0.6 um instances a unit, at W/L = 10 a little more
+overdrive, so the input cascode keeps its margin at the cold corners. The `mirror` deck now drives
+the whole core at SL with an ideal current, as the extracted core needs, and takes the ratio between
+0 and 16 units, which leaves out the standing and fixed units: 0.49 ns and 0.37 % sigma over 40
+samples at tt (signoff sim, schematic). The mirror alone read 0.49 ns at tt, 0.63 ns at ff_hot and
+0.60 % at tt with the same units.
 
 ## Mirror input cascode in triode at low current
 
-At ff_hot the input cascode of the wide-swing mirror falls into triode at low counts (Vds 4 mV at
-N = 0), because the hot, fast pMOS threshold (0.23 V) is smaller than the main device's Vsd plus the
-cascode's Vdsat. The two main devices then see different Vsd and the ratio moves with the count. A
-lower VCP makes it worse, since the main devices' Vsd grows while their Vsg does not. We kept VCP at
-VDD - |Vt| - 0.35 V (0.3/0.5 um diode at one unit), which gives the smallest gain error over the
-corners: 0.82 % at ff_hot, 0.35 % or less elsewhere (`transfer`, signoff run). INL stays at or below 0.035 LSB.
+At ff_hot the input cascode of the wide-swing mirror falls into triode at low counts, and the
+`headroom` deck shows why no bias line can mend it. The main device's Vsd and the cascode's Vsd add
+up to the main device's Vsg, so both are saturated by 30 mV only if Vsg exceeds the sum of the two
+Vdsat by 60 mV. At 15 uA (N = 0 with three standing units) the hot, fast pMOS is in weak inversion:
+Vsg is 0.28 to 0.32 V and PSP's Vdsat about 0.15 V, so the sum of the two margins is -26 mV at best
+(mirror units 5/0.5 um, ff_hot). At N = 16 at 1.08 V the same mirror has to leave MI high enough for
+the pass device, which caps the overdrive near 0.25 V.
+
+We tried the VCP diode at 0.3/0.5, 0.3/0.8 and 0.3/1.2 um with 10/0.5, 5/0.5 and 6/0.6 um mirror
+units (`headroom` at ff_hot, fs_hot and ss_cold, schematic). The 6/0.6 um units with the 0.3/0.8 um
+diode keep every device saturated by 30 mV at ss_cold and at N = 16 at fs_hot, and leave the
+cascode in triode at N = 0 at ff_hot, fs_hot and tt. The ratio error this leaves is the gain error
+of `transfer` at ff_hot (near 1 %). The row stays on the pending list with these attempts; the
+remedy that remains is a larger standing current at the hot corners, which the power row does not
+allow, or a mirror with a buffered gate line, which does not fit in 1.08 V.
 
 ## Booster offset and loop stability
 
 With 1 um mirrors in the booster, SL settled 8.5 mV above VCLAMP at ff_hot, which put the cells'
-drains 8 mV above the DAC's and added 0.5 % of gain error. Longer (2 um) mirrors cut the offset but put
-two poles near 100 MHz, and with three-times copies for slew the phase margin fell to 12 deg. The
-booster now has 1 um mirrors with two-times copies into its output and 0.2 pF at VG: phase margin 54 to
-70 deg and 51 to 66 MHz over the five corners (`loop`).
+drains 8 mV above the DAC's and added 0.5 % of gain error. Longer (2 um) mirrors cut the offset but
+put two poles near 100 MHz. The clamp now runs its booster mirrors at 0.3 um for bandwidth, which
+costs DC gain: the excursion from N = 0 to 16 is 7 to 11 mV over the corners, within the 15 mV row
+but over the plan's 5 mV budget. On the extracted core the loop's phase margin at N = 0 falls to
+48 deg at ff_hot (the feedforward line and the drawn SL load the loop's inner nodes), against the
+plan's 60 deg and the row's 45 deg.
 
 ## Reference current above the supply at power-up
 
@@ -75,35 +88,61 @@ bias itself is unchanged.
 ## Slow settling on a full-scale step
 
 The first `step` run at ss_cold (0 to 16 rows, code 0) settled to 0.25 LSB in 11.4 ns against the
-4 ns row, and `column` at tt read 15 for the first 16 after a 0. Three causes showed in the
-waveforms:
+4 ns row. A 6 pF MIM capacitor on VCP (the mirror's cascode gates took 0.2 pC from it on each full
+step) brought that to 5.1 ns, a long keeper diode to 5.79 ns (see the first cut's notes below), and
+a smaller booster capacitor (0.15 pF) to 5.41 ns with 46 deg of margin, not kept. What was left was
+a bandwidth problem as much as a slew problem: the error at X is twice C_SL dV_SL/dt, the loop crossed
+over near 57 MHz, and the 40 um pass device put about 190 fF of gate on SL.
 
-- VCP, the mirror's cascode gate line, jumped 146 mV at tt, because the twenty cascode gates take
-  about 0.2 pC from it when the mirror current rises 17 times, and its diode at 5 uA has some 20 kOhm.
-  The mains then fell out of saturation and the ratio crept back over 30 ns. A 6 pF MIM capacitor on
-  VCP (to VSS, so that VCP starts low and the diode charges it fast at power-up) holds it within
-  6 mV. `step` at ss_cold went from 11.4 to 5.1 ns, and `column` at tt reads every code.
-- SL first jumps up (115 mV at tt, 190 mV at ff_hot) as the keepers' drains, held at VDD less a
-  diode drop, empty into it, and the booster pulls VG down before the cells' current arrives. With
-  that keeper `column` read 15 for the first 16 after a 0 at ff_hot and fs_hot. A long, narrow keeper
-  diode (0.15/2 um) cannot pass 5 uA with much less than VDD - 0.2 V across it, so RD rests near 0.2 V
-  at 1.32 V and at the source's knee at 1.08 V, and the jump shrinks. In `step` the error over the
-  first integration window (5.2 to 6.25 ns) went from -22..-0.5 uA to -12..+2.5 uA at ff_hot;
-  `step` at ss_cold went from 5.09 to 5.79 ns, since the source now leaves saturation a little.
-- The booster then slews VG up by about 0.12 V with 20 uA into 0.3 pF, while SL dips near 0.15 V.
-  A smaller compensation capacitor (0.15 pF) raised the bandwidth but left more overshoot (5.4 ns)
-  and 46 deg of phase margin, so it was not kept. More booster current would help, but the power row
-  has no room left (719.7 uW of 720 at tt).
+We then worked on the clamp, one change at a time, reading `step` (0 to 16 and 16 to 0, SL, VG and
+MI saved) and `loop` at ss_cold and ff_hot with `signoff sim`. Figures are 0-to-16 settling at
+ss_cold / ff_hot, schematic unless marked.
 
-The row stays on the pending list with these attempts: 11.4, 5.09, 5.41 (not kept) and 5.79 ns.
+| Change | Settling, ns | Kept |
+|---|---|---|
+| Pass device 2 x 5/0.5 um, booster mirrors 0.5 um, 0.1 pF; keeper follower on VKP (next note); four extra units through the pass device, sourced into MI | 4.28 / 4.48 (16 to 0 at ff_hot 14.3) | pass, keeper |
+| Adaptive tail (class AB) in the booster | 4.35 / 7.73 | yes |
+| Three standing units through the mirror in place of the four bypass units; booster mirrors 0.3 um; 0.15 pF | 4.30 / 5.14 | yes |
+| Booster currents 1.5 times | 3.69 / 5.91 | no: 69 uW |
+| Five standing units | 4.19 / 5.10 | no: power and the mirror's share of sigma |
+| 50 fF from VG to SL | 5.61 at ff_hot | no |
+| Mirror units 5/0.5 um, VCP diode 0.3/0.8 um | 3.54 / 5.84; ratio sigma 0.71 % | 6/0.6 um kept |
+| Extracted core, booster 1.5 times | 4.09 / 7.11 | |
+| Feedforward from the keepers (FF) into the booster's pull-up mirror, extracted | 2.90 / 4.17 (tt 3.03) | yes |
+
+The waveforms showed two mechanisms. First, VG did not move for about 0.7 ns after the ACT edge:
+SL had to fall some 80 mV before the booster's two-mirror pull-up path reacted, and SL's fall pulled
+VG down through the pass device's gate. SL's recovery from that dip then flowed through the pass
+device into MI, and the mirror passed it to X as an overshoot of 10 to 24 uA one to two nanoseconds
+later, which set the settling time. Second, at the hot corners the mirror runs in weak inversion at
+low counts, so MI has to slew some 180 mV through about 0.5 pF of gate line with no more than the
+step current.
+
+The feedforward attacks the first: each cell's keeper node RK falls by about 0.9 V exactly when that
+cell starts to count, and a 1.2 um square MIM capacitor from RK to a column line FF, which is the
+gate of the booster's pull-up mirror, moves VG with the cells' current. SL's dip at ss_cold went
+from 90 to 43 mV. The second stays: ff_hot and fs_hot settle in 4 to 6 ns and the 16-to-0 step in 7
+to 8.6 ns, since the pull-up kick cannot help the pull-down as much. A capacitor from the pull-up to
+the pull-down mirror (schematic, 3.71 ns at ss_cold, 7.9 ns down at ff_hot), and 0.17 and 0.2 pF at
+VG with a larger feedforward (3.21 and 3.53 ns at ss_cold, 6.1 and 6.3 ns at ff_hot) were tried and
+not kept.
 
 ## DAC bits kicking VBN
 
 Each DAC group sits under a series switch and collapses to ground when its bit is off, as planned
-(no dump, for power). When a group turns on, its units leave triode and their channel charge lifts
-VBN: `column` at tt shows VBN moving up to 14.7 mV within a conversion. Cells and DAC share VBN, so
-the error at X is the kick times the net current (one unit at a threshold), and no code error came
-of it at tt. It is listed against R5.
+(no dump, for power). When a group turns on, its units leave triode and give back a third of their
+channel charge to VBN, whose recovery time is hundreds of ns. The `vbn` deck (X held at VCMP, all 16
+rows on, the code stepped 0, 15, 23, 19, 17, 16 as in a conversion) read VBN moving 15.4 mV by the
+end of the integration window at tt.
+
+Every bit now has compensation devices beside its group: nMOS gates on VBN with a third of the
+group's gate area, whose sources and drains sit on the bit's complement from a small inverter. When
+the bit turns on, their channels form and take back the charge the group gives up. In the same deck
+VBN's step fell to 1.1 mV (signoff sim at tt, schematic). The deck also compares the current at X
+over each integration window with an operating point at the same code; that difference is 0.68
+LSB with the compensation and 2.6 LSB without. A 200 ns run at code 15 shows the transient current
+staying about 3.8 uA off the operating point while VBN recovers, so most of that figure is not VBN's
+step, and we have not found its cause; the figure is printed but no row holds it.
 
 ## Comparator kickback and bounds
 
@@ -119,25 +158,11 @@ in `column` at tt (0.050 V at ss_cold; signoff run).
 
 ## The first 16 after a 0 at the hot corners
 
-The signoff run at every corner read one code wrong in `column` at ff_hot and at fs_hot: frame 23,
-the first 16 after a 0, read 15; tt, ss_cold and sf_cold read every code. The first test (T = 16,
-threshold 15.5, half an LSB = 5 uA at X) integrates from 5.2 to 6.25 ns after the ACT edge.
-`step` at ff_hot with SL, VG and MI saved (`signoff sim` at ff_hot, the nodes added to a copy of its
-deck) shows the summed current arriving late: SL first rises from 0.26 to 0.37 V as the sixteen read
-ports' inner nodes empty into it, so the booster pulls VG down for half a nanosecond; SL then falls
-to 0.14 V, and VG has to climb 0.16 V (0.32 to 0.48 V, the pass device's gate swing from 1 to 17
-units) at about 32 mV/ns, the booster's whole output current (20 uA) into the compensation capacitor
-and the pass gates. The current at X first comes within 2.5 uA of its final value 5.5 ns after the
-edge, overshoots by 4.3 uA and stays within 2.5 uA from 8.1 ns (5.8 ns at ss_cold, the row's corner).
-In that run the first window's current averages 0.5 uA short, starting 8 uA short. `column` drives
-ACT through kit inverters and wire loads and has the DAC and comparator on X; it was not rerun with
-these nodes saved, so how the last few uA were lost there is not shown.
-
-The long keeper diode (see the settling note) was the first attempt at this fault; SL's first jump
-at ff_hot went from 190 to 110 mV, but the slew stayed. The booster is class A, so its slew current
-equals its standing output current, and the power row has 0.3 uW left at tt. The fix that remains is
-a class-AB output for the booster (slew current not bound to the tail), paid for out of the logic's
-244 uW. The row `conversion_40ms` stays on the pending list with these figures, beside `settling`.
+The first cut's signoff run read frame 23, the first 16 after a 0, as 15 at ff_hot and fs_hot: SL
+first jumped up as the keepers emptied into it, then dipped, and VG climbed at the booster's class-A
+slew. With the keeper follower, the faster clamp and the DAC compensation (the notes above),
+`column` at ff_hot read every one of its 47 conversions (signoff sim, schematic core, before the
+feedforward and the SAR's hold of B during settling).
 
 ## Drawing the core
 
