@@ -1,98 +1,168 @@
-Design review of the plan
-=========================
+Design review
+=============
 
-The plan was reviewed twice before and while the first circuits were built. The reviewers had only
-the specification and the plan, and worked concrete cases through it by hand; nothing was simulated
-in the reviews themselves. The first round gave the findings R1 to R10, which were fixed in the plan
-before any circuit. The second round gave three further cases, each checked here with the shortest
-simulation that shows it. The table keeps the failing case, its severity, the fix or the reason for
-none, and the test or run that covers it. The project's own table for R1 to R10, with results, is in
-the review findings document (docs).
+The plan was reviewed three times. The first round read the specification and the plan before any
+circuit and gave R1 to R10. The second round read the first circuits and gave cases 2.1 to 2.3, each
+checked with the shortest simulation that shows it. The third read the first cut's netlists, benches
+and ``column`` waveforms and gave R11 to R16. The reviewers worked concrete cases by hand; nothing was
+simulated in the reviews themselves. Every fix went into the plan, and none eased a requirement.
+
+The table keeps, for each finding, the failing case, its severity, the fix, the test or run that
+covers it, the result of that run and the state. "signoff run" is the run of both configurations
+recorded in the README; "signoff sim" is one bench at the corner named, from the same sources unless
+said. Figures are from the schematic except where the extracted core is named. A finding whose run
+is missing or unmet stays open, and its row is on the pending list.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 34 8 30 22
+   :widths: 5 20 7 20 16 22 10
 
    * - Case
      - Failing case
      - Severity
      - Fix
      - Test or run
+     - Result
+     - State
    * - R1
      - d_cosim and bridge delays default to 1 ns; every bit takes the previous decision.
      - fatal
      - Every d_cosim and bridge delay and edge set to 10 ps; kit buffers give the real delay.
      - ``cosim_smoke`` and ``column`` at tt.
+     - ``column`` reads every code at tt (signoff run).
+     - closed
    * - R2
      - LATCH to capture in half a cycle does not fit at ss_cold.
      - fatal
      - CMP captured a full cycle after LATCH rises (A and B cycles).
-     - ``column`` prints ``cmp_margin_ns`` at every corner.
+     - ``column`` prints ``cmp_margin_ns`` at every corner; ``gates`` runs the kit-cell logic.
+     - See the README's results; the real gates' delay is in ``gates``.
+     - closed
    * - R3
      - Power over 720 uW; logic power unseen in d_cosim.
      - binding row
-     - Series-switched DAC, s = 1, at most six free-running flip-flops; ``power`` runs the
-       synthesised SAR on kit-cell transistors.
+     - Series-switched DAC, at most six free-running flip-flops; ``power`` runs the synthesised SAR on
+       kit-cell transistors.
      - ``power`` at tt.
+     - See R11.
+     - see R11
    * - R4
      - X-side copies do not see their originals' drains; gain error 1 to 3.5 %.
      - fatal at ss_cold
      - X reset to VCMP = 0.25 V, 5 mV series switches, wide-swing mirror.
-     - ``transfer`` prints ``gain_err_pct`` and device margins at every corner.
+     - ``transfer`` prints ``gain_err_pct`` at every corner; ``headroom`` the device margins.
+     - Gain error within 0.5 % at the cold corners and tt, near 1 % at ff_hot, where the mirror's input
+       cascode is in triode at low counts (design notes, mirror input cascode).
+     - open (``gain_error``, ``device_margin``)
    * - R5
      - X swings rail to rail and leaves a memory in the next decision.
      - code error
-     - Bounds on X with copies on XR, the 2x cascode.
+     - Bounds on X with copies on XR, the 2x cascode; the SAR holds B at 0 while the sum settles.
      - ``column`` prints X's range and the VBN and MI drift within a conversion.
+     - See R16.
+     - see R16
    * - R6
      - The random budget does not close; the mirror's time constant.
      - binding row
-     - s = 1, mirror sized against 0.6 % and 0.6 ns.
-     - ``step`` and ``mismatch``.
+     - Mirror sized against 0.6 % and 0.6 ns.
+     - ``mirror`` (time constant and ratio sigma over 40 samples) and ``mismatch``.
+     - ``mirror`` on the core: 0.49 ns and 0.37 % at tt (signoff sim).
+     - see R14
    * - R7
      - A ramp loses flips beyond +-0.5 LSB and costs hours.
      - check cannot run
-     - Operating point of the net current plus a bisection over +-2 LSB; no flip fails the run.
+     - Operating point of the net current plus a bisection of the flip point; no flip fails the run.
      - ``mismatch``.
+     - Every sample finds its flip (signoff run).
+     - closed
    * - R8
      - A NAND SR latch reads 1 through every precharge.
      - fatal
      - NOR SR latch, CMP = 1 when X > XR.
-     - ``cmp`` at every corner.
+     - ``cmp``.
+     - No wrong decision at tt and ss_cold (signoff sim).
+     - closed
    * - R9
      - DONE held high, a first-frame DONE, writes not shown.
      - fatal
      - One-cycle DONE, none in the first frame; a written pattern read back row by row.
      - ``sar_rtl`` and ``column``.
+     - 0 failures and 0 unknowns; one DONE a conversion (signoff run).
+     - closed
    * - R10
      - Headroom at the corners; VBN decoupling against start-up.
      - binding rows
      - Mirror overdrive near 0.2 V, clamp L of 0.5 um, a booster output reaching VG, VBN decap at
        most 8 pF.
-     - ``transfer`` margins and ``startup`` at every corner.
+     - ``headroom`` (clamp and booster margins) and ``startup`` at every corner.
+     - Clamp and booster margins positive at every corner; start-up within its row (signoff run).
+     - closed
    * - 2.1
-     - Activating the cells kicks VBN, so the summed current cannot settle in 4 ns. A ``step`` with
-       the DAC code at 16 hides it, since the DAC shares VBN.
+     - Activating the cells kicks VBN, so the summed current cannot settle in 4 ns.
      - binding row
-     - Held: without a keeper, ``step`` at tt (code 0) shows VBN 8 mV up and the summed current
-       still 1 LSB off after 40 ns. Each cell now has a keeper that holds its source device
-       saturated while it is not counted, so ACT edges no longer move its channel charge; VBN then
-       moves by under 1 mV. ``step`` holds the code at 0 and measures against the operating point
-       at N = 16.
-     - ``step`` at ss_cold.
+     - A keeper holds each source device's current while its cell is not counted; it now ends in a
+       follower on VKP that parks RD at SL's potential.
+     - ``step`` at every corner.
+     - See R13.
+     - see R13
    * - 2.2
-     - No row times the LATCH-to-CMP loop through the real logic at the slow corner: d_cosim gives
-       0.15 ns from clock to LATCH where the synthesised gates give 0.66 ns at ss_cold.
+     - No row times the LATCH-to-CMP loop through the real logic at the slow corner.
      - code error at ss_cold
-     - Held by estimate (0.66 ns gate, 1.09 ns comparator at ss_cold, 0.1 ns setup: 1.85 ns of the
-       2.08 ns cycle), not yet by a run. Open: the flow's constraint on CMP's arrival and the logic's
-       output delays in ``column`` come with the SAR flow.
-     - Listed as pending (``latch-loop``).
+     - ``gates`` runs the column with the synthesised SAR on kit-cell transistors at every corner.
+     - ``gates``; the flow's constraint on CMP's arrival comes with the SAR flow.
+     - See the README's results.
+     - open until the SAR flow (``latch-loop``)
    * - 2.3
-     - C_X is several times the budget and changes with the code, which a fixed XR cannot match.
+     - C_X changes with the code, which a fixed XR cannot match.
      - code error
-     - Partly held. The comparator samples X and XR onto held copies before it decides, so its
-       kickback does not depend on C_X, and dummy switches take back the reset charge (1 mV left on
-       X). ``mismatch`` runs the comparator with the core attached at code 16. A load on XR switched
-       with the code is not built.
-     - ``mismatch``; the rest listed as pending (``cx-match``).
+     - The comparator samples X and XR onto held copies before it decides.
+     - The comparator with the core at b = 0 and 23, at ss_cold and ff_hot.
+     - See the design notes (comparator).
+     - see the notes
+   * - R11
+     - The power row's margin is 0.3 uW; the logic's clock input is charged from the bench.
+     - binding row
+     - The logic and its own clock input buffer within 160 uW; the whole column within 650 uW.
+     - ``power`` at tt, reltol 1e-4, prints ``power_uw`` and ``power_logic_uw``.
+     - See the README's results.
+     - see the pending list
+   * - R12
+     - Benches go blind once the core is drawn: device parameters, sub-blocks built in the decks.
+     - check cannot run
+     - Rows' benches read node voltages; device margins in the schematic-only ``headroom`` deck; the
+       core brings out VGO and VG; ``loop`` and ``mirror`` instantiate the core.
+     - ``signoff run`` with the core drawn: every bench on the extracted core.
+     - ``transfer``, ``loop``, ``mirror``, ``step`` run on the extracted core (signoff run).
+     - closed
+   * - R13
+     - Settling is a bandwidth problem: slow crossover, SL jumping at the ACT edge, then dipping.
+     - binding row
+     - Small pass device, class-AB (adaptive tail) booster, keeper follower, three standing units,
+       and a feedforward from the keepers into the booster's pull-up mirror.
+     - ``step`` both ways at every corner with ``settle_ns``, ``sl_dip_mv``, ``sl_rise_mv``; ``loop``.
+     - Extracted core, signoff sim: 2.90 ns at ss_cold, 3.03 ns at tt, 4.17 ns at ff_hot; the
+       16-to-0 step, SL's rise and the crossover miss the plan's lines (design notes, settling).
+     - settling row met; plan rows open
+   * - R14
+     - Error sigma 0.195 of 0.2; the comparator side five times its budget.
+     - binding row
+     - Enlarge the larger share first; print both shares from the same samples.
+     - ``mismatch`` at tt, 40 samples, with the split.
+     - See the README's results and the design notes.
+     - see the notes
+   * - R15
+     - The excursion row is static, while SL moves 230 mV during a step.
+     - row of the plan
+     - ``step`` prints SL's dip and rise as the project's own rows.
+     - ``step`` at every corner.
+     - Dip within 60 mV at the cold corners, rise 60 to 120 mV (extracted core, signoff sim).
+     - open (``sl_dip``, ``sl_rise``)
+   * - R16
+     - VBN moves with X and with every change of B; the first 16 after a 0 reads 15 hot.
+     - code error
+     - B held at 0 while the sum settles; compensation devices on VBN cancel each group's channel
+       charge as it switches.
+     - ``vbn`` (code steps as in a conversion); ``column`` prints VBN's step at each reset and capture.
+     - VBN's step 15.4 mV without, 1.1 mV with the compensation (``vbn`` at tt, signoff sim); the
+       window error figure is 0.94 LSB and not yet understood (design notes, DAC bits).
+     - open (``vbn_memory``)
