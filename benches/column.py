@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
-"""Types out the column benches (column.sp at 40 MS/s, column60.sp at 60 MS/s) and their frame files.
+"""Types out the column benches (column.sp at 40 MS/s, column60.sp at 60 MS/s, power.sp, gates.sp)
+and their frame files.
 
 The sequence: write the complement of a pattern with eight zeros, write the pattern over it, read it
 back row by row, read all rows at once, write all ones, then the 17 counts in an order that holds 0 to
-16, 16 to 0, 0 to 15, 16 to 15, and 11 and 8 each after 0 and after 16.
+16 (the first 16 follows the write, which reads 0), 16 to 0, 0 to 15, 16 to 15, and 11 and 8 each
+after 0 and after 16.
 """
 import math
 import os
@@ -14,8 +16,10 @@ T0 = 1e-9                       # first rising clock edge
 RESET_RISE = 6e-9               # RST_N's release, before the rising edge it is first sampled on
 EDGE = 50e-12                   # rise and fall of every stimulus
 PATTERN = [1, 0, 1, 1, 0, 0, 1, 0, 0, 1, 1, 0, 1, 0, 0, 1]
-COUNTS = [0, 16, 0, 15, 16, 15, 0, 11, 16, 11, 0, 8, 16, 8, 5, 13, 2, 9, 14, 1, 7, 12, 3, 10, 6, 4]
-WRITE_SLOT = 2e-9               # time for one row's write
+COUNTS = [16, 0, 15, 16, 15, 0, 11, 16, 11, 0, 8, 16, 8, 5, 13, 2, 9, 14, 1, 7, 12, 3, 10, 6, 4]
+WRITE_SLOT = 1.5e-9             # time for one row's write
+WRITE_START = 0.5e-9            # first write after the slot's edge
+GATES_COUNTS = [16, 15, 16, 1]  # after the first frame's 0
 
 
 def first_edge(period):
@@ -25,12 +29,18 @@ def first_edge(period):
     return sampled + 1 + CYCLES
 
 
-def schedule():
+def write_slots(period):
+    """Conversion slots that one write of every row spans."""
+    return math.ceil((WRITE_START + ROWS * WRITE_SLOT) / (CYCLES * period))
+
+
+def schedule(period):
     """Slots of one conversion each: the rows active and the code expected, and the writes."""
-    slots = [("write", None)] * 2                                        # pattern over its complement
+    writes = write_slots(period)
+    slots = [("write", None)] * writes                                   # pattern over its complement
     slots += [({row}, PATTERN[row]) for row in range(ROWS)]               # read back row by row
     slots += [(set(range(ROWS)), sum(PATTERN))]                           # all rows at once
-    slots += [("write", None)] * 2                                        # all ones
+    slots += [("write", None)] * writes                                   # all ones
     for index, count in enumerate(COUNTS):
         start = (5 * index) % ROWS
         slots.append(({(start + k) % ROWS for k in range(count)}, count))
@@ -54,16 +64,16 @@ def pwl(points):
 
 def deck(rate):
     period = 1 / (rate * CYCLES)
-    slots = schedule()
+    slots = schedule(period)
     edge = lambda k: T0 + k * period
     start = lambda slot: edge(first_edge(period) + CYCLES * slot)
     t_stop = start(len(slots)) + 2 * period
 
-    # writes: the complement before slot 0, the pattern in slots 0-1, all ones in the later write slots
-    writes = [(T0 + 0.5e-9 + row * WRITE_SLOT, row, 1 - PATTERN[row]) for row in range(ROWS)]
-    later = [k for k, (rows, _) in enumerate(slots) if rows == "write"]
-    writes += [(start(later[0]) + 0.5e-9 + row * WRITE_SLOT, row, PATTERN[row]) for row in range(ROWS)]
-    writes += [(start(later[2]) + 0.5e-9 + row * WRITE_SLOT, row, 1) for row in range(ROWS)]
+    # writes: the complement before slot 0, the pattern from slot 0, all ones from the later write slots
+    writes = [(T0 + WRITE_START + row * WRITE_SLOT, row, 1 - PATTERN[row]) for row in range(ROWS)]
+    later = [k for k, (rows, _) in enumerate(slots) if rows == "write" and (k == 0 or slots[k - 1][0] != "write")]
+    writes += [(start(later[0]) + WRITE_START + row * WRITE_SLOT, row, PATTERN[row]) for row in range(ROWS)]
+    writes += [(start(later[1]) + WRITE_START + row * WRITE_SLOT, row, 1) for row in range(ROWS)]
 
     lines = [
         f"rigmac column at {rate / 1e6:g} MS/s: pattern written and read back, then the 17 counts",
@@ -74,7 +84,7 @@ def deck(rate):
         "VDD vdd 0 {vdd}",
         *references("vdd"),
         "",
-        *column_instance("_a"),
+        *column_instance("_a", "vdd"),
         "",
         *clock_and_reset(period, "vdd"),
         "XCMPBUF cmp_l cmp vdd 0 sg13g2_buf_1",
@@ -106,29 +116,25 @@ def deck(rate):
             steps.append((start(k), "0" if active else "{vdd}"))
         lines.append(f"VA{row} ain{row} 0 {pwl(steps)}")
         lines.append(f"XIA{row} act{row} ain{row} vdd 0 sg13g2_inv_4")
-    lines += ["", "* WRITES", "* Word-line pulses of 1.2 ns, bit lines set 0.3 ns before and held high between writes."]
+    lines += ["", "* WRITES", "* Word-line pulses of 1 ns, bit lines set 0.2 ns before and held high between writes."]
     for row in range(ROWS):
         steps = [(0, "{vdd}")]
         for time, target, _ in sorted(writes):
             if target == row:
-                steps += [(time + 0.3e-9, "0"), (time + 1.5e-9, "{vdd}")]
+                steps += [(time + 0.2e-9, "0"), (time + 1.2e-9, "{vdd}")]
         lines.append(f"VW{row} win{row} 0 {pwl(steps)}")
         lines.append(f"XIW{row} wl{row} win{row} vdd 0 sg13g2_inv_1")
     bl_steps, blb_steps = [(0, "0")], [(0, "0")]
     for time, _, value in sorted(writes):
-        bl_steps += [(time, "0" if value else "{vdd}"), (time + 1.8e-9, "0")]
-        blb_steps += [(time, "{vdd}" if value else "0"), (time + 1.8e-9, "0")]
+        bl_steps += [(time, "0" if value else "{vdd}"), (time + 1.4e-9, "0")]
+        blb_steps += [(time, "{vdd}" if value else "0"), (time + 1.4e-9, "0")]
     lines += [
         f"VBL blin 0 {pwl(bl_steps)}",
         f"VBLB blbin 0 {pwl(blb_steps)}",
         "XIBL bl blin vdd 0 sg13g2_inv_2",
         "XIBLB blb blbin vdd 0 sg13g2_inv_2",
         "",
-        "* START",
-        "* Cells and the comparator's latch start from a defined state, not the solver's balance point.",
-    ]
-    lines += [f".ic v(xcol.xarray.xc{row}.q)=0 v(xcol.xarray.xc{row}.qb)=0.9" for row in range(ROWS)]
-    lines += [
+        *start_state(weight=0),
         "",
         "* The default relative tolerance halves the run time of this long record; a decision rests on",
         "* some 20 mV at X, far above what it changes.",
@@ -137,13 +143,14 @@ def deck(rate):
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        "save done code0 code1 code2 code3 code4 clk cmp xcol.x xcol.sl xcol.vbn xcol.xcore.mi",
+        "save done code0 code1 code2 code3 code4 clk cmp xcol.x xcol.sl xcol.vbn xcol.xcore.mi xcol.rstx",
         f"tran 0.1n {t_stop * 1e9:.3f}n",
         "let x = v(xcol.x)",
         "let sl = v(xcol.sl)",
         "let vbn = v(xcol.vbn)",
         "let mi = v(xcol.xcore.mi)",
-        "wrdata column.txt done code0 code1 code2 code3 code4 clk cmp x sl vbn mi",
+        "let rstx = v(xcol.rstx)",
+        "wrdata column.txt done code0 code1 code2 code3 code4 clk cmp x sl vbn mi rstx",
         ".endc",
         ".end",
     ]
@@ -153,6 +160,19 @@ def deck(rate):
         done_edge = start(k + 1)
         frames.append(f"{(done_edge - period / 2) * 1e9:.3f} {(done_edge + period) * 1e9:.3f} {code if code is not None else 0}")
     return "\n".join(lines) + "\n", "\n".join(frames) + "\n"
+
+
+def start_state(weight):
+    """Initial conditions: every cell holding the weight given, the comparator's two SR latches in
+    their reset state (EVAL low, CMP low)."""
+    high, low = ("0.9", "0") if weight else ("0", "0.9")
+    lines = [
+        "* START",
+        "* Cells and the comparator's latches start from a defined state, not the solver's balance point.",
+    ]
+    lines += [f".ic v(xcol.xarray.xc{row}.q)={high} v(xcol.xarray.xc{row}.qb)={low}" for row in range(ROWS)]
+    lines += [".ic v(xcol.xcmp.eval)=0 v(xcol.xcmp.evalb)=0.9 v(cmp)=0 v(xcol.xcmp.cmpb)=0.9"]
+    return lines
 
 
 def clock(period):
@@ -174,26 +194,27 @@ def references(supply):
     ]
 
 
-def column_instance(suffix):
-    """The column, its logic inputs B, RSTX and LATCH on nets ending in the suffix given."""
+def column_instance(suffix, logic_supply):
+    """The column, its logic inputs B, RSTX and LATCH on nets ending in the suffix given, its clock
+    buffer on the logic supply named."""
     logic = " ".join(f"{net}{suffix}" for net in ("b0", "b1", "b2", "b3", "b4", "rstx", "latch"))
     return [
         "* COLUMN",
         "XCOL " + " ".join(f"act{i}" for i in range(ROWS)),
         "+ " + " ".join(f"wl{i}" for i in range(ROWS)) + " bl blb",
-        f"+ iref vclamp vcmp {logic} cmp vdd 0 rigmac_column",
+        f"+ iref vclamp vcmp {logic} cmp clk_in clk vdd {logic_supply} 0 rigmac_column",
     ]
 
 
 def clock_and_reset(period, supply):
-    """Clock and RST_N as PWL sources behind 100 Ohm and kit buffers on the supply named."""
+    """Clock and RST_N as PWL sources behind 100 Ohm. The clock goes straight to the column's own
+    input buffer, RST_N through a kit buffer on the supply named."""
     return [
         "* CLOCK AND RESET",
         clock(period),
         f"VRST rst_pwl 0 pwl(0 0 {RESET_RISE * 1e9:g}n 0 {(RESET_RISE + EDGE) * 1e9:g}n {{vdd}})",
         "RCLK clk_pwl clk_in 100",
         "RRST rst_pwl rst_in 100",
-        f"XCLKBUF clk clk_in {supply} 0 sg13g2_buf_1",
         f"XRSTBUF rst_n rst_in {supply} 0 sg13g2_buf_1",
     ]
 
@@ -211,13 +232,14 @@ def power_deck(rate=40e6, conversions=3):
         ".include ../build/synth/rigmac_sar.sp",
         "",
         "* SUPPLIES",
-        "* The column and the logic have supplies of their own; the bench's drivers sit on a third.",
+        "* The column and the logic with its clock buffer have supplies of their own; the bench's drivers",
+        "* sit on a third.",
         "VDD vdd 0 {vdd}",
         "VDDL vddl 0 {vdd}",
         "VDDB vddb 0 {vdd}",
         *references("vddb"),
         "",
-        *column_instance(""),
+        *column_instance("", "vddl"),
         "",
         "* SAR LOGIC",
         "XSAR clk rst_n cmp b0 b1 b2 b3 b4 rstx latch code0 code1 code2 code3 code4 done vddl 0 rigmac_sar_gates",
@@ -233,8 +255,6 @@ def power_deck(rate=40e6, conversions=3):
     lines += [
         "XIBL bl 0 vddb 0 sg13g2_inv_16",
         "XIBLB blb bl vddb 0 sg13g2_inv_16",
-        "",
-        ".option reltol=1e-3",
         "",
         ".control",
         "set wr_singlescale",
@@ -257,6 +277,71 @@ def power_deck(rate=40e6, conversions=3):
     return "\n".join(lines) + "\n", "\n".join(frames) + "\n", window
 
 
+def gates_deck(rate=40e6):
+    """The column with the SAR as kit-cell transistors in the loop, through the hardest order:
+    16 after 0, 15 after 16, 16 after 15 and 1 after 16. Every weight is 1 from the start."""
+    period = 1 / (rate * CYCLES)
+    edge = lambda k: T0 + k * period
+    start = lambda slot: edge(first_edge(period) + CYCLES * slot)
+    t_stop = start(len(GATES_COUNTS)) + 2 * period
+    lines = [
+        f"rigmac column at {rate / 1e6:g} MS/s with the SAR logic as kit-cell transistors",
+        "* Typed out by benches/column.py; edit that script, not this file.",
+        ".include ../ip/rigmac_column.sp",
+        ".include ../build/synth/rigmac_sar.sp",
+        "",
+        "* SUPPLY AND REFERENCES",
+        "VDD vdd 0 {vdd}",
+        *references("vdd"),
+        "",
+        *column_instance("", "vdd"),
+        "",
+        "* SAR LOGIC",
+        "XSAR clk rst_n cmp b0 b1 b2 b3 b4 rstx latch code0_l code1_l code2_l code3_l code4_l done_l vdd 0",
+        "+ rigmac_sar_gates",
+        "",
+        *clock_and_reset(period, "vdd"),
+        "XDONE done done_l vdd 0 sg13g2_buf_1",
+    ]
+    lines += [f"XCODE{bit} code{bit} code{bit}_l vdd 0 sg13g2_buf_1" for bit in range(5)]
+    lines += ["", "* ROW DRIVERS", "* Rows 0 to N - 1 active, changing at the clock edge that starts a conversion."]
+    for row in range(ROWS):
+        steps = [(0, "{vdd}")] + [(start(k), "0" if row < count else "{vdd}")
+                                  for k, count in enumerate(GATES_COUNTS)]
+        lines.append(f"VA{row} ain{row} 0 {pwl(steps)}")
+        lines.append(f"XIA{row} act{row} ain{row} vdd 0 sg13g2_inv_4")
+    lines += ["", "* WORD LINES OFF, BIT LINES HIGH"]
+    lines += [f"XIW{row} wl{row} vdd vdd 0 sg13g2_inv_1" for row in range(ROWS)]
+    lines += [
+        "XIBL bl 0 vdd 0 sg13g2_inv_2",
+        "XIBLB blb 0 vdd 0 sg13g2_inv_2",
+        "",
+        *start_state(weight=1),
+        "",
+        "* The default relative tolerance keeps this bench short at every corner; a decision rests on",
+        "* some 20 mV at X, far above what it changes.",
+        ".option reltol=1e-3",
+        "",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save done code0 code1 code2 code3 code4 clk cmp xcol.x xcol.sl xcol.vbn xcol.rstx",
+        f"tran 0.1n {t_stop * 1e9:.3f}n",
+        "let x = v(xcol.x)",
+        "let sl = v(xcol.sl)",
+        "let vbn = v(xcol.vbn)",
+        "let rstx = v(xcol.rstx)",
+        "wrdata gates.txt done code0 code1 code2 code3 code4 clk cmp x sl vbn rstx",
+        ".endc",
+        ".end",
+    ]
+    frames = [f"# gates bench: DONE window (ns) and the code it must carry, typed out by benches/column.py"]
+    for k, count in enumerate(GATES_COUNTS):
+        done_edge = start(k + 1)
+        frames.append(f"{(done_edge - period / 2) * 1e9:.3f} {(done_edge + period) * 1e9:.3f} {count}")
+    return "\n".join(lines) + "\n", "\n".join(frames) + "\n"
+
+
 if __name__ == "__main__":
     here = os.path.dirname(os.path.abspath(__file__))
     for name, rate in (("column", 40e6), ("column60", 60e6)):
@@ -271,3 +356,8 @@ if __name__ == "__main__":
     with open(os.path.join(here, "power_frames.txt"), "w") as handle:
         handle.write(frames)
     print(f"power window: {window}")
+    netlist, frames = gates_deck()
+    with open(os.path.join(here, "gates.sp"), "w") as handle:
+        handle.write(netlist)
+    with open(os.path.join(here, "gates_frames.txt"), "w") as handle:
+        handle.write(frames)

@@ -14,14 +14,13 @@ RCM vcm_src vcmp 1k
 * COLUMN
 XCOL act0 act1 act2 act3 act4 act5 act6 act7 act8 act9 act10 act11 act12 act13 act14 act15
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 bl blb
-+ iref vclamp vcmp b0_a b1_a b2_a b3_a b4_a rstx_a latch_a cmp vdd 0 rigmac_column
++ iref vclamp vcmp b0_a b1_a b2_a b3_a b4_a rstx_a latch_a cmp clk_in clk vdd vdd 0 rigmac_column
 
 * CLOCK AND RESET
 VCLK clk_pwl 0 pwl(0 0 0.975000n 0 1.025000n {vdd} 2.016667n {vdd} 2.066667n 0 3.058333n 0) r=0.975000n
 VRST rst_pwl 0 pwl(0 0 6n 0 6.05n {vdd})
 RCLK clk_pwl clk_in 100
 RRST rst_pwl rst_in 100
-XCLKBUF clk clk_in vdd 0 sg13g2_buf_1
 XRSTBUF rst_n rst_in vdd 0 sg13g2_buf_1
 XCMPBUF cmp_l cmp vdd 0 sg13g2_buf_1
 
@@ -46,80 +45,80 @@ XCODE4 code4 code4_a vdd 0 sg13g2_buf_1
 * ROW DRIVERS
 * Activation changes at the clock edge that starts a conversion; kit inverters sized for a row
 * of sixteen columns drive the lines.
-VA0 ain0 0 pwl(0 {vdd} 84.3333n {vdd} 84.3833n 0 109.3333n 0 109.3833n {vdd} 484.3333n {vdd} 484.3833n 0 509.3333n 0 509.3833n {vdd} 584.3333n {vdd} 584.3833n 0 609.3333n 0 609.3833n {vdd} 634.3333n {vdd} 634.3833n 0 709.3333n 0 709.3833n {vdd} 759.3333n {vdd} 759.3833n 0 809.3333n 0 809.3833n {vdd} 859.3333n {vdd} 859.3833n 0 884.3333n 0 884.3833n {vdd} 934.3333n {vdd} 934.3833n 0 984.3333n 0 984.3833n {vdd} 1009.3333n {vdd} 1009.3833n 0 1034.3333n 0 1034.3833n {vdd} 1084.3333n {vdd} 1084.3833n 0 1134.3333n 0 1134.3833n {vdd} 1184.3333n {vdd} 1184.3833n 0)
+VA0 ain0 0 pwl(0 {vdd} 59.3333n {vdd} 59.3833n 0 84.3333n 0 84.3833n {vdd} 459.3333n {vdd} 459.3833n 0 484.3333n 0 484.3833n {vdd} 509.3333n {vdd} 509.3833n 0 534.3333n 0 534.3833n {vdd} 559.3333n {vdd} 559.3833n 0 634.3333n 0 634.3833n {vdd} 659.3333n {vdd} 659.3833n 0 734.3333n 0 734.3833n {vdd} 784.3333n {vdd} 784.3833n 0 834.3333n 0 834.3833n {vdd} 859.3333n {vdd} 859.3833n 0 884.3333n 0 884.3833n {vdd} 909.3333n {vdd} 909.3833n 0 959.3333n 0 959.3833n {vdd} 984.3333n {vdd} 984.3833n 0 1009.3333n 0 1009.3833n {vdd} 1059.3333n {vdd} 1059.3833n 0 1084.3333n 0 1084.3833n {vdd})
 XIA0 act0 ain0 vdd 0 sg13g2_inv_4
-VA1 ain1 0 pwl(0 {vdd} 109.3333n {vdd} 109.3833n 0 134.3333n 0 134.3833n {vdd} 484.3333n {vdd} 484.3833n 0 509.3333n 0 509.3833n {vdd} 584.3333n {vdd} 584.3833n 0 609.3333n 0 609.3833n {vdd} 634.3333n {vdd} 634.3833n 0 709.3333n 0 709.3833n {vdd} 759.3333n {vdd} 759.3833n 0 809.3333n 0 809.3833n {vdd} 859.3333n {vdd} 859.3833n 0 909.3333n 0 909.3833n {vdd} 934.3333n {vdd} 934.3833n 0 984.3333n 0 984.3833n {vdd} 1009.3333n {vdd} 1009.3833n 0 1034.3333n 0 1034.3833n {vdd} 1084.3333n {vdd} 1084.3833n 0 1109.3333n 0 1109.3833n {vdd})
+VA1 ain1 0 pwl(0 {vdd} 84.3333n {vdd} 84.3833n 0 109.3333n 0 109.3833n {vdd} 459.3333n {vdd} 459.3833n 0 484.3333n 0 484.3833n {vdd} 509.3333n {vdd} 509.3833n 0 534.3333n 0 534.3833n {vdd} 559.3333n {vdd} 559.3833n 0 634.3333n 0 634.3833n {vdd} 659.3333n {vdd} 659.3833n 0 734.3333n 0 734.3833n {vdd} 784.3333n {vdd} 784.3833n 0 884.3333n 0 884.3833n {vdd} 909.3333n {vdd} 909.3833n 0 959.3333n 0 959.3833n {vdd} 984.3333n {vdd} 984.3833n 0 1009.3333n 0 1009.3833n {vdd} 1059.3333n {vdd} 1059.3833n 0 1084.3333n 0 1084.3833n {vdd})
 XIA1 act1 ain1 vdd 0 sg13g2_inv_4
-VA2 ain2 0 pwl(0 {vdd} 134.3333n {vdd} 134.3833n 0 159.3333n 0 159.3833n {vdd} 484.3333n {vdd} 484.3833n 0 509.3333n 0 509.3833n {vdd} 584.3333n {vdd} 584.3833n 0 609.3333n 0 609.3833n {vdd} 634.3333n {vdd} 634.3833n 0 709.3333n 0 709.3833n {vdd} 759.3333n {vdd} 759.3833n 0 809.3333n 0 809.3833n {vdd} 859.3333n {vdd} 859.3833n 0 909.3333n 0 909.3833n {vdd} 934.3333n {vdd} 934.3833n 0 959.3333n 0 959.3833n {vdd} 1009.3333n {vdd} 1009.3833n 0 1034.3333n 0 1034.3833n {vdd} 1084.3333n {vdd} 1084.3833n 0 1109.3333n 0 1109.3833n {vdd})
+VA2 ain2 0 pwl(0 {vdd} 109.3333n {vdd} 109.3833n 0 134.3333n 0 134.3833n {vdd} 459.3333n {vdd} 459.3833n 0 484.3333n 0 484.3833n {vdd} 509.3333n {vdd} 509.3833n 0 534.3333n 0 534.3833n {vdd} 559.3333n {vdd} 559.3833n 0 634.3333n 0 634.3833n {vdd} 659.3333n {vdd} 659.3833n 0 734.3333n 0 734.3833n {vdd} 759.3333n {vdd} 759.3833n 0 884.3333n 0 884.3833n {vdd} 909.3333n {vdd} 909.3833n 0 959.3333n 0 959.3833n {vdd} 984.3333n {vdd} 984.3833n 0 1009.3333n 0 1009.3833n {vdd} 1059.3333n {vdd} 1059.3833n 0 1084.3333n 0 1084.3833n {vdd})
 XIA2 act2 ain2 vdd 0 sg13g2_inv_4
-VA3 ain3 0 pwl(0 {vdd} 159.3333n {vdd} 159.3833n 0 184.3333n 0 184.3833n {vdd} 484.3333n {vdd} 484.3833n 0 509.3333n 0 509.3833n {vdd} 584.3333n {vdd} 584.3833n 0 609.3333n 0 609.3833n {vdd} 634.3333n {vdd} 634.3833n 0 709.3333n 0 709.3833n {vdd} 734.3333n {vdd} 734.3833n 0 809.3333n 0 809.3833n {vdd} 859.3333n {vdd} 859.3833n 0 909.3333n 0 909.3833n {vdd} 934.3333n {vdd} 934.3833n 0 959.3333n 0 959.3833n {vdd} 1009.3333n {vdd} 1009.3833n 0 1034.3333n 0 1034.3833n {vdd} 1084.3333n {vdd} 1084.3833n 0 1109.3333n 0 1109.3833n {vdd} 1134.3333n {vdd} 1134.3833n 0 1159.3333n 0 1159.3833n {vdd})
+VA3 ain3 0 pwl(0 {vdd} 134.3333n {vdd} 134.3833n 0 159.3333n 0 159.3833n {vdd} 459.3333n {vdd} 459.3833n 0 484.3333n 0 484.3833n {vdd} 509.3333n {vdd} 509.3833n 0 534.3333n 0 534.3833n {vdd} 559.3333n {vdd} 559.3833n 0 609.3333n 0 609.3833n {vdd} 659.3333n {vdd} 659.3833n 0 709.3333n 0 709.3833n {vdd} 759.3333n {vdd} 759.3833n 0 859.3333n 0 859.3833n {vdd} 909.3333n {vdd} 909.3833n 0 934.3333n 0 934.3833n {vdd} 984.3333n {vdd} 984.3833n 0 1009.3333n 0 1009.3833n {vdd} 1059.3333n {vdd} 1059.3833n 0 1109.3333n 0 1109.3833n {vdd})
 XIA3 act3 ain3 vdd 0 sg13g2_inv_4
-VA4 ain4 0 pwl(0 {vdd} 184.3333n {vdd} 184.3833n 0 209.3333n 0 209.3833n {vdd} 484.3333n {vdd} 484.3833n 0 509.3333n 0 509.3833n {vdd} 584.3333n {vdd} 584.3833n 0 609.3333n 0 609.3833n {vdd} 634.3333n {vdd} 634.3833n 0 709.3333n 0 709.3833n {vdd} 734.3333n {vdd} 734.3833n 0 809.3333n 0 809.3833n {vdd} 859.3333n {vdd} 859.3833n 0 909.3333n 0 909.3833n {vdd} 934.3333n {vdd} 934.3833n 0 959.3333n 0 959.3833n {vdd} 1009.3333n {vdd} 1009.3833n 0 1034.3333n 0 1034.3833n {vdd} 1059.3333n {vdd} 1059.3833n 0 1109.3333n 0 1109.3833n {vdd} 1134.3333n {vdd} 1134.3833n 0 1159.3333n 0 1159.3833n {vdd})
+VA4 ain4 0 pwl(0 {vdd} 159.3333n {vdd} 159.3833n 0 184.3333n 0 184.3833n {vdd} 459.3333n {vdd} 459.3833n 0 484.3333n 0 484.3833n {vdd} 509.3333n {vdd} 509.3833n 0 534.3333n 0 534.3833n {vdd} 559.3333n {vdd} 559.3833n 0 634.3333n 0 634.3833n {vdd} 659.3333n {vdd} 659.3833n 0 709.3333n 0 709.3833n {vdd} 759.3333n {vdd} 759.3833n 0 809.3333n 0 809.3833n {vdd} 834.3333n {vdd} 834.3833n 0 859.3333n 0 859.3833n {vdd} 909.3333n {vdd} 909.3833n 0 934.3333n 0 934.3833n {vdd} 984.3333n {vdd} 984.3833n 0 1034.3333n 0 1034.3833n {vdd} 1059.3333n {vdd} 1059.3833n 0 1109.3333n 0 1109.3833n {vdd})
 XIA4 act4 ain4 vdd 0 sg13g2_inv_4
-VA5 ain5 0 pwl(0 {vdd} 209.3333n {vdd} 209.3833n 0 234.3333n 0 234.3833n {vdd} 484.3333n {vdd} 484.3833n 0 509.3333n 0 509.3833n {vdd} 584.3333n {vdd} 584.3833n 0 609.3333n 0 609.3833n {vdd} 634.3333n {vdd} 634.3833n 0 709.3333n 0 709.3833n {vdd} 734.3333n {vdd} 734.3833n 0 809.3333n 0 809.3833n {vdd} 859.3333n {vdd} 859.3833n 0 909.3333n 0 909.3833n {vdd} 934.3333n {vdd} 934.3833n 0 959.3333n 0 959.3833n {vdd} 984.3333n {vdd} 984.3833n 0 1034.3333n 0 1034.3833n {vdd} 1059.3333n {vdd} 1059.3833n 0 1084.3333n 0 1084.3833n {vdd} 1134.3333n {vdd} 1134.3833n 0 1159.3333n 0 1159.3833n {vdd})
+VA5 ain5 0 pwl(0 {vdd} 184.3333n {vdd} 184.3833n 0 209.3333n 0 209.3833n {vdd} 459.3333n {vdd} 459.3833n 0 484.3333n 0 484.3833n {vdd} 509.3333n {vdd} 509.3833n 0 534.3333n 0 534.3833n {vdd} 559.3333n {vdd} 559.3833n 0 634.3333n 0 634.3833n {vdd} 659.3333n {vdd} 659.3833n 0 709.3333n 0 709.3833n {vdd} 759.3333n {vdd} 759.3833n 0 809.3333n 0 809.3833n {vdd} 834.3333n {vdd} 834.3833n 0 859.3333n 0 859.3833n {vdd} 909.3333n {vdd} 909.3833n 0 959.3333n 0 959.3833n {vdd} 984.3333n {vdd} 984.3833n 0 1034.3333n 0 1034.3833n {vdd} 1059.3333n {vdd} 1059.3833n 0 1109.3333n 0 1109.3833n {vdd})
 XIA5 act5 ain5 vdd 0 sg13g2_inv_4
-VA6 ain6 0 pwl(0 {vdd} 234.3333n {vdd} 234.3833n 0 259.3333n 0 259.3833n {vdd} 484.3333n {vdd} 484.3833n 0 509.3333n 0 509.3833n {vdd} 584.3333n {vdd} 584.3833n 0 609.3333n 0 609.3833n {vdd} 634.3333n {vdd} 634.3833n 0 709.3333n 0 709.3833n {vdd} 734.3333n {vdd} 734.3833n 0 809.3333n 0 809.3833n {vdd} 859.3333n {vdd} 859.3833n 0 959.3333n 0 959.3833n {vdd} 984.3333n {vdd} 984.3833n 0 1034.3333n 0 1034.3833n {vdd} 1059.3333n {vdd} 1059.3833n 0 1084.3333n 0 1084.3833n {vdd} 1134.3333n {vdd} 1134.3833n 0 1159.3333n 0 1159.3833n {vdd})
+VA6 ain6 0 pwl(0 {vdd} 209.3333n {vdd} 209.3833n 0 234.3333n 0 234.3833n {vdd} 459.3333n {vdd} 459.3833n 0 484.3333n 0 484.3833n {vdd} 509.3333n {vdd} 509.3833n 0 534.3333n 0 534.3833n {vdd} 559.3333n {vdd} 559.3833n 0 634.3333n 0 634.3833n {vdd} 659.3333n {vdd} 659.3833n 0 709.3333n 0 709.3833n {vdd} 759.3333n {vdd} 759.3833n 0 809.3333n 0 809.3833n {vdd} 859.3333n {vdd} 859.3833n 0 884.3333n 0 884.3833n {vdd} 909.3333n {vdd} 909.3833n 0 959.3333n 0 959.3833n {vdd} 1009.3333n {vdd} 1009.3833n 0 1034.3333n 0 1034.3833n {vdd} 1059.3333n {vdd} 1059.3833n 0 1109.3333n 0 1109.3833n {vdd})
 XIA6 act6 ain6 vdd 0 sg13g2_inv_4
-VA7 ain7 0 pwl(0 {vdd} 259.3333n {vdd} 259.3833n 0 284.3333n 0 284.3833n {vdd} 484.3333n {vdd} 484.3833n 0 509.3333n 0 509.3833n {vdd} 584.3333n {vdd} 584.3833n 0 609.3333n 0 609.3833n {vdd} 634.3333n {vdd} 634.3833n 0 709.3333n 0 709.3833n {vdd} 734.3333n {vdd} 734.3833n 0 809.3333n 0 809.3833n {vdd} 834.3333n {vdd} 834.3833n 0 959.3333n 0 959.3833n {vdd} 984.3333n {vdd} 984.3833n 0 1034.3333n 0 1034.3833n {vdd} 1059.3333n {vdd} 1059.3833n 0 1084.3333n 0 1084.3833n {vdd} 1134.3333n {vdd} 1134.3833n 0 1159.3333n 0 1159.3833n {vdd})
+VA7 ain7 0 pwl(0 {vdd} 234.3333n {vdd} 234.3833n 0 259.3333n 0 259.3833n {vdd} 459.3333n {vdd} 459.3833n 0 484.3333n 0 484.3833n {vdd} 509.3333n {vdd} 509.3833n 0 534.3333n 0 534.3833n {vdd} 559.3333n {vdd} 559.3833n 0 634.3333n 0 634.3833n {vdd} 659.3333n {vdd} 659.3833n 0 709.3333n 0 709.3833n {vdd} 759.3333n {vdd} 759.3833n 0 809.3333n 0 809.3833n {vdd} 859.3333n {vdd} 859.3833n 0 884.3333n 0 884.3833n {vdd} 909.3333n {vdd} 909.3833n 0 959.3333n 0 959.3833n {vdd} 1009.3333n {vdd} 1009.3833n 0 1034.3333n 0 1034.3833n {vdd} 1059.3333n {vdd} 1059.3833n 0 1109.3333n 0 1109.3833n {vdd})
 XIA7 act7 ain7 vdd 0 sg13g2_inv_4
-VA8 ain8 0 pwl(0 {vdd} 284.3333n {vdd} 284.3833n 0 309.3333n 0 309.3833n {vdd} 484.3333n {vdd} 484.3833n 0 509.3333n 0 509.3833n {vdd} 584.3333n {vdd} 584.3833n 0 609.3333n 0 609.3833n {vdd} 634.3333n {vdd} 634.3833n 0 684.3333n 0 684.3833n {vdd} 734.3333n {vdd} 734.3833n 0 784.3333n 0 784.3833n {vdd} 834.3333n {vdd} 834.3833n 0 934.3333n 0 934.3833n {vdd} 984.3333n {vdd} 984.3833n 0 1009.3333n 0 1009.3833n {vdd} 1059.3333n {vdd} 1059.3833n 0 1084.3333n 0 1084.3833n {vdd} 1134.3333n {vdd} 1134.3833n 0 1184.3333n 0 1184.3833n {vdd})
+VA8 ain8 0 pwl(0 {vdd} 259.3333n {vdd} 259.3833n 0 284.3333n 0 284.3833n {vdd} 459.3333n {vdd} 459.3833n 0 484.3333n 0 484.3833n {vdd} 509.3333n {vdd} 509.3833n 0 534.3333n 0 534.3833n {vdd} 559.3333n {vdd} 559.3833n 0 634.3333n 0 634.3833n {vdd} 659.3333n {vdd} 659.3833n 0 734.3333n 0 734.3833n {vdd} 759.3333n {vdd} 759.3833n 0 809.3333n 0 809.3833n {vdd} 859.3333n {vdd} 859.3833n 0 884.3333n 0 884.3833n {vdd} 909.3333n {vdd} 909.3833n 0 959.3333n 0 959.3833n {vdd} 1009.3333n {vdd} 1009.3833n 0 1034.3333n 0 1034.3833n {vdd} 1084.3333n {vdd} 1084.3833n 0)
 XIA8 act8 ain8 vdd 0 sg13g2_inv_4
-VA9 ain9 0 pwl(0 {vdd} 309.3333n {vdd} 309.3833n 0 334.3333n 0 334.3833n {vdd} 484.3333n {vdd} 484.3833n 0 509.3333n 0 509.3833n {vdd} 584.3333n {vdd} 584.3833n 0 609.3333n 0 609.3833n {vdd} 634.3333n {vdd} 634.3833n 0 709.3333n 0 709.3833n {vdd} 734.3333n {vdd} 734.3833n 0 784.3333n 0 784.3833n {vdd} 834.3333n {vdd} 834.3833n 0 884.3333n 0 884.3833n {vdd} 909.3333n {vdd} 909.3833n 0 934.3333n 0 934.3833n {vdd} 984.3333n {vdd} 984.3833n 0 1009.3333n 0 1009.3833n {vdd} 1059.3333n {vdd} 1059.3833n 0 1109.3333n 0 1109.3833n {vdd} 1134.3333n {vdd} 1134.3833n 0 1184.3333n 0 1184.3833n {vdd})
+VA9 ain9 0 pwl(0 {vdd} 284.3333n {vdd} 284.3833n 0 309.3333n 0 309.3833n {vdd} 459.3333n {vdd} 459.3833n 0 484.3333n 0 484.3833n {vdd} 509.3333n {vdd} 509.3833n 0 534.3333n 0 534.3833n {vdd} 584.3333n {vdd} 584.3833n 0 634.3333n 0 634.3833n {vdd} 684.3333n {vdd} 684.3833n 0 734.3333n 0 734.3833n {vdd} 759.3333n {vdd} 759.3833n 0 809.3333n 0 809.3833n {vdd} 859.3333n {vdd} 859.3833n 0 884.3333n 0 884.3833n {vdd} 934.3333n {vdd} 934.3833n 0 959.3333n 0 959.3833n {vdd} 1009.3333n {vdd} 1009.3833n 0 1059.3333n 0 1059.3833n {vdd} 1109.3333n {vdd} 1109.3833n 0)
 XIA9 act9 ain9 vdd 0 sg13g2_inv_4
-VA10 ain10 0 pwl(0 {vdd} 334.3333n {vdd} 334.3833n 0 359.3333n 0 359.3833n {vdd} 484.3333n {vdd} 484.3833n 0 509.3333n 0 509.3833n {vdd} 584.3333n {vdd} 584.3833n 0 609.3333n 0 609.3833n {vdd} 634.3333n {vdd} 634.3833n 0 709.3333n 0 709.3833n {vdd} 734.3333n {vdd} 734.3833n 0 784.3333n 0 784.3833n {vdd} 834.3333n {vdd} 834.3833n 0 884.3333n 0 884.3833n {vdd} 909.3333n {vdd} 909.3833n 0 934.3333n 0 934.3833n {vdd} 984.3333n {vdd} 984.3833n 0 1034.3333n 0 1034.3833n {vdd} 1059.3333n {vdd} 1059.3833n 0 1109.3333n 0 1109.3833n {vdd} 1134.3333n {vdd} 1134.3833n 0 1184.3333n 0 1184.3833n {vdd})
+VA10 ain10 0 pwl(0 {vdd} 309.3333n {vdd} 309.3833n 0 334.3333n 0 334.3833n {vdd} 459.3333n {vdd} 459.3833n 0 484.3333n 0 484.3833n {vdd} 509.3333n {vdd} 509.3833n 0 534.3333n 0 534.3833n {vdd} 559.3333n {vdd} 559.3833n 0 634.3333n 0 634.3833n {vdd} 684.3333n {vdd} 684.3833n 0 734.3333n 0 734.3833n {vdd} 784.3333n {vdd} 784.3833n 0 809.3333n 0 809.3833n {vdd} 859.3333n {vdd} 859.3833n 0 884.3333n 0 884.3833n {vdd} 934.3333n {vdd} 934.3833n 0 984.3333n 0 984.3833n {vdd} 1009.3333n {vdd} 1009.3833n 0 1059.3333n 0 1059.3833n {vdd} 1109.3333n {vdd} 1109.3833n 0)
 XIA10 act10 ain10 vdd 0 sg13g2_inv_4
-VA11 ain11 0 pwl(0 {vdd} 359.3333n {vdd} 359.3833n 0 384.3333n 0 384.3833n {vdd} 484.3333n {vdd} 484.3833n 0 509.3333n 0 509.3833n {vdd} 584.3333n {vdd} 584.3833n 0 609.3333n 0 609.3833n {vdd} 634.3333n {vdd} 634.3833n 0 709.3333n 0 709.3833n {vdd} 734.3333n {vdd} 734.3833n 0 784.3333n 0 784.3833n {vdd} 834.3333n {vdd} 834.3833n 0 884.3333n 0 884.3833n {vdd} 934.3333n {vdd} 934.3833n 0 959.3333n 0 959.3833n {vdd} 984.3333n {vdd} 984.3833n 0 1034.3333n 0 1034.3833n {vdd} 1084.3333n {vdd} 1084.3833n 0 1109.3333n 0 1109.3833n {vdd} 1134.3333n {vdd} 1134.3833n 0 1184.3333n 0 1184.3833n {vdd})
+VA11 ain11 0 pwl(0 {vdd} 334.3333n {vdd} 334.3833n 0 359.3333n 0 359.3833n {vdd} 459.3333n {vdd} 459.3833n 0 484.3333n 0 484.3833n {vdd} 509.3333n {vdd} 509.3833n 0 534.3333n 0 534.3833n {vdd} 559.3333n {vdd} 559.3833n 0 634.3333n 0 634.3833n {vdd} 684.3333n {vdd} 684.3833n 0 734.3333n 0 734.3833n {vdd} 784.3333n {vdd} 784.3833n 0 809.3333n 0 809.3833n {vdd} 859.3333n {vdd} 859.3833n 0 909.3333n 0 909.3833n {vdd} 934.3333n {vdd} 934.3833n 0 959.3333n 0 959.3833n {vdd} 1009.3333n {vdd} 1009.3833n 0 1059.3333n 0 1059.3833n {vdd} 1109.3333n {vdd} 1109.3833n 0)
 XIA11 act11 ain11 vdd 0 sg13g2_inv_4
-VA12 ain12 0 pwl(0 {vdd} 384.3333n {vdd} 384.3833n 0 409.3333n 0 409.3833n {vdd} 484.3333n {vdd} 484.3833n 0 509.3333n 0 509.3833n {vdd} 584.3333n {vdd} 584.3833n 0 609.3333n 0 609.3833n {vdd} 634.3333n {vdd} 634.3833n 0 709.3333n 0 709.3833n {vdd} 734.3333n {vdd} 734.3833n 0 784.3333n 0 784.3833n {vdd} 834.3333n {vdd} 834.3833n 0 884.3333n 0 884.3833n {vdd} 934.3333n {vdd} 934.3833n 0 959.3333n 0 959.3833n {vdd} 984.3333n {vdd} 984.3833n 0 1034.3333n 0 1034.3833n {vdd} 1084.3333n {vdd} 1084.3833n 0 1109.3333n 0 1109.3833n {vdd} 1134.3333n {vdd} 1134.3833n 0 1184.3333n 0 1184.3833n {vdd})
+VA12 ain12 0 pwl(0 {vdd} 359.3333n {vdd} 359.3833n 0 384.3333n 0 384.3833n {vdd} 459.3333n {vdd} 459.3833n 0 484.3333n 0 484.3833n {vdd} 509.3333n {vdd} 509.3833n 0 534.3333n 0 534.3833n {vdd} 559.3333n {vdd} 559.3833n 0 634.3333n 0 634.3833n {vdd} 684.3333n {vdd} 684.3833n 0 734.3333n 0 734.3833n {vdd} 784.3333n {vdd} 784.3833n 0 834.3333n 0 834.3833n {vdd} 859.3333n {vdd} 859.3833n 0 909.3333n 0 909.3833n {vdd} 934.3333n {vdd} 934.3833n 0 959.3333n 0 959.3833n {vdd} 1009.3333n {vdd} 1009.3833n 0 1034.3333n 0 1034.3833n {vdd})
 XIA12 act12 ain12 vdd 0 sg13g2_inv_4
-VA13 ain13 0 pwl(0 {vdd} 409.3333n {vdd} 409.3833n 0 434.3333n 0 434.3833n {vdd} 484.3333n {vdd} 484.3833n 0 509.3333n 0 509.3833n {vdd} 584.3333n {vdd} 584.3833n 0 609.3333n 0 609.3833n {vdd} 634.3333n {vdd} 634.3833n 0 709.3333n 0 709.3833n {vdd} 734.3333n {vdd} 734.3833n 0 809.3333n 0 809.3833n {vdd} 834.3333n {vdd} 834.3833n 0 884.3333n 0 884.3833n {vdd} 934.3333n {vdd} 934.3833n 0 959.3333n 0 959.3833n {vdd} 984.3333n {vdd} 984.3833n 0 1034.3333n 0 1034.3833n {vdd} 1084.3333n {vdd} 1084.3833n 0 1109.3333n 0 1109.3833n {vdd} 1159.3333n {vdd} 1159.3833n 0)
+VA13 ain13 0 pwl(0 {vdd} 384.3333n {vdd} 384.3833n 0 409.3333n 0 409.3833n {vdd} 459.3333n {vdd} 459.3833n 0 484.3333n 0 484.3833n {vdd} 509.3333n {vdd} 509.3833n 0 534.3333n 0 534.3833n {vdd} 559.3333n {vdd} 559.3833n 0 634.3333n 0 634.3833n {vdd} 684.3333n {vdd} 684.3833n 0 734.3333n 0 734.3833n {vdd} 784.3333n {vdd} 784.3833n 0 834.3333n 0 834.3833n {vdd} 859.3333n {vdd} 859.3833n 0 884.3333n 0 884.3833n {vdd} 934.3333n {vdd} 934.3833n 0 959.3333n 0 959.3833n {vdd} 1009.3333n {vdd} 1009.3833n 0 1034.3333n 0 1034.3833n {vdd})
 XIA13 act13 ain13 vdd 0 sg13g2_inv_4
-VA14 ain14 0 pwl(0 {vdd} 434.3333n {vdd} 434.3833n 0 459.3333n 0 459.3833n {vdd} 484.3333n {vdd} 484.3833n 0 509.3333n 0 509.3833n {vdd} 584.3333n {vdd} 584.3833n 0 609.3333n 0 609.3833n {vdd} 659.3333n {vdd} 659.3833n 0 709.3333n 0 709.3833n {vdd} 759.3333n {vdd} 759.3833n 0 809.3333n 0 809.3833n {vdd} 834.3333n {vdd} 834.3833n 0 884.3333n 0 884.3833n {vdd} 934.3333n {vdd} 934.3833n 0 959.3333n 0 959.3833n {vdd} 1009.3333n {vdd} 1009.3833n 0 1034.3333n 0 1034.3833n {vdd} 1084.3333n {vdd} 1084.3833n 0 1134.3333n 0 1134.3833n {vdd} 1184.3333n {vdd} 1184.3833n 0)
+VA14 ain14 0 pwl(0 {vdd} 409.3333n {vdd} 409.3833n 0 434.3333n 0 434.3833n {vdd} 459.3333n {vdd} 459.3833n 0 484.3333n 0 484.3833n {vdd} 509.3333n {vdd} 509.3833n 0 534.3333n 0 534.3833n {vdd} 559.3333n {vdd} 559.3833n 0 634.3333n 0 634.3833n {vdd} 659.3333n {vdd} 659.3833n 0 734.3333n 0 734.3833n {vdd} 784.3333n {vdd} 784.3833n 0 834.3333n 0 834.3833n {vdd} 859.3333n {vdd} 859.3833n 0 884.3333n 0 884.3833n {vdd} 934.3333n {vdd} 934.3833n 0 959.3333n 0 959.3833n {vdd} 1009.3333n {vdd} 1009.3833n 0 1034.3333n 0 1034.3833n {vdd} 1059.3333n {vdd} 1059.3833n 0 1084.3333n 0 1084.3833n {vdd})
 XIA14 act14 ain14 vdd 0 sg13g2_inv_4
-VA15 ain15 0 pwl(0 {vdd} 459.3333n {vdd} 459.3833n 0 509.3333n 0 509.3833n {vdd} 584.3333n {vdd} 584.3833n 0 609.3333n 0 609.3833n {vdd} 634.3333n {vdd} 634.3833n 0 709.3333n 0 709.3833n {vdd} 759.3333n {vdd} 759.3833n 0 809.3333n 0 809.3833n {vdd} 859.3333n {vdd} 859.3833n 0 884.3333n 0 884.3833n {vdd} 934.3333n {vdd} 934.3833n 0 959.3333n 0 959.3833n {vdd} 1009.3333n {vdd} 1009.3833n 0 1059.3333n 0 1059.3833n {vdd} 1084.3333n {vdd} 1084.3833n 0 1134.3333n 0 1134.3833n {vdd} 1184.3333n {vdd} 1184.3833n 0)
+VA15 ain15 0 pwl(0 {vdd} 434.3333n {vdd} 434.3833n 0 484.3333n 0 484.3833n {vdd} 509.3333n {vdd} 509.3833n 0 534.3333n 0 534.3833n {vdd} 559.3333n {vdd} 559.3833n 0 634.3333n 0 634.3833n {vdd} 659.3333n {vdd} 659.3833n 0 734.3333n 0 734.3833n {vdd} 784.3333n {vdd} 784.3833n 0 834.3333n 0 834.3833n {vdd} 859.3333n {vdd} 859.3833n 0 884.3333n 0 884.3833n {vdd} 934.3333n {vdd} 934.3833n 0 959.3333n 0 959.3833n {vdd} 984.3333n {vdd} 984.3833n 0 1034.3333n 0 1034.3833n {vdd} 1059.3333n {vdd} 1059.3833n 0 1084.3333n 0 1084.3833n {vdd})
 XIA15 act15 ain15 vdd 0 sg13g2_inv_4
 
 * WRITES
-* Word-line pulses of 1.2 ns, bit lines set 0.3 ns before and held high between writes.
-VW0 win0 0 pwl(0 {vdd} 1.8000n {vdd} 1.8500n 0 3.0000n 0 3.0500n {vdd} 35.1333n {vdd} 35.1833n 0 36.3333n 0 36.3833n {vdd} 510.1333n {vdd} 510.1833n 0 511.3333n 0 511.3833n {vdd})
+* Word-line pulses of 1 ns, bit lines set 0.2 ns before and held high between writes.
+VW0 win0 0 pwl(0 {vdd} 1.7000n {vdd} 1.7500n 0 2.7000n 0 2.7500n {vdd} 35.0333n {vdd} 35.0833n 0 36.0333n 0 36.0833n {vdd} 485.0333n {vdd} 485.0833n 0 486.0333n 0 486.0833n {vdd})
 XIW0 wl0 win0 vdd 0 sg13g2_inv_1
-VW1 win1 0 pwl(0 {vdd} 3.8000n {vdd} 3.8500n 0 5.0000n 0 5.0500n {vdd} 37.1333n {vdd} 37.1833n 0 38.3333n 0 38.3833n {vdd} 512.1333n {vdd} 512.1833n 0 513.3333n 0 513.3833n {vdd})
+VW1 win1 0 pwl(0 {vdd} 3.2000n {vdd} 3.2500n 0 4.2000n 0 4.2500n {vdd} 36.5333n {vdd} 36.5833n 0 37.5333n 0 37.5833n {vdd} 486.5333n {vdd} 486.5833n 0 487.5333n 0 487.5833n {vdd})
 XIW1 wl1 win1 vdd 0 sg13g2_inv_1
-VW2 win2 0 pwl(0 {vdd} 5.8000n {vdd} 5.8500n 0 7.0000n 0 7.0500n {vdd} 39.1333n {vdd} 39.1833n 0 40.3333n 0 40.3833n {vdd} 514.1333n {vdd} 514.1833n 0 515.3333n 0 515.3833n {vdd})
+VW2 win2 0 pwl(0 {vdd} 4.7000n {vdd} 4.7500n 0 5.7000n 0 5.7500n {vdd} 38.0333n {vdd} 38.0833n 0 39.0333n 0 39.0833n {vdd} 488.0333n {vdd} 488.0833n 0 489.0333n 0 489.0833n {vdd})
 XIW2 wl2 win2 vdd 0 sg13g2_inv_1
-VW3 win3 0 pwl(0 {vdd} 7.8000n {vdd} 7.8500n 0 9.0000n 0 9.0500n {vdd} 41.1333n {vdd} 41.1833n 0 42.3333n 0 42.3833n {vdd} 516.1333n {vdd} 516.1833n 0 517.3333n 0 517.3833n {vdd})
+VW3 win3 0 pwl(0 {vdd} 6.2000n {vdd} 6.2500n 0 7.2000n 0 7.2500n {vdd} 39.5333n {vdd} 39.5833n 0 40.5333n 0 40.5833n {vdd} 489.5333n {vdd} 489.5833n 0 490.5333n 0 490.5833n {vdd})
 XIW3 wl3 win3 vdd 0 sg13g2_inv_1
-VW4 win4 0 pwl(0 {vdd} 9.8000n {vdd} 9.8500n 0 11.0000n 0 11.0500n {vdd} 43.1333n {vdd} 43.1833n 0 44.3333n 0 44.3833n {vdd} 518.1333n {vdd} 518.1833n 0 519.3333n 0 519.3833n {vdd})
+VW4 win4 0 pwl(0 {vdd} 7.7000n {vdd} 7.7500n 0 8.7000n 0 8.7500n {vdd} 41.0333n {vdd} 41.0833n 0 42.0333n 0 42.0833n {vdd} 491.0333n {vdd} 491.0833n 0 492.0333n 0 492.0833n {vdd})
 XIW4 wl4 win4 vdd 0 sg13g2_inv_1
-VW5 win5 0 pwl(0 {vdd} 11.8000n {vdd} 11.8500n 0 13.0000n 0 13.0500n {vdd} 45.1333n {vdd} 45.1833n 0 46.3333n 0 46.3833n {vdd} 520.1333n {vdd} 520.1833n 0 521.3333n 0 521.3833n {vdd})
+VW5 win5 0 pwl(0 {vdd} 9.2000n {vdd} 9.2500n 0 10.2000n 0 10.2500n {vdd} 42.5333n {vdd} 42.5833n 0 43.5333n 0 43.5833n {vdd} 492.5333n {vdd} 492.5833n 0 493.5333n 0 493.5833n {vdd})
 XIW5 wl5 win5 vdd 0 sg13g2_inv_1
-VW6 win6 0 pwl(0 {vdd} 13.8000n {vdd} 13.8500n 0 15.0000n 0 15.0500n {vdd} 47.1333n {vdd} 47.1833n 0 48.3333n 0 48.3833n {vdd} 522.1333n {vdd} 522.1833n 0 523.3333n 0 523.3833n {vdd})
+VW6 win6 0 pwl(0 {vdd} 10.7000n {vdd} 10.7500n 0 11.7000n 0 11.7500n {vdd} 44.0333n {vdd} 44.0833n 0 45.0333n 0 45.0833n {vdd} 494.0333n {vdd} 494.0833n 0 495.0333n 0 495.0833n {vdd})
 XIW6 wl6 win6 vdd 0 sg13g2_inv_1
-VW7 win7 0 pwl(0 {vdd} 15.8000n {vdd} 15.8500n 0 17.0000n 0 17.0500n {vdd} 49.1333n {vdd} 49.1833n 0 50.3333n 0 50.3833n {vdd} 524.1333n {vdd} 524.1833n 0 525.3333n 0 525.3833n {vdd})
+VW7 win7 0 pwl(0 {vdd} 12.2000n {vdd} 12.2500n 0 13.2000n 0 13.2500n {vdd} 45.5333n {vdd} 45.5833n 0 46.5333n 0 46.5833n {vdd} 495.5333n {vdd} 495.5833n 0 496.5333n 0 496.5833n {vdd})
 XIW7 wl7 win7 vdd 0 sg13g2_inv_1
-VW8 win8 0 pwl(0 {vdd} 17.8000n {vdd} 17.8500n 0 19.0000n 0 19.0500n {vdd} 51.1333n {vdd} 51.1833n 0 52.3333n 0 52.3833n {vdd} 526.1333n {vdd} 526.1833n 0 527.3333n 0 527.3833n {vdd})
+VW8 win8 0 pwl(0 {vdd} 13.7000n {vdd} 13.7500n 0 14.7000n 0 14.7500n {vdd} 47.0333n {vdd} 47.0833n 0 48.0333n 0 48.0833n {vdd} 497.0333n {vdd} 497.0833n 0 498.0333n 0 498.0833n {vdd})
 XIW8 wl8 win8 vdd 0 sg13g2_inv_1
-VW9 win9 0 pwl(0 {vdd} 19.8000n {vdd} 19.8500n 0 21.0000n 0 21.0500n {vdd} 53.1333n {vdd} 53.1833n 0 54.3333n 0 54.3833n {vdd} 528.1333n {vdd} 528.1833n 0 529.3333n 0 529.3833n {vdd})
+VW9 win9 0 pwl(0 {vdd} 15.2000n {vdd} 15.2500n 0 16.2000n 0 16.2500n {vdd} 48.5333n {vdd} 48.5833n 0 49.5333n 0 49.5833n {vdd} 498.5333n {vdd} 498.5833n 0 499.5333n 0 499.5833n {vdd})
 XIW9 wl9 win9 vdd 0 sg13g2_inv_1
-VW10 win10 0 pwl(0 {vdd} 21.8000n {vdd} 21.8500n 0 23.0000n 0 23.0500n {vdd} 55.1333n {vdd} 55.1833n 0 56.3333n 0 56.3833n {vdd} 530.1333n {vdd} 530.1833n 0 531.3333n 0 531.3833n {vdd})
+VW10 win10 0 pwl(0 {vdd} 16.7000n {vdd} 16.7500n 0 17.7000n 0 17.7500n {vdd} 50.0333n {vdd} 50.0833n 0 51.0333n 0 51.0833n {vdd} 500.0333n {vdd} 500.0833n 0 501.0333n 0 501.0833n {vdd})
 XIW10 wl10 win10 vdd 0 sg13g2_inv_1
-VW11 win11 0 pwl(0 {vdd} 23.8000n {vdd} 23.8500n 0 25.0000n 0 25.0500n {vdd} 57.1333n {vdd} 57.1833n 0 58.3333n 0 58.3833n {vdd} 532.1333n {vdd} 532.1833n 0 533.3333n 0 533.3833n {vdd})
+VW11 win11 0 pwl(0 {vdd} 18.2000n {vdd} 18.2500n 0 19.2000n 0 19.2500n {vdd} 51.5333n {vdd} 51.5833n 0 52.5333n 0 52.5833n {vdd} 501.5333n {vdd} 501.5833n 0 502.5333n 0 502.5833n {vdd})
 XIW11 wl11 win11 vdd 0 sg13g2_inv_1
-VW12 win12 0 pwl(0 {vdd} 25.8000n {vdd} 25.8500n 0 27.0000n 0 27.0500n {vdd} 59.1333n {vdd} 59.1833n 0 60.3333n 0 60.3833n {vdd} 534.1333n {vdd} 534.1833n 0 535.3333n 0 535.3833n {vdd})
+VW12 win12 0 pwl(0 {vdd} 19.7000n {vdd} 19.7500n 0 20.7000n 0 20.7500n {vdd} 53.0333n {vdd} 53.0833n 0 54.0333n 0 54.0833n {vdd} 503.0333n {vdd} 503.0833n 0 504.0333n 0 504.0833n {vdd})
 XIW12 wl12 win12 vdd 0 sg13g2_inv_1
-VW13 win13 0 pwl(0 {vdd} 27.8000n {vdd} 27.8500n 0 29.0000n 0 29.0500n {vdd} 61.1333n {vdd} 61.1833n 0 62.3333n 0 62.3833n {vdd} 536.1333n {vdd} 536.1833n 0 537.3333n 0 537.3833n {vdd})
+VW13 win13 0 pwl(0 {vdd} 21.2000n {vdd} 21.2500n 0 22.2000n 0 22.2500n {vdd} 54.5333n {vdd} 54.5833n 0 55.5333n 0 55.5833n {vdd} 504.5333n {vdd} 504.5833n 0 505.5333n 0 505.5833n {vdd})
 XIW13 wl13 win13 vdd 0 sg13g2_inv_1
-VW14 win14 0 pwl(0 {vdd} 29.8000n {vdd} 29.8500n 0 31.0000n 0 31.0500n {vdd} 63.1333n {vdd} 63.1833n 0 64.3333n 0 64.3833n {vdd} 538.1333n {vdd} 538.1833n 0 539.3333n 0 539.3833n {vdd})
+VW14 win14 0 pwl(0 {vdd} 22.7000n {vdd} 22.7500n 0 23.7000n 0 23.7500n {vdd} 56.0333n {vdd} 56.0833n 0 57.0333n 0 57.0833n {vdd} 506.0333n {vdd} 506.0833n 0 507.0333n 0 507.0833n {vdd})
 XIW14 wl14 win14 vdd 0 sg13g2_inv_1
-VW15 win15 0 pwl(0 {vdd} 31.8000n {vdd} 31.8500n 0 33.0000n 0 33.0500n {vdd} 65.1333n {vdd} 65.1833n 0 66.3333n 0 66.3833n {vdd} 540.1333n {vdd} 540.1833n 0 541.3333n 0 541.3833n {vdd})
+VW15 win15 0 pwl(0 {vdd} 24.2000n {vdd} 24.2500n 0 25.2000n 0 25.2500n {vdd} 57.5333n {vdd} 57.5833n 0 58.5333n 0 58.5833n {vdd} 507.5333n {vdd} 507.5833n 0 508.5333n 0 508.5833n {vdd})
 XIW15 wl15 win15 vdd 0 sg13g2_inv_1
-VBL blin 0 pwl(0 0 1.5000n 0 1.5500n {vdd} 3.3000n {vdd} 3.3500n 0 5.5000n 0 5.5500n {vdd} 7.3000n {vdd} 7.3500n 0 7.5000n 0 7.5500n {vdd} 9.3000n {vdd} 9.3500n 0 13.5000n 0 13.5500n {vdd} 15.3000n {vdd} 15.3500n 0 19.5000n 0 19.5500n {vdd} 21.3000n {vdd} 21.3500n 0 21.5000n 0 21.5500n {vdd} 23.3000n {vdd} 23.3500n 0 25.5000n 0 25.5500n {vdd} 27.3000n {vdd} 27.3500n 0 31.5000n 0 31.5500n {vdd} 33.3000n {vdd} 33.3500n 0 36.8333n 0 36.8833n {vdd} 38.6333n {vdd} 38.6833n 0 42.8333n 0 42.8833n {vdd} 44.6333n {vdd} 44.6833n 0 44.8333n 0 44.8833n {vdd} 46.6333n {vdd} 46.6833n 0 48.8333n 0 48.8833n {vdd} 50.6333n {vdd} 50.6833n 0 50.8333n 0 50.8833n {vdd} 52.6333n {vdd} 52.6833n 0 56.8333n 0 56.8833n {vdd} 58.6333n {vdd} 58.6833n 0 60.8333n 0 60.8833n {vdd} 62.6333n {vdd} 62.6833n 0 62.8333n 0 62.8833n {vdd} 64.6333n {vdd} 64.6833n 0)
-VBLB blbin 0 pwl(0 0 3.5000n 0 3.5500n {vdd} 5.3000n {vdd} 5.3500n 0 9.5000n 0 9.5500n {vdd} 11.3000n {vdd} 11.3500n 0 11.5000n 0 11.5500n {vdd} 13.3000n {vdd} 13.3500n 0 15.5000n 0 15.5500n {vdd} 17.3000n {vdd} 17.3500n 0 17.5000n 0 17.5500n {vdd} 19.3000n {vdd} 19.3500n 0 23.5000n 0 23.5500n {vdd} 25.3000n {vdd} 25.3500n 0 27.5000n 0 27.5500n {vdd} 29.3000n {vdd} 29.3500n 0 29.5000n 0 29.5500n {vdd} 31.3000n {vdd} 31.3500n 0 34.8333n 0 34.8833n {vdd} 36.6333n {vdd} 36.6833n 0 38.8333n 0 38.8833n {vdd} 40.6333n {vdd} 40.6833n 0 40.8333n 0 40.8833n {vdd} 42.6333n {vdd} 42.6833n 0 46.8333n 0 46.8833n {vdd} 48.6333n {vdd} 48.6833n 0 52.8333n 0 52.8833n {vdd} 54.6333n {vdd} 54.6833n 0 54.8333n 0 54.8833n {vdd} 56.6333n {vdd} 56.6833n 0 58.8333n 0 58.8833n {vdd} 60.6333n {vdd} 60.6833n 0 64.8333n 0 64.8833n {vdd} 66.6333n {vdd} 66.6833n 0 509.8333n 0 509.8833n {vdd} 511.6333n {vdd} 511.6833n 0 511.8333n 0 511.8833n {vdd} 513.6333n {vdd} 513.6833n 0 513.8333n 0 513.8833n {vdd} 515.6333n {vdd} 515.6833n 0 515.8333n 0 515.8833n {vdd} 517.6333n {vdd} 517.6833n 0 517.8333n 0 517.8833n {vdd} 519.6333n {vdd} 519.6833n 0 519.8333n 0 519.8833n {vdd} 521.6333n {vdd} 521.6833n 0 521.8333n 0 521.8833n {vdd} 523.6333n {vdd} 523.6833n 0 523.8333n 0 523.8833n {vdd} 525.6333n {vdd} 525.6833n 0 525.8333n 0 525.8833n {vdd} 527.6333n {vdd} 527.6833n 0 527.8333n 0 527.8833n {vdd} 529.6333n {vdd} 529.6833n 0 529.8333n 0 529.8833n {vdd} 531.6333n {vdd} 531.6833n 0 531.8333n 0 531.8833n {vdd} 533.6333n {vdd} 533.6833n 0 533.8333n 0 533.8833n {vdd} 535.6333n {vdd} 535.6833n 0 535.8333n 0 535.8833n {vdd} 537.6333n {vdd} 537.6833n 0 537.8333n 0 537.8833n {vdd} 539.6333n {vdd} 539.6833n 0 539.8333n 0 539.8833n {vdd} 541.6333n {vdd} 541.6833n 0)
+VBL blin 0 pwl(0 0 1.5000n 0 1.5500n {vdd} 2.9000n {vdd} 2.9500n 0 4.5000n 0 4.5500n {vdd} 5.9000n {vdd} 5.9500n 0 6.0000n 0 6.0500n {vdd} 7.4000n {vdd} 7.4500n 0 10.5000n 0 10.5500n {vdd} 11.9000n {vdd} 11.9500n 0 15.0000n 0 15.0500n {vdd} 16.4000n {vdd} 16.4500n 0 16.5000n 0 16.5500n {vdd} 17.9000n {vdd} 17.9500n 0 19.5000n 0 19.5500n {vdd} 20.9000n {vdd} 20.9500n 0 24.0000n 0 24.0500n {vdd} 25.4000n {vdd} 25.4500n 0 36.3333n 0 36.3833n {vdd} 37.7333n {vdd} 37.7833n 0 40.8333n 0 40.8833n {vdd} 42.2333n {vdd} 42.2833n 0 42.3333n 0 42.3833n {vdd} 43.7333n {vdd} 43.7833n 0 45.3333n 0 45.3833n {vdd} 46.7333n {vdd} 46.7833n 0 46.8333n 0 46.8833n {vdd} 48.2333n {vdd} 48.2833n 0 51.3333n 0 51.3833n {vdd} 52.7333n {vdd} 52.7833n 0 54.3333n 0 54.3833n {vdd} 55.7333n {vdd} 55.7833n 0 55.8333n 0 55.8833n {vdd} 57.2333n {vdd} 57.2833n 0)
+VBLB blbin 0 pwl(0 0 3.0000n 0 3.0500n {vdd} 4.4000n {vdd} 4.4500n 0 7.5000n 0 7.5500n {vdd} 8.9000n {vdd} 8.9500n 0 9.0000n 0 9.0500n {vdd} 10.4000n {vdd} 10.4500n 0 12.0000n 0 12.0500n {vdd} 13.4000n {vdd} 13.4500n 0 13.5000n 0 13.5500n {vdd} 14.9000n {vdd} 14.9500n 0 18.0000n 0 18.0500n {vdd} 19.4000n {vdd} 19.4500n 0 21.0000n 0 21.0500n {vdd} 22.4000n {vdd} 22.4500n 0 22.5000n 0 22.5500n {vdd} 23.9000n {vdd} 23.9500n 0 34.8333n 0 34.8833n {vdd} 36.2333n {vdd} 36.2833n 0 37.8333n 0 37.8833n {vdd} 39.2333n {vdd} 39.2833n 0 39.3333n 0 39.3833n {vdd} 40.7333n {vdd} 40.7833n 0 43.8333n 0 43.8833n {vdd} 45.2333n {vdd} 45.2833n 0 48.3333n 0 48.3833n {vdd} 49.7333n {vdd} 49.7833n 0 49.8333n 0 49.8833n {vdd} 51.2333n {vdd} 51.2833n 0 52.8333n 0 52.8833n {vdd} 54.2333n {vdd} 54.2833n 0 57.3333n 0 57.3833n {vdd} 58.7333n {vdd} 58.7833n 0 484.8333n 0 484.8833n {vdd} 486.2333n {vdd} 486.2833n 0 486.3333n 0 486.3833n {vdd} 487.7333n {vdd} 487.7833n 0 487.8333n 0 487.8833n {vdd} 489.2333n {vdd} 489.2833n 0 489.3333n 0 489.3833n {vdd} 490.7333n {vdd} 490.7833n 0 490.8333n 0 490.8833n {vdd} 492.2333n {vdd} 492.2833n 0 492.3333n 0 492.3833n {vdd} 493.7333n {vdd} 493.7833n 0 493.8333n 0 493.8833n {vdd} 495.2333n {vdd} 495.2833n 0 495.3333n 0 495.3833n {vdd} 496.7333n {vdd} 496.7833n 0 496.8333n 0 496.8833n {vdd} 498.2333n {vdd} 498.2833n 0 498.3333n 0 498.3833n {vdd} 499.7333n {vdd} 499.7833n 0 499.8333n 0 499.8833n {vdd} 501.2333n {vdd} 501.2833n 0 501.3333n 0 501.3833n {vdd} 502.7333n {vdd} 502.7833n 0 502.8333n 0 502.8833n {vdd} 504.2333n {vdd} 504.2833n 0 504.3333n 0 504.3833n {vdd} 505.7333n {vdd} 505.7833n 0 505.8333n 0 505.8833n {vdd} 507.2333n {vdd} 507.2833n 0 507.3333n 0 507.3833n {vdd} 508.7333n {vdd} 508.7833n 0)
 XIBL bl blin vdd 0 sg13g2_inv_2
 XIBLB blb blbin vdd 0 sg13g2_inv_2
 
 * START
-* Cells and the comparator's latch start from a defined state, not the solver's balance point.
+* Cells and the comparator's latches start from a defined state, not the solver's balance point.
 .ic v(xcol.xarray.xc0.q)=0 v(xcol.xarray.xc0.qb)=0.9
 .ic v(xcol.xarray.xc1.q)=0 v(xcol.xarray.xc1.qb)=0.9
 .ic v(xcol.xarray.xc2.q)=0 v(xcol.xarray.xc2.qb)=0.9
@@ -136,6 +135,7 @@ XIBLB blb blbin vdd 0 sg13g2_inv_2
 .ic v(xcol.xarray.xc13.q)=0 v(xcol.xarray.xc13.qb)=0.9
 .ic v(xcol.xarray.xc14.q)=0 v(xcol.xarray.xc14.qb)=0.9
 .ic v(xcol.xarray.xc15.q)=0 v(xcol.xarray.xc15.qb)=0.9
+.ic v(xcol.xcmp.eval)=0 v(xcol.xcmp.evalb)=0.9 v(cmp)=0 v(xcol.xcmp.cmpb)=0.9
 
 * The default relative tolerance halves the run time of this long record; a decision rests on
 * some 20 mV at X, far above what it changes.
@@ -144,12 +144,13 @@ XIBLB blb blbin vdd 0 sg13g2_inv_2
 .control
 set wr_singlescale
 set wr_vecnames
-save done code0 code1 code2 code3 code4 clk cmp xcol.x xcol.sl xcol.vbn xcol.xcore.mi
-tran 0.1n 1213.500n
+save done code0 code1 code2 code3 code4 clk cmp xcol.x xcol.sl xcol.vbn xcol.xcore.mi xcol.rstx
+tran 0.1n 1138.500n
 let x = v(xcol.x)
 let sl = v(xcol.sl)
 let vbn = v(xcol.vbn)
 let mi = v(xcol.xcore.mi)
-wrdata column.txt done code0 code1 code2 code3 code4 clk cmp x sl vbn mi
+let rstx = v(xcol.rstx)
+wrdata column.txt done code0 code1 code2 code3 code4 clk cmp x sl vbn mi rstx
 .endc
 .end

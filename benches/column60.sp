@@ -14,14 +14,13 @@ RCM vcm_src vcmp 1k
 * COLUMN
 XCOL act0 act1 act2 act3 act4 act5 act6 act7 act8 act9 act10 act11 act12 act13 act14 act15
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 bl blb
-+ iref vclamp vcmp b0_a b1_a b2_a b3_a b4_a rstx_a latch_a cmp vdd 0 rigmac_column
++ iref vclamp vcmp b0_a b1_a b2_a b3_a b4_a rstx_a latch_a cmp clk_in clk vdd vdd 0 rigmac_column
 
 * CLOCK AND RESET
 VCLK clk_pwl 0 pwl(0 0 0.975000n 0 1.025000n {vdd} 1.669444n {vdd} 1.719444n 0 2.363889n 0) r=0.975000n
 VRST rst_pwl 0 pwl(0 0 6n 0 6.05n {vdd})
 RCLK clk_pwl clk_in 100
 RRST rst_pwl rst_in 100
-XCLKBUF clk clk_in vdd 0 sg13g2_buf_1
 XRSTBUF rst_n rst_in vdd 0 sg13g2_buf_1
 XCMPBUF cmp_l cmp vdd 0 sg13g2_buf_1
 
@@ -46,80 +45,80 @@ XCODE4 code4 code4_a vdd 0 sg13g2_buf_1
 * ROW DRIVERS
 * Activation changes at the clock edge that starts a conversion; kit inverters sized for a row
 * of sixteen columns drive the lines.
-VA0 ain0 0 pwl(0 {vdd} 57.9444n {vdd} 57.9944n 0 74.6111n 0 74.6611n {vdd} 324.6111n {vdd} 324.6611n 0 341.2778n 0 341.3278n {vdd} 391.2778n {vdd} 391.3278n 0 407.9444n 0 407.9944n {vdd} 424.6111n {vdd} 424.6611n 0 474.6111n 0 474.6611n {vdd} 507.9444n {vdd} 507.9944n 0 541.2778n 0 541.3278n {vdd} 574.6111n {vdd} 574.6611n 0 591.2778n 0 591.3278n {vdd} 624.6111n {vdd} 624.6611n 0 657.9444n 0 657.9944n {vdd} 674.6111n {vdd} 674.6611n 0 691.2778n 0 691.3278n {vdd} 724.6111n {vdd} 724.6611n 0 757.9444n 0 757.9944n {vdd} 791.2778n {vdd} 791.3278n 0)
+VA0 ain0 0 pwl(0 {vdd} 57.9444n {vdd} 57.9944n 0 74.6111n 0 74.6611n {vdd} 324.6111n {vdd} 324.6611n 0 341.2778n 0 341.3278n {vdd} 374.6111n {vdd} 374.6611n 0 391.2778n 0 391.3278n {vdd} 407.9444n {vdd} 407.9944n 0 457.9444n 0 457.9944n {vdd} 474.6111n {vdd} 474.6611n 0 524.6111n 0 524.6611n {vdd} 557.9444n {vdd} 557.9944n 0 591.2778n 0 591.3278n {vdd} 607.9444n {vdd} 607.9944n 0 624.6111n 0 624.6611n {vdd} 641.2778n {vdd} 641.3278n 0 674.6111n 0 674.6611n {vdd} 691.2778n {vdd} 691.3278n 0 707.9444n 0 707.9944n {vdd} 741.2778n {vdd} 741.3278n 0 757.9444n 0 757.9944n {vdd})
 XIA0 act0 ain0 vdd 0 sg13g2_inv_4
-VA1 ain1 0 pwl(0 {vdd} 74.6111n {vdd} 74.6611n 0 91.2778n 0 91.3278n {vdd} 324.6111n {vdd} 324.6611n 0 341.2778n 0 341.3278n {vdd} 391.2778n {vdd} 391.3278n 0 407.9444n 0 407.9944n {vdd} 424.6111n {vdd} 424.6611n 0 474.6111n 0 474.6611n {vdd} 507.9444n {vdd} 507.9944n 0 541.2778n 0 541.3278n {vdd} 574.6111n {vdd} 574.6611n 0 607.9444n 0 607.9944n {vdd} 624.6111n {vdd} 624.6611n 0 657.9444n 0 657.9944n {vdd} 674.6111n {vdd} 674.6611n 0 691.2778n 0 691.3278n {vdd} 724.6111n {vdd} 724.6611n 0 741.2778n 0 741.3278n {vdd})
+VA1 ain1 0 pwl(0 {vdd} 74.6111n {vdd} 74.6611n 0 91.2778n 0 91.3278n {vdd} 324.6111n {vdd} 324.6611n 0 341.2778n 0 341.3278n {vdd} 374.6111n {vdd} 374.6611n 0 391.2778n 0 391.3278n {vdd} 407.9444n {vdd} 407.9944n 0 457.9444n 0 457.9944n {vdd} 474.6111n {vdd} 474.6611n 0 524.6111n 0 524.6611n {vdd} 557.9444n {vdd} 557.9944n 0 624.6111n 0 624.6611n {vdd} 641.2778n {vdd} 641.3278n 0 674.6111n 0 674.6611n {vdd} 691.2778n {vdd} 691.3278n 0 707.9444n 0 707.9944n {vdd} 741.2778n {vdd} 741.3278n 0 757.9444n 0 757.9944n {vdd})
 XIA1 act1 ain1 vdd 0 sg13g2_inv_4
-VA2 ain2 0 pwl(0 {vdd} 91.2778n {vdd} 91.3278n 0 107.9444n 0 107.9944n {vdd} 324.6111n {vdd} 324.6611n 0 341.2778n 0 341.3278n {vdd} 391.2778n {vdd} 391.3278n 0 407.9444n 0 407.9944n {vdd} 424.6111n {vdd} 424.6611n 0 474.6111n 0 474.6611n {vdd} 507.9444n {vdd} 507.9944n 0 541.2778n 0 541.3278n {vdd} 574.6111n {vdd} 574.6611n 0 607.9444n 0 607.9944n {vdd} 624.6111n {vdd} 624.6611n 0 641.2778n 0 641.3278n {vdd} 674.6111n {vdd} 674.6611n 0 691.2778n 0 691.3278n {vdd} 724.6111n {vdd} 724.6611n 0 741.2778n 0 741.3278n {vdd})
+VA2 ain2 0 pwl(0 {vdd} 91.2778n {vdd} 91.3278n 0 107.9444n 0 107.9944n {vdd} 324.6111n {vdd} 324.6611n 0 341.2778n 0 341.3278n {vdd} 374.6111n {vdd} 374.6611n 0 391.2778n 0 391.3278n {vdd} 407.9444n {vdd} 407.9944n 0 457.9444n 0 457.9944n {vdd} 474.6111n {vdd} 474.6611n 0 524.6111n 0 524.6611n {vdd} 541.2778n {vdd} 541.3278n 0 624.6111n 0 624.6611n {vdd} 641.2778n {vdd} 641.3278n 0 674.6111n 0 674.6611n {vdd} 691.2778n {vdd} 691.3278n 0 707.9444n 0 707.9944n {vdd} 741.2778n {vdd} 741.3278n 0 757.9444n 0 757.9944n {vdd})
 XIA2 act2 ain2 vdd 0 sg13g2_inv_4
-VA3 ain3 0 pwl(0 {vdd} 107.9444n {vdd} 107.9944n 0 124.6111n 0 124.6611n {vdd} 324.6111n {vdd} 324.6611n 0 341.2778n 0 341.3278n {vdd} 391.2778n {vdd} 391.3278n 0 407.9444n 0 407.9944n {vdd} 424.6111n {vdd} 424.6611n 0 474.6111n 0 474.6611n {vdd} 491.2778n {vdd} 491.3278n 0 541.2778n 0 541.3278n {vdd} 574.6111n {vdd} 574.6611n 0 607.9444n 0 607.9944n {vdd} 624.6111n {vdd} 624.6611n 0 641.2778n 0 641.3278n {vdd} 674.6111n {vdd} 674.6611n 0 691.2778n 0 691.3278n {vdd} 724.6111n {vdd} 724.6611n 0 741.2778n 0 741.3278n {vdd} 757.9444n {vdd} 757.9944n 0 774.6111n 0 774.6611n {vdd})
+VA3 ain3 0 pwl(0 {vdd} 107.9444n {vdd} 107.9944n 0 124.6111n 0 124.6611n {vdd} 324.6111n {vdd} 324.6611n 0 341.2778n 0 341.3278n {vdd} 374.6111n {vdd} 374.6611n 0 391.2778n 0 391.3278n {vdd} 407.9444n {vdd} 407.9944n 0 441.2778n 0 441.3278n {vdd} 474.6111n {vdd} 474.6611n 0 507.9444n 0 507.9944n {vdd} 541.2778n {vdd} 541.3278n 0 607.9444n 0 607.9944n {vdd} 641.2778n {vdd} 641.3278n 0 657.9444n 0 657.9944n {vdd} 691.2778n {vdd} 691.3278n 0 707.9444n 0 707.9944n {vdd} 741.2778n {vdd} 741.3278n 0 774.6111n 0 774.6611n {vdd})
 XIA3 act3 ain3 vdd 0 sg13g2_inv_4
-VA4 ain4 0 pwl(0 {vdd} 124.6111n {vdd} 124.6611n 0 141.2778n 0 141.3278n {vdd} 324.6111n {vdd} 324.6611n 0 341.2778n 0 341.3278n {vdd} 391.2778n {vdd} 391.3278n 0 407.9444n 0 407.9944n {vdd} 424.6111n {vdd} 424.6611n 0 474.6111n 0 474.6611n {vdd} 491.2778n {vdd} 491.3278n 0 541.2778n 0 541.3278n {vdd} 574.6111n {vdd} 574.6611n 0 607.9444n 0 607.9944n {vdd} 624.6111n {vdd} 624.6611n 0 641.2778n 0 641.3278n {vdd} 674.6111n {vdd} 674.6611n 0 691.2778n 0 691.3278n {vdd} 707.9444n {vdd} 707.9944n 0 741.2778n 0 741.3278n {vdd} 757.9444n {vdd} 757.9944n 0 774.6111n 0 774.6611n {vdd})
+VA4 ain4 0 pwl(0 {vdd} 124.6111n {vdd} 124.6611n 0 141.2778n 0 141.3278n {vdd} 324.6111n {vdd} 324.6611n 0 341.2778n 0 341.3278n {vdd} 374.6111n {vdd} 374.6611n 0 391.2778n 0 391.3278n {vdd} 407.9444n {vdd} 407.9944n 0 457.9444n 0 457.9944n {vdd} 474.6111n {vdd} 474.6611n 0 507.9444n 0 507.9944n {vdd} 541.2778n {vdd} 541.3278n 0 574.6111n 0 574.6611n {vdd} 591.2778n {vdd} 591.3278n 0 607.9444n 0 607.9944n {vdd} 641.2778n {vdd} 641.3278n 0 657.9444n 0 657.9944n {vdd} 691.2778n {vdd} 691.3278n 0 724.6111n 0 724.6611n {vdd} 741.2778n {vdd} 741.3278n 0 774.6111n 0 774.6611n {vdd})
 XIA4 act4 ain4 vdd 0 sg13g2_inv_4
-VA5 ain5 0 pwl(0 {vdd} 141.2778n {vdd} 141.3278n 0 157.9444n 0 157.9944n {vdd} 324.6111n {vdd} 324.6611n 0 341.2778n 0 341.3278n {vdd} 391.2778n {vdd} 391.3278n 0 407.9444n 0 407.9944n {vdd} 424.6111n {vdd} 424.6611n 0 474.6111n 0 474.6611n {vdd} 491.2778n {vdd} 491.3278n 0 541.2778n 0 541.3278n {vdd} 574.6111n {vdd} 574.6611n 0 607.9444n 0 607.9944n {vdd} 624.6111n {vdd} 624.6611n 0 641.2778n 0 641.3278n {vdd} 657.9444n {vdd} 657.9944n 0 691.2778n 0 691.3278n {vdd} 707.9444n {vdd} 707.9944n 0 724.6111n 0 724.6611n {vdd} 757.9444n {vdd} 757.9944n 0 774.6111n 0 774.6611n {vdd})
+VA5 ain5 0 pwl(0 {vdd} 141.2778n {vdd} 141.3278n 0 157.9444n 0 157.9944n {vdd} 324.6111n {vdd} 324.6611n 0 341.2778n 0 341.3278n {vdd} 374.6111n {vdd} 374.6611n 0 391.2778n 0 391.3278n {vdd} 407.9444n {vdd} 407.9944n 0 457.9444n 0 457.9944n {vdd} 474.6111n {vdd} 474.6611n 0 507.9444n 0 507.9944n {vdd} 541.2778n {vdd} 541.3278n 0 574.6111n 0 574.6611n {vdd} 591.2778n {vdd} 591.3278n 0 607.9444n 0 607.9944n {vdd} 641.2778n {vdd} 641.3278n 0 674.6111n 0 674.6611n {vdd} 691.2778n {vdd} 691.3278n 0 724.6111n 0 724.6611n {vdd} 741.2778n {vdd} 741.3278n 0 774.6111n 0 774.6611n {vdd})
 XIA5 act5 ain5 vdd 0 sg13g2_inv_4
-VA6 ain6 0 pwl(0 {vdd} 157.9444n {vdd} 157.9944n 0 174.6111n 0 174.6611n {vdd} 324.6111n {vdd} 324.6611n 0 341.2778n 0 341.3278n {vdd} 391.2778n {vdd} 391.3278n 0 407.9444n 0 407.9944n {vdd} 424.6111n {vdd} 424.6611n 0 474.6111n 0 474.6611n {vdd} 491.2778n {vdd} 491.3278n 0 541.2778n 0 541.3278n {vdd} 574.6111n {vdd} 574.6611n 0 641.2778n 0 641.3278n {vdd} 657.9444n {vdd} 657.9944n 0 691.2778n 0 691.3278n {vdd} 707.9444n {vdd} 707.9944n 0 724.6111n 0 724.6611n {vdd} 757.9444n {vdd} 757.9944n 0 774.6111n 0 774.6611n {vdd})
+VA6 ain6 0 pwl(0 {vdd} 157.9444n {vdd} 157.9944n 0 174.6111n 0 174.6611n {vdd} 324.6111n {vdd} 324.6611n 0 341.2778n 0 341.3278n {vdd} 374.6111n {vdd} 374.6611n 0 391.2778n 0 391.3278n {vdd} 407.9444n {vdd} 407.9944n 0 457.9444n 0 457.9944n {vdd} 474.6111n {vdd} 474.6611n 0 507.9444n 0 507.9944n {vdd} 541.2778n {vdd} 541.3278n 0 574.6111n 0 574.6611n {vdd} 607.9444n {vdd} 607.9944n 0 624.6111n 0 624.6611n {vdd} 641.2778n {vdd} 641.3278n 0 674.6111n 0 674.6611n {vdd} 707.9444n {vdd} 707.9944n 0 724.6111n 0 724.6611n {vdd} 741.2778n {vdd} 741.3278n 0 774.6111n 0 774.6611n {vdd})
 XIA6 act6 ain6 vdd 0 sg13g2_inv_4
-VA7 ain7 0 pwl(0 {vdd} 174.6111n {vdd} 174.6611n 0 191.2778n 0 191.3278n {vdd} 324.6111n {vdd} 324.6611n 0 341.2778n 0 341.3278n {vdd} 391.2778n {vdd} 391.3278n 0 407.9444n 0 407.9944n {vdd} 424.6111n {vdd} 424.6611n 0 474.6111n 0 474.6611n {vdd} 491.2778n {vdd} 491.3278n 0 541.2778n 0 541.3278n {vdd} 557.9444n {vdd} 557.9944n 0 641.2778n 0 641.3278n {vdd} 657.9444n {vdd} 657.9944n 0 691.2778n 0 691.3278n {vdd} 707.9444n {vdd} 707.9944n 0 724.6111n 0 724.6611n {vdd} 757.9444n {vdd} 757.9944n 0 774.6111n 0 774.6611n {vdd})
+VA7 ain7 0 pwl(0 {vdd} 174.6111n {vdd} 174.6611n 0 191.2778n 0 191.3278n {vdd} 324.6111n {vdd} 324.6611n 0 341.2778n 0 341.3278n {vdd} 374.6111n {vdd} 374.6611n 0 391.2778n 0 391.3278n {vdd} 407.9444n {vdd} 407.9944n 0 457.9444n 0 457.9944n {vdd} 474.6111n {vdd} 474.6611n 0 507.9444n 0 507.9944n {vdd} 541.2778n {vdd} 541.3278n 0 574.6111n 0 574.6611n {vdd} 607.9444n {vdd} 607.9944n 0 624.6111n 0 624.6611n {vdd} 641.2778n {vdd} 641.3278n 0 674.6111n 0 674.6611n {vdd} 707.9444n {vdd} 707.9944n 0 724.6111n 0 724.6611n {vdd} 741.2778n {vdd} 741.3278n 0 774.6111n 0 774.6611n {vdd})
 XIA7 act7 ain7 vdd 0 sg13g2_inv_4
-VA8 ain8 0 pwl(0 {vdd} 191.2778n {vdd} 191.3278n 0 207.9444n 0 207.9944n {vdd} 324.6111n {vdd} 324.6611n 0 341.2778n 0 341.3278n {vdd} 391.2778n {vdd} 391.3278n 0 407.9444n 0 407.9944n {vdd} 424.6111n {vdd} 424.6611n 0 457.9444n 0 457.9944n {vdd} 491.2778n {vdd} 491.3278n 0 524.6111n 0 524.6611n {vdd} 557.9444n {vdd} 557.9944n 0 624.6111n 0 624.6611n {vdd} 657.9444n {vdd} 657.9944n 0 674.6111n 0 674.6611n {vdd} 707.9444n {vdd} 707.9944n 0 724.6111n 0 724.6611n {vdd} 757.9444n {vdd} 757.9944n 0 791.2778n 0 791.3278n {vdd})
+VA8 ain8 0 pwl(0 {vdd} 191.2778n {vdd} 191.3278n 0 207.9444n 0 207.9944n {vdd} 324.6111n {vdd} 324.6611n 0 341.2778n 0 341.3278n {vdd} 374.6111n {vdd} 374.6611n 0 391.2778n 0 391.3278n {vdd} 407.9444n {vdd} 407.9944n 0 457.9444n 0 457.9944n {vdd} 474.6111n {vdd} 474.6611n 0 524.6111n 0 524.6611n {vdd} 541.2778n {vdd} 541.3278n 0 574.6111n 0 574.6611n {vdd} 607.9444n {vdd} 607.9944n 0 624.6111n 0 624.6611n {vdd} 641.2778n {vdd} 641.3278n 0 674.6111n 0 674.6611n {vdd} 707.9444n {vdd} 707.9944n 0 724.6111n 0 724.6611n {vdd} 757.9444n {vdd} 757.9944n 0)
 XIA8 act8 ain8 vdd 0 sg13g2_inv_4
-VA9 ain9 0 pwl(0 {vdd} 207.9444n {vdd} 207.9944n 0 224.6111n 0 224.6611n {vdd} 324.6111n {vdd} 324.6611n 0 341.2778n 0 341.3278n {vdd} 391.2778n {vdd} 391.3278n 0 407.9444n 0 407.9944n {vdd} 424.6111n {vdd} 424.6611n 0 474.6111n 0 474.6611n {vdd} 491.2778n {vdd} 491.3278n 0 524.6111n 0 524.6611n {vdd} 557.9444n {vdd} 557.9944n 0 591.2778n 0 591.3278n {vdd} 607.9444n {vdd} 607.9944n 0 624.6111n 0 624.6611n {vdd} 657.9444n {vdd} 657.9944n 0 674.6111n 0 674.6611n {vdd} 707.9444n {vdd} 707.9944n 0 741.2778n 0 741.3278n {vdd} 757.9444n {vdd} 757.9944n 0 791.2778n 0 791.3278n {vdd})
+VA9 ain9 0 pwl(0 {vdd} 207.9444n {vdd} 207.9944n 0 224.6111n 0 224.6611n {vdd} 324.6111n {vdd} 324.6611n 0 341.2778n 0 341.3278n {vdd} 374.6111n {vdd} 374.6611n 0 391.2778n 0 391.3278n {vdd} 424.6111n {vdd} 424.6611n 0 457.9444n 0 457.9944n {vdd} 491.2778n {vdd} 491.3278n 0 524.6111n 0 524.6611n {vdd} 541.2778n {vdd} 541.3278n 0 574.6111n 0 574.6611n {vdd} 607.9444n {vdd} 607.9944n 0 624.6111n 0 624.6611n {vdd} 657.9444n {vdd} 657.9944n 0 674.6111n 0 674.6611n {vdd} 707.9444n {vdd} 707.9944n 0 741.2778n 0 741.3278n {vdd} 774.6111n {vdd} 774.6611n 0)
 XIA9 act9 ain9 vdd 0 sg13g2_inv_4
-VA10 ain10 0 pwl(0 {vdd} 224.6111n {vdd} 224.6611n 0 241.2778n 0 241.3278n {vdd} 324.6111n {vdd} 324.6611n 0 341.2778n 0 341.3278n {vdd} 391.2778n {vdd} 391.3278n 0 407.9444n 0 407.9944n {vdd} 424.6111n {vdd} 424.6611n 0 474.6111n 0 474.6611n {vdd} 491.2778n {vdd} 491.3278n 0 524.6111n 0 524.6611n {vdd} 557.9444n {vdd} 557.9944n 0 591.2778n 0 591.3278n {vdd} 607.9444n {vdd} 607.9944n 0 624.6111n 0 624.6611n {vdd} 657.9444n {vdd} 657.9944n 0 691.2778n 0 691.3278n {vdd} 707.9444n {vdd} 707.9944n 0 741.2778n 0 741.3278n {vdd} 757.9444n {vdd} 757.9944n 0 791.2778n 0 791.3278n {vdd})
+VA10 ain10 0 pwl(0 {vdd} 224.6111n {vdd} 224.6611n 0 241.2778n 0 241.3278n {vdd} 324.6111n {vdd} 324.6611n 0 341.2778n 0 341.3278n {vdd} 374.6111n {vdd} 374.6611n 0 391.2778n 0 391.3278n {vdd} 407.9444n {vdd} 407.9944n 0 457.9444n 0 457.9944n {vdd} 491.2778n {vdd} 491.3278n 0 524.6111n 0 524.6611n {vdd} 557.9444n {vdd} 557.9944n 0 574.6111n 0 574.6611n {vdd} 607.9444n {vdd} 607.9944n 0 624.6111n 0 624.6611n {vdd} 657.9444n {vdd} 657.9944n 0 691.2778n 0 691.3278n {vdd} 707.9444n {vdd} 707.9944n 0 741.2778n 0 741.3278n {vdd} 774.6111n {vdd} 774.6611n 0)
 XIA10 act10 ain10 vdd 0 sg13g2_inv_4
-VA11 ain11 0 pwl(0 {vdd} 241.2778n {vdd} 241.3278n 0 257.9444n 0 257.9944n {vdd} 324.6111n {vdd} 324.6611n 0 341.2778n 0 341.3278n {vdd} 391.2778n {vdd} 391.3278n 0 407.9444n 0 407.9944n {vdd} 424.6111n {vdd} 424.6611n 0 474.6111n 0 474.6611n {vdd} 491.2778n {vdd} 491.3278n 0 524.6111n 0 524.6611n {vdd} 557.9444n {vdd} 557.9944n 0 591.2778n 0 591.3278n {vdd} 624.6111n {vdd} 624.6611n 0 641.2778n 0 641.3278n {vdd} 657.9444n {vdd} 657.9944n 0 691.2778n 0 691.3278n {vdd} 724.6111n {vdd} 724.6611n 0 741.2778n 0 741.3278n {vdd} 757.9444n {vdd} 757.9944n 0 791.2778n 0 791.3278n {vdd})
+VA11 ain11 0 pwl(0 {vdd} 241.2778n {vdd} 241.3278n 0 257.9444n 0 257.9944n {vdd} 324.6111n {vdd} 324.6611n 0 341.2778n 0 341.3278n {vdd} 374.6111n {vdd} 374.6611n 0 391.2778n 0 391.3278n {vdd} 407.9444n {vdd} 407.9944n 0 457.9444n 0 457.9944n {vdd} 491.2778n {vdd} 491.3278n 0 524.6111n 0 524.6611n {vdd} 557.9444n {vdd} 557.9944n 0 574.6111n 0 574.6611n {vdd} 607.9444n {vdd} 607.9944n 0 641.2778n 0 641.3278n {vdd} 657.9444n {vdd} 657.9944n 0 674.6111n 0 674.6611n {vdd} 707.9444n {vdd} 707.9944n 0 741.2778n 0 741.3278n {vdd} 774.6111n {vdd} 774.6611n 0)
 XIA11 act11 ain11 vdd 0 sg13g2_inv_4
-VA12 ain12 0 pwl(0 {vdd} 257.9444n {vdd} 257.9944n 0 274.6111n 0 274.6611n {vdd} 324.6111n {vdd} 324.6611n 0 341.2778n 0 341.3278n {vdd} 391.2778n {vdd} 391.3278n 0 407.9444n 0 407.9944n {vdd} 424.6111n {vdd} 424.6611n 0 474.6111n 0 474.6611n {vdd} 491.2778n {vdd} 491.3278n 0 524.6111n 0 524.6611n {vdd} 557.9444n {vdd} 557.9944n 0 591.2778n 0 591.3278n {vdd} 624.6111n {vdd} 624.6611n 0 641.2778n 0 641.3278n {vdd} 657.9444n {vdd} 657.9944n 0 691.2778n 0 691.3278n {vdd} 724.6111n {vdd} 724.6611n 0 741.2778n 0 741.3278n {vdd} 757.9444n {vdd} 757.9944n 0 791.2778n 0 791.3278n {vdd})
+VA12 ain12 0 pwl(0 {vdd} 257.9444n {vdd} 257.9944n 0 274.6111n 0 274.6611n {vdd} 324.6111n {vdd} 324.6611n 0 341.2778n 0 341.3278n {vdd} 374.6111n {vdd} 374.6611n 0 391.2778n 0 391.3278n {vdd} 407.9444n {vdd} 407.9944n 0 457.9444n 0 457.9944n {vdd} 491.2778n {vdd} 491.3278n 0 524.6111n 0 524.6611n {vdd} 557.9444n {vdd} 557.9944n 0 591.2778n 0 591.3278n {vdd} 607.9444n {vdd} 607.9944n 0 641.2778n 0 641.3278n {vdd} 657.9444n {vdd} 657.9944n 0 674.6111n 0 674.6611n {vdd} 707.9444n {vdd} 707.9944n 0 724.6111n 0 724.6611n {vdd})
 XIA12 act12 ain12 vdd 0 sg13g2_inv_4
-VA13 ain13 0 pwl(0 {vdd} 274.6111n {vdd} 274.6611n 0 291.2778n 0 291.3278n {vdd} 324.6111n {vdd} 324.6611n 0 341.2778n 0 341.3278n {vdd} 391.2778n {vdd} 391.3278n 0 407.9444n 0 407.9944n {vdd} 424.6111n {vdd} 424.6611n 0 474.6111n 0 474.6611n {vdd} 491.2778n {vdd} 491.3278n 0 541.2778n 0 541.3278n {vdd} 557.9444n {vdd} 557.9944n 0 591.2778n 0 591.3278n {vdd} 624.6111n {vdd} 624.6611n 0 641.2778n 0 641.3278n {vdd} 657.9444n {vdd} 657.9944n 0 691.2778n 0 691.3278n {vdd} 724.6111n {vdd} 724.6611n 0 741.2778n 0 741.3278n {vdd} 774.6111n {vdd} 774.6611n 0)
+VA13 ain13 0 pwl(0 {vdd} 274.6111n {vdd} 274.6611n 0 291.2778n 0 291.3278n {vdd} 324.6111n {vdd} 324.6611n 0 341.2778n 0 341.3278n {vdd} 374.6111n {vdd} 374.6611n 0 391.2778n 0 391.3278n {vdd} 407.9444n {vdd} 407.9944n 0 457.9444n 0 457.9944n {vdd} 491.2778n {vdd} 491.3278n 0 524.6111n 0 524.6611n {vdd} 557.9444n {vdd} 557.9944n 0 591.2778n 0 591.3278n {vdd} 607.9444n {vdd} 607.9944n 0 624.6111n 0 624.6611n {vdd} 657.9444n {vdd} 657.9944n 0 674.6111n 0 674.6611n {vdd} 707.9444n {vdd} 707.9944n 0 724.6111n 0 724.6611n {vdd})
 XIA13 act13 ain13 vdd 0 sg13g2_inv_4
-VA14 ain14 0 pwl(0 {vdd} 291.2778n {vdd} 291.3278n 0 307.9444n 0 307.9944n {vdd} 324.6111n {vdd} 324.6611n 0 341.2778n 0 341.3278n {vdd} 391.2778n {vdd} 391.3278n 0 407.9444n 0 407.9944n {vdd} 441.2778n {vdd} 441.3278n 0 474.6111n 0 474.6611n {vdd} 507.9444n {vdd} 507.9944n 0 541.2778n 0 541.3278n {vdd} 557.9444n {vdd} 557.9944n 0 591.2778n 0 591.3278n {vdd} 624.6111n {vdd} 624.6611n 0 641.2778n 0 641.3278n {vdd} 674.6111n {vdd} 674.6611n 0 691.2778n 0 691.3278n {vdd} 724.6111n {vdd} 724.6611n 0 757.9444n 0 757.9944n {vdd} 791.2778n {vdd} 791.3278n 0)
+VA14 ain14 0 pwl(0 {vdd} 291.2778n {vdd} 291.3278n 0 307.9444n 0 307.9944n {vdd} 324.6111n {vdd} 324.6611n 0 341.2778n 0 341.3278n {vdd} 374.6111n {vdd} 374.6611n 0 391.2778n 0 391.3278n {vdd} 407.9444n {vdd} 407.9944n 0 457.9444n 0 457.9944n {vdd} 474.6111n {vdd} 474.6611n 0 524.6111n 0 524.6611n {vdd} 557.9444n {vdd} 557.9944n 0 591.2778n 0 591.3278n {vdd} 607.9444n {vdd} 607.9944n 0 624.6111n 0 624.6611n {vdd} 657.9444n {vdd} 657.9944n 0 674.6111n 0 674.6611n {vdd} 707.9444n {vdd} 707.9944n 0 724.6111n 0 724.6611n {vdd} 741.2778n {vdd} 741.3278n 0 757.9444n 0 757.9944n {vdd})
 XIA14 act14 ain14 vdd 0 sg13g2_inv_4
-VA15 ain15 0 pwl(0 {vdd} 307.9444n {vdd} 307.9944n 0 341.2778n 0 341.3278n {vdd} 391.2778n {vdd} 391.3278n 0 407.9444n 0 407.9944n {vdd} 424.6111n {vdd} 424.6611n 0 474.6111n 0 474.6611n {vdd} 507.9444n {vdd} 507.9944n 0 541.2778n 0 541.3278n {vdd} 574.6111n {vdd} 574.6611n 0 591.2778n 0 591.3278n {vdd} 624.6111n {vdd} 624.6611n 0 641.2778n 0 641.3278n {vdd} 674.6111n {vdd} 674.6611n 0 707.9444n 0 707.9944n {vdd} 724.6111n {vdd} 724.6611n 0 757.9444n 0 757.9944n {vdd} 791.2778n {vdd} 791.3278n 0)
+VA15 ain15 0 pwl(0 {vdd} 307.9444n {vdd} 307.9944n 0 341.2778n 0 341.3278n {vdd} 374.6111n {vdd} 374.6611n 0 391.2778n 0 391.3278n {vdd} 407.9444n {vdd} 407.9944n 0 457.9444n 0 457.9944n {vdd} 474.6111n {vdd} 474.6611n 0 524.6111n 0 524.6611n {vdd} 557.9444n {vdd} 557.9944n 0 591.2778n 0 591.3278n {vdd} 607.9444n {vdd} 607.9944n 0 624.6111n 0 624.6611n {vdd} 657.9444n {vdd} 657.9944n 0 674.6111n 0 674.6611n {vdd} 691.2778n {vdd} 691.3278n 0 724.6111n 0 724.6611n {vdd} 741.2778n {vdd} 741.3278n 0 757.9444n 0 757.9944n {vdd})
 XIA15 act15 ain15 vdd 0 sg13g2_inv_4
 
 * WRITES
-* Word-line pulses of 1.2 ns, bit lines set 0.3 ns before and held high between writes.
-VW0 win0 0 pwl(0 {vdd} 1.8000n {vdd} 1.8500n 0 3.0000n 0 3.0500n {vdd} 25.4111n {vdd} 25.4611n 0 26.6111n 0 26.6611n {vdd} 342.0778n {vdd} 342.1278n 0 343.2778n 0 343.3278n {vdd})
+* Word-line pulses of 1 ns, bit lines set 0.2 ns before and held high between writes.
+VW0 win0 0 pwl(0 {vdd} 1.7000n {vdd} 1.7500n 0 2.7000n 0 2.7500n {vdd} 25.3111n {vdd} 25.3611n 0 26.3111n 0 26.3611n {vdd} 341.9778n {vdd} 342.0278n 0 342.9778n 0 343.0278n {vdd})
 XIW0 wl0 win0 vdd 0 sg13g2_inv_1
-VW1 win1 0 pwl(0 {vdd} 3.8000n {vdd} 3.8500n 0 5.0000n 0 5.0500n {vdd} 27.4111n {vdd} 27.4611n 0 28.6111n 0 28.6611n {vdd} 344.0778n {vdd} 344.1278n 0 345.2778n 0 345.3278n {vdd})
+VW1 win1 0 pwl(0 {vdd} 3.2000n {vdd} 3.2500n 0 4.2000n 0 4.2500n {vdd} 26.8111n {vdd} 26.8611n 0 27.8111n 0 27.8611n {vdd} 343.4778n {vdd} 343.5278n 0 344.4778n 0 344.5278n {vdd})
 XIW1 wl1 win1 vdd 0 sg13g2_inv_1
-VW2 win2 0 pwl(0 {vdd} 5.8000n {vdd} 5.8500n 0 7.0000n 0 7.0500n {vdd} 29.4111n {vdd} 29.4611n 0 30.6111n 0 30.6611n {vdd} 346.0778n {vdd} 346.1278n 0 347.2778n 0 347.3278n {vdd})
+VW2 win2 0 pwl(0 {vdd} 4.7000n {vdd} 4.7500n 0 5.7000n 0 5.7500n {vdd} 28.3111n {vdd} 28.3611n 0 29.3111n 0 29.3611n {vdd} 344.9778n {vdd} 345.0278n 0 345.9778n 0 346.0278n {vdd})
 XIW2 wl2 win2 vdd 0 sg13g2_inv_1
-VW3 win3 0 pwl(0 {vdd} 7.8000n {vdd} 7.8500n 0 9.0000n 0 9.0500n {vdd} 31.4111n {vdd} 31.4611n 0 32.6111n 0 32.6611n {vdd} 348.0778n {vdd} 348.1278n 0 349.2778n 0 349.3278n {vdd})
+VW3 win3 0 pwl(0 {vdd} 6.2000n {vdd} 6.2500n 0 7.2000n 0 7.2500n {vdd} 29.8111n {vdd} 29.8611n 0 30.8111n 0 30.8611n {vdd} 346.4778n {vdd} 346.5278n 0 347.4778n 0 347.5278n {vdd})
 XIW3 wl3 win3 vdd 0 sg13g2_inv_1
-VW4 win4 0 pwl(0 {vdd} 9.8000n {vdd} 9.8500n 0 11.0000n 0 11.0500n {vdd} 33.4111n {vdd} 33.4611n 0 34.6111n 0 34.6611n {vdd} 350.0778n {vdd} 350.1278n 0 351.2778n 0 351.3278n {vdd})
+VW4 win4 0 pwl(0 {vdd} 7.7000n {vdd} 7.7500n 0 8.7000n 0 8.7500n {vdd} 31.3111n {vdd} 31.3611n 0 32.3111n 0 32.3611n {vdd} 347.9778n {vdd} 348.0278n 0 348.9778n 0 349.0278n {vdd})
 XIW4 wl4 win4 vdd 0 sg13g2_inv_1
-VW5 win5 0 pwl(0 {vdd} 11.8000n {vdd} 11.8500n 0 13.0000n 0 13.0500n {vdd} 35.4111n {vdd} 35.4611n 0 36.6111n 0 36.6611n {vdd} 352.0778n {vdd} 352.1278n 0 353.2778n 0 353.3278n {vdd})
+VW5 win5 0 pwl(0 {vdd} 9.2000n {vdd} 9.2500n 0 10.2000n 0 10.2500n {vdd} 32.8111n {vdd} 32.8611n 0 33.8111n 0 33.8611n {vdd} 349.4778n {vdd} 349.5278n 0 350.4778n 0 350.5278n {vdd})
 XIW5 wl5 win5 vdd 0 sg13g2_inv_1
-VW6 win6 0 pwl(0 {vdd} 13.8000n {vdd} 13.8500n 0 15.0000n 0 15.0500n {vdd} 37.4111n {vdd} 37.4611n 0 38.6111n 0 38.6611n {vdd} 354.0778n {vdd} 354.1278n 0 355.2778n 0 355.3278n {vdd})
+VW6 win6 0 pwl(0 {vdd} 10.7000n {vdd} 10.7500n 0 11.7000n 0 11.7500n {vdd} 34.3111n {vdd} 34.3611n 0 35.3111n 0 35.3611n {vdd} 350.9778n {vdd} 351.0278n 0 351.9778n 0 352.0278n {vdd})
 XIW6 wl6 win6 vdd 0 sg13g2_inv_1
-VW7 win7 0 pwl(0 {vdd} 15.8000n {vdd} 15.8500n 0 17.0000n 0 17.0500n {vdd} 39.4111n {vdd} 39.4611n 0 40.6111n 0 40.6611n {vdd} 356.0778n {vdd} 356.1278n 0 357.2778n 0 357.3278n {vdd})
+VW7 win7 0 pwl(0 {vdd} 12.2000n {vdd} 12.2500n 0 13.2000n 0 13.2500n {vdd} 35.8111n {vdd} 35.8611n 0 36.8111n 0 36.8611n {vdd} 352.4778n {vdd} 352.5278n 0 353.4778n 0 353.5278n {vdd})
 XIW7 wl7 win7 vdd 0 sg13g2_inv_1
-VW8 win8 0 pwl(0 {vdd} 17.8000n {vdd} 17.8500n 0 19.0000n 0 19.0500n {vdd} 41.4111n {vdd} 41.4611n 0 42.6111n 0 42.6611n {vdd} 358.0778n {vdd} 358.1278n 0 359.2778n 0 359.3278n {vdd})
+VW8 win8 0 pwl(0 {vdd} 13.7000n {vdd} 13.7500n 0 14.7000n 0 14.7500n {vdd} 37.3111n {vdd} 37.3611n 0 38.3111n 0 38.3611n {vdd} 353.9778n {vdd} 354.0278n 0 354.9778n 0 355.0278n {vdd})
 XIW8 wl8 win8 vdd 0 sg13g2_inv_1
-VW9 win9 0 pwl(0 {vdd} 19.8000n {vdd} 19.8500n 0 21.0000n 0 21.0500n {vdd} 43.4111n {vdd} 43.4611n 0 44.6111n 0 44.6611n {vdd} 360.0778n {vdd} 360.1278n 0 361.2778n 0 361.3278n {vdd})
+VW9 win9 0 pwl(0 {vdd} 15.2000n {vdd} 15.2500n 0 16.2000n 0 16.2500n {vdd} 38.8111n {vdd} 38.8611n 0 39.8111n 0 39.8611n {vdd} 355.4778n {vdd} 355.5278n 0 356.4778n 0 356.5278n {vdd})
 XIW9 wl9 win9 vdd 0 sg13g2_inv_1
-VW10 win10 0 pwl(0 {vdd} 21.8000n {vdd} 21.8500n 0 23.0000n 0 23.0500n {vdd} 45.4111n {vdd} 45.4611n 0 46.6111n 0 46.6611n {vdd} 362.0778n {vdd} 362.1278n 0 363.2778n 0 363.3278n {vdd})
+VW10 win10 0 pwl(0 {vdd} 16.7000n {vdd} 16.7500n 0 17.7000n 0 17.7500n {vdd} 40.3111n {vdd} 40.3611n 0 41.3111n 0 41.3611n {vdd} 356.9778n {vdd} 357.0278n 0 357.9778n 0 358.0278n {vdd})
 XIW10 wl10 win10 vdd 0 sg13g2_inv_1
-VW11 win11 0 pwl(0 {vdd} 23.8000n {vdd} 23.8500n 0 25.0000n 0 25.0500n {vdd} 47.4111n {vdd} 47.4611n 0 48.6111n 0 48.6611n {vdd} 364.0778n {vdd} 364.1278n 0 365.2778n 0 365.3278n {vdd})
+VW11 win11 0 pwl(0 {vdd} 18.2000n {vdd} 18.2500n 0 19.2000n 0 19.2500n {vdd} 41.8111n {vdd} 41.8611n 0 42.8111n 0 42.8611n {vdd} 358.4778n {vdd} 358.5278n 0 359.4778n 0 359.5278n {vdd})
 XIW11 wl11 win11 vdd 0 sg13g2_inv_1
-VW12 win12 0 pwl(0 {vdd} 25.8000n {vdd} 25.8500n 0 27.0000n 0 27.0500n {vdd} 49.4111n {vdd} 49.4611n 0 50.6111n 0 50.6611n {vdd} 366.0778n {vdd} 366.1278n 0 367.2778n 0 367.3278n {vdd})
+VW12 win12 0 pwl(0 {vdd} 19.7000n {vdd} 19.7500n 0 20.7000n 0 20.7500n {vdd} 43.3111n {vdd} 43.3611n 0 44.3111n 0 44.3611n {vdd} 359.9778n {vdd} 360.0278n 0 360.9778n 0 361.0278n {vdd})
 XIW12 wl12 win12 vdd 0 sg13g2_inv_1
-VW13 win13 0 pwl(0 {vdd} 27.8000n {vdd} 27.8500n 0 29.0000n 0 29.0500n {vdd} 51.4111n {vdd} 51.4611n 0 52.6111n 0 52.6611n {vdd} 368.0778n {vdd} 368.1278n 0 369.2778n 0 369.3278n {vdd})
+VW13 win13 0 pwl(0 {vdd} 21.2000n {vdd} 21.2500n 0 22.2000n 0 22.2500n {vdd} 44.8111n {vdd} 44.8611n 0 45.8111n 0 45.8611n {vdd} 361.4778n {vdd} 361.5278n 0 362.4778n 0 362.5278n {vdd})
 XIW13 wl13 win13 vdd 0 sg13g2_inv_1
-VW14 win14 0 pwl(0 {vdd} 29.8000n {vdd} 29.8500n 0 31.0000n 0 31.0500n {vdd} 53.4111n {vdd} 53.4611n 0 54.6111n 0 54.6611n {vdd} 370.0778n {vdd} 370.1278n 0 371.2778n 0 371.3278n {vdd})
+VW14 win14 0 pwl(0 {vdd} 22.7000n {vdd} 22.7500n 0 23.7000n 0 23.7500n {vdd} 46.3111n {vdd} 46.3611n 0 47.3111n 0 47.3611n {vdd} 362.9778n {vdd} 363.0278n 0 363.9778n 0 364.0278n {vdd})
 XIW14 wl14 win14 vdd 0 sg13g2_inv_1
-VW15 win15 0 pwl(0 {vdd} 31.8000n {vdd} 31.8500n 0 33.0000n 0 33.0500n {vdd} 55.4111n {vdd} 55.4611n 0 56.6111n 0 56.6611n {vdd} 372.0778n {vdd} 372.1278n 0 373.2778n 0 373.3278n {vdd})
+VW15 win15 0 pwl(0 {vdd} 24.2000n {vdd} 24.2500n 0 25.2000n 0 25.2500n {vdd} 47.8111n {vdd} 47.8611n 0 48.8111n 0 48.8611n {vdd} 364.4778n {vdd} 364.5278n 0 365.4778n 0 365.5278n {vdd})
 XIW15 wl15 win15 vdd 0 sg13g2_inv_1
-VBL blin 0 pwl(0 0 1.5000n 0 1.5500n {vdd} 3.3000n {vdd} 3.3500n 0 5.5000n 0 5.5500n {vdd} 7.3000n {vdd} 7.3500n 0 7.5000n 0 7.5500n {vdd} 9.3000n {vdd} 9.3500n 0 13.5000n 0 13.5500n {vdd} 15.3000n {vdd} 15.3500n 0 19.5000n 0 19.5500n {vdd} 21.3000n {vdd} 21.3500n 0 21.5000n 0 21.5500n {vdd} 23.3000n {vdd} 23.3500n 0 25.5000n 0 25.5500n {vdd} 27.3000n {vdd} 27.3500n 0 27.1111n 0 27.1611n {vdd} 28.9111n {vdd} 28.9611n 0 31.5000n 0 31.5500n {vdd} 33.3000n {vdd} 33.3500n 0 33.1111n 0 33.1611n {vdd} 34.9111n {vdd} 34.9611n 0 35.1111n 0 35.1611n {vdd} 36.9111n {vdd} 36.9611n 0 39.1111n 0 39.1611n {vdd} 40.9111n {vdd} 40.9611n 0 41.1111n 0 41.1611n {vdd} 42.9111n {vdd} 42.9611n 0 47.1111n 0 47.1611n {vdd} 48.9111n {vdd} 48.9611n 0 51.1111n 0 51.1611n {vdd} 52.9111n {vdd} 52.9611n 0 53.1111n 0 53.1611n {vdd} 54.9111n {vdd} 54.9611n 0)
-VBLB blbin 0 pwl(0 0 3.5000n 0 3.5500n {vdd} 5.3000n {vdd} 5.3500n 0 9.5000n 0 9.5500n {vdd} 11.3000n {vdd} 11.3500n 0 11.5000n 0 11.5500n {vdd} 13.3000n {vdd} 13.3500n 0 15.5000n 0 15.5500n {vdd} 17.3000n {vdd} 17.3500n 0 17.5000n 0 17.5500n {vdd} 19.3000n {vdd} 19.3500n 0 23.5000n 0 23.5500n {vdd} 25.3000n {vdd} 25.3500n 0 25.1111n 0 25.1611n {vdd} 26.9111n {vdd} 26.9611n 0 27.5000n 0 27.5500n {vdd} 29.3000n {vdd} 29.3500n 0 29.1111n 0 29.1611n {vdd} 30.9111n {vdd} 30.9611n 0 29.5000n 0 29.5500n {vdd} 31.3000n {vdd} 31.3500n 0 31.1111n 0 31.1611n {vdd} 32.9111n {vdd} 32.9611n 0 37.1111n 0 37.1611n {vdd} 38.9111n {vdd} 38.9611n 0 43.1111n 0 43.1611n {vdd} 44.9111n {vdd} 44.9611n 0 45.1111n 0 45.1611n {vdd} 46.9111n {vdd} 46.9611n 0 49.1111n 0 49.1611n {vdd} 50.9111n {vdd} 50.9611n 0 55.1111n 0 55.1611n {vdd} 56.9111n {vdd} 56.9611n 0 341.7778n 0 341.8278n {vdd} 343.5778n {vdd} 343.6278n 0 343.7778n 0 343.8278n {vdd} 345.5778n {vdd} 345.6278n 0 345.7778n 0 345.8278n {vdd} 347.5778n {vdd} 347.6278n 0 347.7778n 0 347.8278n {vdd} 349.5778n {vdd} 349.6278n 0 349.7778n 0 349.8278n {vdd} 351.5778n {vdd} 351.6278n 0 351.7778n 0 351.8278n {vdd} 353.5778n {vdd} 353.6278n 0 353.7778n 0 353.8278n {vdd} 355.5778n {vdd} 355.6278n 0 355.7778n 0 355.8278n {vdd} 357.5778n {vdd} 357.6278n 0 357.7778n 0 357.8278n {vdd} 359.5778n {vdd} 359.6278n 0 359.7778n 0 359.8278n {vdd} 361.5778n {vdd} 361.6278n 0 361.7778n 0 361.8278n {vdd} 363.5778n {vdd} 363.6278n 0 363.7778n 0 363.8278n {vdd} 365.5778n {vdd} 365.6278n 0 365.7778n 0 365.8278n {vdd} 367.5778n {vdd} 367.6278n 0 367.7778n 0 367.8278n {vdd} 369.5778n {vdd} 369.6278n 0 369.7778n 0 369.8278n {vdd} 371.5778n {vdd} 371.6278n 0 371.7778n 0 371.8278n {vdd} 373.5778n {vdd} 373.6278n 0)
+VBL blin 0 pwl(0 0 1.5000n 0 1.5500n {vdd} 2.9000n {vdd} 2.9500n 0 4.5000n 0 4.5500n {vdd} 5.9000n {vdd} 5.9500n 0 6.0000n 0 6.0500n {vdd} 7.4000n {vdd} 7.4500n 0 10.5000n 0 10.5500n {vdd} 11.9000n {vdd} 11.9500n 0 15.0000n 0 15.0500n {vdd} 16.4000n {vdd} 16.4500n 0 16.5000n 0 16.5500n {vdd} 17.9000n {vdd} 17.9500n 0 19.5000n 0 19.5500n {vdd} 20.9000n {vdd} 20.9500n 0 24.0000n 0 24.0500n {vdd} 25.4000n {vdd} 25.4500n 0 26.6111n 0 26.6611n {vdd} 28.0111n {vdd} 28.0611n 0 31.1111n 0 31.1611n {vdd} 32.5111n {vdd} 32.5611n 0 32.6111n 0 32.6611n {vdd} 34.0111n {vdd} 34.0611n 0 35.6111n 0 35.6611n {vdd} 37.0111n {vdd} 37.0611n 0 37.1111n 0 37.1611n {vdd} 38.5111n {vdd} 38.5611n 0 41.6111n 0 41.6611n {vdd} 43.0111n {vdd} 43.0611n 0 44.6111n 0 44.6611n {vdd} 46.0111n {vdd} 46.0611n 0 46.1111n 0 46.1611n {vdd} 47.5111n {vdd} 47.5611n 0)
+VBLB blbin 0 pwl(0 0 3.0000n 0 3.0500n {vdd} 4.4000n {vdd} 4.4500n 0 7.5000n 0 7.5500n {vdd} 8.9000n {vdd} 8.9500n 0 9.0000n 0 9.0500n {vdd} 10.4000n {vdd} 10.4500n 0 12.0000n 0 12.0500n {vdd} 13.4000n {vdd} 13.4500n 0 13.5000n 0 13.5500n {vdd} 14.9000n {vdd} 14.9500n 0 18.0000n 0 18.0500n {vdd} 19.4000n {vdd} 19.4500n 0 21.0000n 0 21.0500n {vdd} 22.4000n {vdd} 22.4500n 0 22.5000n 0 22.5500n {vdd} 23.9000n {vdd} 23.9500n 0 25.1111n 0 25.1611n {vdd} 26.5111n {vdd} 26.5611n 0 28.1111n 0 28.1611n {vdd} 29.5111n {vdd} 29.5611n 0 29.6111n 0 29.6611n {vdd} 31.0111n {vdd} 31.0611n 0 34.1111n 0 34.1611n {vdd} 35.5111n {vdd} 35.5611n 0 38.6111n 0 38.6611n {vdd} 40.0111n {vdd} 40.0611n 0 40.1111n 0 40.1611n {vdd} 41.5111n {vdd} 41.5611n 0 43.1111n 0 43.1611n {vdd} 44.5111n {vdd} 44.5611n 0 47.6111n 0 47.6611n {vdd} 49.0111n {vdd} 49.0611n 0 341.7778n 0 341.8278n {vdd} 343.1778n {vdd} 343.2278n 0 343.2778n 0 343.3278n {vdd} 344.6778n {vdd} 344.7278n 0 344.7778n 0 344.8278n {vdd} 346.1778n {vdd} 346.2278n 0 346.2778n 0 346.3278n {vdd} 347.6778n {vdd} 347.7278n 0 347.7778n 0 347.8278n {vdd} 349.1778n {vdd} 349.2278n 0 349.2778n 0 349.3278n {vdd} 350.6778n {vdd} 350.7278n 0 350.7778n 0 350.8278n {vdd} 352.1778n {vdd} 352.2278n 0 352.2778n 0 352.3278n {vdd} 353.6778n {vdd} 353.7278n 0 353.7778n 0 353.8278n {vdd} 355.1778n {vdd} 355.2278n 0 355.2778n 0 355.3278n {vdd} 356.6778n {vdd} 356.7278n 0 356.7778n 0 356.8278n {vdd} 358.1778n {vdd} 358.2278n 0 358.2778n 0 358.3278n {vdd} 359.6778n {vdd} 359.7278n 0 359.7778n 0 359.8278n {vdd} 361.1778n {vdd} 361.2278n 0 361.2778n 0 361.3278n {vdd} 362.6778n {vdd} 362.7278n 0 362.7778n 0 362.8278n {vdd} 364.1778n {vdd} 364.2278n 0 364.2778n 0 364.3278n {vdd} 365.6778n {vdd} 365.7278n 0)
 XIBL bl blin vdd 0 sg13g2_inv_2
 XIBLB blb blbin vdd 0 sg13g2_inv_2
 
 * START
-* Cells and the comparator's latch start from a defined state, not the solver's balance point.
+* Cells and the comparator's latches start from a defined state, not the solver's balance point.
 .ic v(xcol.xarray.xc0.q)=0 v(xcol.xarray.xc0.qb)=0.9
 .ic v(xcol.xarray.xc1.q)=0 v(xcol.xarray.xc1.qb)=0.9
 .ic v(xcol.xarray.xc2.q)=0 v(xcol.xarray.xc2.qb)=0.9
@@ -136,6 +135,7 @@ XIBLB blb blbin vdd 0 sg13g2_inv_2
 .ic v(xcol.xarray.xc13.q)=0 v(xcol.xarray.xc13.qb)=0.9
 .ic v(xcol.xarray.xc14.q)=0 v(xcol.xarray.xc14.qb)=0.9
 .ic v(xcol.xarray.xc15.q)=0 v(xcol.xarray.xc15.qb)=0.9
+.ic v(xcol.xcmp.eval)=0 v(xcol.xcmp.evalb)=0.9 v(cmp)=0 v(xcol.xcmp.cmpb)=0.9
 
 * The default relative tolerance halves the run time of this long record; a decision rests on
 * some 20 mV at X, far above what it changes.
@@ -144,12 +144,13 @@ XIBLB blb blbin vdd 0 sg13g2_inv_2
 .control
 set wr_singlescale
 set wr_vecnames
-save done code0 code1 code2 code3 code4 clk cmp xcol.x xcol.sl xcol.vbn xcol.xcore.mi
-tran 0.1n 810.722n
+save done code0 code1 code2 code3 code4 clk cmp xcol.x xcol.sl xcol.vbn xcol.xcore.mi xcol.rstx
+tran 0.1n 794.056n
 let x = v(xcol.x)
 let sl = v(xcol.sl)
 let vbn = v(xcol.vbn)
 let mi = v(xcol.xcore.mi)
-wrdata column.txt done code0 code1 code2 code3 code4 clk cmp x sl vbn mi
+let rstx = v(xcol.rstx)
+wrdata column.txt done code0 code1 code2 code3 code4 clk cmp x sl vbn mi rstx
 .endc
 .end

@@ -4,7 +4,8 @@ rigmac power at 40 MS/s and N = 16, SAR logic as kit-cell transistors
 .include ../build/synth/rigmac_sar.sp
 
 * SUPPLIES
-* The column and the logic have supplies of their own; the bench's drivers sit on a third.
+* The column and the logic with its clock buffer have supplies of their own; the bench's drivers
+* sit on a third.
 VDD vdd 0 {vdd}
 VDDL vddl 0 {vdd}
 VDDB vddb 0 {vdd}
@@ -18,7 +19,7 @@ RCM vcm_src vcmp 1k
 * COLUMN
 XCOL act0 act1 act2 act3 act4 act5 act6 act7 act8 act9 act10 act11 act12 act13 act14 act15
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 bl blb
-+ iref vclamp vcmp b0 b1 b2 b3 b4 rstx latch cmp vdd 0 rigmac_column
++ iref vclamp vcmp b0 b1 b2 b3 b4 rstx latch cmp clk_in clk vdd vddl 0 rigmac_column
 
 * SAR LOGIC
 XSAR clk rst_n cmp b0 b1 b2 b3 b4 rstx latch code0 code1 code2 code3 code4 done vddl 0 rigmac_sar_gates
@@ -28,7 +29,6 @@ VCLK clk_pwl 0 pwl(0 0 0.975000n 0 1.025000n {vdd} 2.016667n {vdd} 2.066667n 0 3
 VRST rst_pwl 0 pwl(0 0 6n 0 6.05n {vdd})
 RCLK clk_pwl clk_in 100
 RRST rst_pwl rst_in 100
-XCLKBUF clk clk_in vddb 0 sg13g2_buf_1
 XRSTBUF rst_n rst_in vddb 0 sg13g2_buf_1
 XDONE done_l done vddb 0 sg13g2_buf_1
 XCODE0 code0_l code0 vddb 0 sg13g2_buf_1
@@ -73,8 +73,6 @@ XIW14 wl14 wl_off vddb 0 sg13g2_inv_1
 XIW15 wl15 wl_off vddb 0 sg13g2_inv_1
 XIBL bl 0 vddb 0 sg13g2_inv_16
 XIBLB blb bl vddb 0 sg13g2_inv_16
-
-.option reltol=1e-3
 
 .control
 set wr_singlescale

@@ -1,9 +1,9 @@
-* The whole analog column: bias, array, core, comparator, the logic-to-analog drivers and wire loads
+* The whole analog column: bias, array, core, comparator, drivers, the logic's clock buffer, wire loads
 .include rigmac_array.sp
 
 .subckt rigmac_column ACT0 ACT1 ACT2 ACT3 ACT4 ACT5 ACT6 ACT7 ACT8 ACT9 ACT10 ACT11 ACT12 ACT13 ACT14 ACT15
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 BL BLB
-+ IREF VCLAMP VCMP BI0 BI1 BI2 BI3 BI4 RSTXI LATCHI CMP VDD VSS
++ IREF VCLAMP VCMP BI0 BI1 BI2 BI3 BI4 RSTXI LATCHI CMP CLKI CLK VDD VDDL VSS
 
 * ANALOG BLOCKS
 XBIAS IREF VBN VCP VBP VDD VSS rigmac_bias
@@ -21,6 +21,11 @@ XDB4 B4 BI4 VDD VSS sg13g2_buf_4    ; 40 um switch
 XDR RSTX RSTXI VDD VSS sg13g2_buf_2  ; two 6 um reset switches and the dummies' inverter
 XDL LATCH LATCHI VDD VSS sg13g2_buf_2 ; the evaluate latch's NOR inputs, a sharp start to each decision
 
+* CLOCK INPUT
+* The logic's own clock buffer sits on the logic supply VDDL, so that the logic's power counts the
+* charge of its clock pins.
+XCLK CLK CLKI VDDL VSS sg13g2_buf_1 ; four clock pins and the route, about 23 fF
+
 * WIRE LOADS
 cw_sl SL VSS 20f       ; array to clamp
 cw_x X VSS 10f         ; mirror and DAC to comparator
@@ -34,4 +39,5 @@ cw_b4 B4 VSS 5f       ; logic to the block, estimated route
 cw_rstx RSTX VSS 5f       ; logic to the block, estimated route
 cw_latch LATCH VSS 5f       ; logic to the block, estimated route
 cw_cmp CMP VSS 5f       ; logic to the block, estimated route
+cw_clk CLK VSS 5f       ; buffer to the logic, estimated route
 .ends rigmac_column

@@ -70,7 +70,7 @@ def code_at(t, bits, when, vdd):
 
 
 def check(t, done, bits, frames, vdd):
-    """Per-frame reports, stray DONE edges, code_errors and conversions."""
+    """Per-frame reports, stray DONE edges, code_errors, conversions and DONE pulses per frame."""
     found = pulses(t, done, vdd)
     lines, errors, conversions = [], 0, 0
     for number, (t_lo, t_hi, expected) in enumerate(frames, 1):
@@ -92,7 +92,9 @@ def check(t, done, bits, frames, vdd):
         if not any(t_lo <= rise <= t_hi for t_lo, t_hi, _ in frames):
             errors += 1
             lines.append(f"stray DONE at {rise * 1e9:.3f} ns")
-    return lines, {"code_errors": errors, "conversions": conversions}
+    figures = {"code_errors": errors, "conversions": conversions,
+               "done_per_conversion": len(found) / len(frames)}
+    return lines, figures
 
 
 def frame_edges(frames):
@@ -145,8 +147,58 @@ def drift(t, node, frames):
     return worst
 
 
+def conversion_starts(frames):
+    """Per frame, the c0 edge that started its conversion (ACT moves only there) and the period."""
+    starts = []
+    for period, nominal in frame_edges(frames):
+        starts.append((nominal[-1] - 12 * period, period))
+    return starts
+
+
+def reset_steps(t, node, rstx, vdd):
+    """A node's change over each reset, from RSTX rising to RSTX falling (the start of integration)."""
+    rises = crossings(t, rstx, vdd / 2, True)
+    falls = crossings(t, rstx, vdd / 2, False)
+    steps = []
+    for rise in rises:
+        later = falls[falls > rise]
+        if later.size:
+            steps.append(np.interp(later[0], t, node) - np.interp(rise, t, node))
+    if not steps:
+        raise MeasureError("RSTX never rises and falls: no reset to measure")
+    return np.array(steps)
+
+
+def capture_steps(t, node, frames, before=50e-12):
+    """A node's change over each capture, from just before the capture edge to half a period after
+    it, where the next integration starts."""
+    steps = []
+    for period, nominal in frame_edges(frames):
+        for when in nominal:
+            if when - before >= t[0] and when + period / 2 <= t[-1]:
+                steps.append(np.interp(when + period / 2, t, node) - np.interp(when - before, t, node))
+    if not steps:
+        raise MeasureError("no capture edge inside the record")
+    return np.array(steps)
+
+
+def act_kick(t, sl, frames, level=0.25, window=2e-9):
+    """SL's largest departure from level within a window after each conversion's start."""
+    worst = None
+    for start, _ in conversion_starts(frames):
+        if start < t[0] or start + window > t[-1]:
+            continue
+        inside = (t >= start) & (t <= start + window)
+        grid = np.concatenate(([start], t[inside], [start + window]))
+        departure = np.max(np.abs(np.interp(grid, t, sl) - level))
+        worst = departure if worst is None else max(worst, departure)
+    if worst is None:
+        raise MeasureError("no conversion start inside the record")
+    return worst
+
+
 def extras(data, t, frames, vdd, source):
-    """Figures from the optional columns clk and cmp, x, vbn and mi."""
+    """Figures from the optional columns clk and cmp, x, vbn and mi, rstx (with vbn), and sl."""
     figures = {}
     if "clk" in data and "cmp" in data:
         margin = capture_margin(t, real_column(data, "clk", source), real_column(data, "cmp", source),
@@ -161,6 +213,14 @@ def extras(data, t, frames, vdd, source):
     for name in ("vbn", "mi"):
         if name in data:
             figures[f"{name}_drift_mv"] = drift(t, real_column(data, name, source), frames) * 1e3
+    if "vbn" in data:
+        vbn = real_column(data, "vbn", source)
+        if "rstx" in data:
+            steps = reset_steps(t, vbn, real_column(data, "rstx", source), vdd)
+            figures["vbn_step_reset_mv"] = float(np.max(np.abs(steps))) * 1e3
+        figures["vbn_step_capture_mv"] = float(np.max(np.abs(capture_steps(t, vbn, frames)))) * 1e3
+    if "sl" in data:
+        figures["sl_act_kick_mv"] = act_kick(t, real_column(data, "sl", source), frames) * 1e3
     return figures
 
 
@@ -190,8 +250,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m meas.column", description=__doc__)
     parser.add_argument("file", nargs="?", default="column.txt",
                         help="wrdata file with time, done, code0..code4 (V), and optionally clk and cmp "
-                             "(capture margin), x (its range), vbn and mi (drift within a conversion); "
-                             "relative to $SIGNOFF_DIR (default: column.txt)")
+                             "(capture margin), x (its range), vbn and mi (drift within a conversion), "
+                             "vbn (its step at each capture) and rstx (and at each reset), sl (its kick "
+                             "after a conversion starts); relative to $SIGNOFF_DIR (default: column.txt)")
     parser.add_argument("--expected", required=True,
                         help="frames file, relative to the project root: lines 't_lo_ns t_hi_ns code' "
                              "(the window holding DONE's rising edge), '#' comments")

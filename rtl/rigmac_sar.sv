@@ -10,102 +10,106 @@ module rigmac_sar (
     output logic       DONE
 );
 
-  // RESET SYNCHRONISER
-  // Its clock stops once the release has passed through, which saves two flip-flops' clock power
-  // every cycle; RST_N clears it asynchronously and so opens the gate again.
+  // Two clock gates see every clock edge and no flip-flop does. The active gate passes the edges of
+  // c2 to c11, which the turn flag deals out to RSTX and LATCH; the frame gate passes those of c0 and
+  // c1. The trial register holds the rest of the count: its trailing ones mark the bit under test.
+
+  logic       turn;  // the next active edge is LATCH's
+  logic       testing;  // set at c2, cleared in c0
+  logic       busy;  // cleared in c0
+  logic       armed;  // a whole conversion has ended since reset
   logic [1:0] sync;
   logic       reset_n;
-  logic       sync_clock;
+  logic       run;
+  logic       clear_n;
+  logic       last;  // in c10 and c11, the test of bit 0
+  logic       frame_open;
+  logic       active_clock, frame_clock, code_clock, sync_clock;
 
-  rigmac_cg gate_sync (
+  assign reset_n    = sync[1];
+  assign run        = RST_N & reset_n;
+  assign clear_n    = reset_n & busy;
+  assign last       = testing & !B[0];
+  assign frame_open = !run | !busy | (last & !turn);
+
+  // CLOCK GATES
+  // Each enable is latched in the low half of the cycle before the one it opens. The frame gate
+  // also opens on every edge while reset holds, so that the synchroniser sees the clock.
+  rigmac_cg gate_active (
       .CLK (CLK),
-      .GATE(!sync[1]),
+      .GATE(!frame_open),
+      .GCLK(active_clock)
+  );
+  rigmac_cg gate_frame (
+      .CLK (CLK),
+      .GATE(frame_open),
+      .GCLK(frame_clock)
+  );
+  rigmac_cg gate_code (
+      .CLK (frame_clock),
+      .GATE(armed & last),
+      .GCLK(code_clock)
+  );
+  rigmac_cg gate_sync (
+      .CLK (frame_clock),
+      .GATE(!RST_N | !reset_n | !armed),
       .GCLK(sync_clock)
   );
 
+  // RSTX AND LATCH
+  // The turn flag flips on every falling edge of the active clock, so it is steady while that
+  // clock is high and the AND gates below cannot glitch. Ten flips a conversion bring it back to 0
+  // for c2; busy clears it in c0 all the same.
+  always_ff @(negedge active_clock or negedge clear_n)
+    if (!clear_n) turn <= 1'b0;
+    else turn <= !turn;
+
+  assign RSTX  = active_clock & !turn;
+  assign LATCH = active_clock & turn;
+
+  // RESET SYNCHRONISER AND ARMING
+  // The gate stays open until the end of the first frame after the release, which arms DONE, and
+  // then closes; RST_N clears the synchroniser and so opens it again.
   always_ff @(posedge sync_clock or negedge RST_N)
     if (!RST_N) sync <= 2'b00;
     else sync <= {sync[0], 1'b1};
 
-  assign reset_n = sync[1];
-
-  // CYCLE COUNTER
-  logic [3:0] cycle;
-
-  always_ff @(posedge CLK or negedge reset_n)
-    if (!reset_n) cycle <= 4'd0;
-    else if (cycle == 4'd11) cycle <= 4'd0;
-    else cycle <= cycle + 4'd1;
-
-  // GATE ENABLES
-  // Each enable is latched in the low half of the cycle before the one it opens. RST_N itself shuts
-  // every gate from power-up, before the synchroniser has seen a clock edge.
-  logic run;
-  logic armed;  // a whole conversion has started since reset
-  logic open_rstx, open_latch, open_trial, open_code, open_done;
-
-  assign run        = RST_N & reset_n;
-  assign open_rstx  = run & cycle[0] & (cycle <= 4'd9);
-  assign open_latch = run & !cycle[0] & (cycle >= 4'd2) & (cycle <= 4'd10);
-  assign open_trial = run & cycle[0] & (cycle >= 4'd3) & (cycle <= 4'd11);
-  assign open_code  = run & armed & (cycle == 4'd11);
-  assign open_done  = run & ((cycle == 4'd11) | (cycle == 4'd0));
-
-  // CLOCK GATES
-  logic trial_clock, code_clock, done_clock;
-
-  rigmac_cg gate_rstx (
-      .CLK (CLK),
-      .GATE(open_rstx),
-      .GCLK(RSTX)
-  );
-  rigmac_cg gate_latch (
-      .CLK (CLK),
-      .GATE(open_latch),
-      .GCLK(LATCH)
-  );
-  rigmac_cg gate_trial (
-      .CLK (CLK),
-      .GATE(open_trial),
-      .GCLK(trial_clock)
-  );
-  rigmac_cg gate_code (
-      .CLK (CLK),
-      .GATE(open_code),
-      .GCLK(code_clock)
-  );
-  rigmac_cg gate_done (
-      .CLK (CLK),
-      .GATE(open_done),
-      .GCLK(done_clock)
-  );
+  always_ff @(posedge sync_clock or negedge reset_n)
+    if (!reset_n) armed <= 1'b0;
+    else armed <= armed | last;
 
   // TRIAL REGISTER
   // B holds b = T - 1: the bits already decided, a zero at the bit under test and ones below it.
-  // A capture writes the decision into the tested bit and moves the zero one place down.
-  logic [4:0] tested;  // bit decided at this capture, none at the last
-  logic [4:0] trial_next;
+  // It is clocked by RSTX, which rises at c2 and at every capture edge after it. A capture writes
+  // the decision into the tested bit and moves the zero one place down. In c0 and c1 b is held at
+  // 0, so that the switched DAC groups sink nothing while the sum settles: their units then stay out
+  // of triode and put no channel charge on VBN just before the first integration.
+  logic [4:0] tested;
 
-  assign tested = {cycle == 4'd3, cycle == 4'd5, cycle == 4'd7, cycle == 4'd9, 1'b0};
-  assign trial_next = (cycle == 4'd11) ? 5'b01111
-                    : (B & ~(tested | tested >> 1)) | (tested & {5{CMP}});
+  assign tested = ~B & {&B[3:0], &B[2:0], &B[1:0], B[0], 1'b1};
 
-  always_ff @(posedge trial_clock or negedge reset_n)
-    if (!reset_n) B <= 5'b00000;
-    else B <= trial_next;
+  always_ff @(posedge RSTX or negedge clear_n)
+    if (!clear_n) begin
+      B       <= 5'b00000;
+      testing <= 1'b0;
+    end else begin
+      B       <= testing ? (B & ~(tested | tested >> 1)) | (tested & {5{CMP}}) : 5'b01111;
+      testing <= 1'b1;
+    end
 
-  // CODE AND DONE
+  // FRAME, CODE AND DONE
+  // The frame clock rises only at c0 and c1, where last tells the one from the other.
+  always_ff @(posedge frame_clock or negedge reset_n)
+    if (!reset_n) begin
+      busy <= 1'b0;
+      DONE <= 1'b0;
+    end else begin
+      busy <= !last;
+      DONE <= armed & last;
+    end
+
   always_ff @(posedge code_clock or negedge reset_n)
     if (!reset_n) CODE <= 5'b00000;
     else CODE <= {B[4:1], CMP};
-
-  always_ff @(posedge done_clock or negedge reset_n)
-    if (!reset_n) begin
-      DONE  <= 1'b0;
-      armed <= 1'b0;
-    end else begin
-      DONE  <= armed & (cycle == 4'd11);
-      armed <= armed | (cycle == 4'd11);
-    end
 
 endmodule

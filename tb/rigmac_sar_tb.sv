@@ -32,9 +32,10 @@ module rigmac_sar_tb;
   endfunction
 
   // REFERENCE SAR
-  // Trial b on B during the bit pair that starts at the given cycle, for count n.
+  // Trial b on B in the given cycle for count n: 0 while the sum settles in c0 and c1, then T - 1.
   function automatic int trial_at(int n, int cycle);
     int threshold = 16;
+    if (cycle < 2) return 0;
     for (int bit_index = 4; bit_index > 0; bit_index--) begin
       if (cycle < 2 * (6 - bit_index)) return threshold - 1;
       if (n < threshold) threshold -= 1 << bit_index;
@@ -150,6 +151,16 @@ module rigmac_sar_tb;
     done_time = $realtime;
     #0.001;
     if (RST_N && done_time != last_rise) fail("DONE moved away from a CLK rising edge");
+  end
+
+  // B moves with RSTX's rise, or to 0 at the c0 edge.
+  realtime trial_time;
+
+  always @(B) begin
+    trial_time = $realtime;
+    #0.001;
+    if (RST_N && !(trial_time == last_rise && (RSTX || cycle_ref == 0)))
+      fail($sformatf("B moved away from RSTX's rise in cycle %0d", cycle_ref));
   end
 
   always @(CODE) begin

@@ -47,33 +47,34 @@ def run(write_wrdata, tmp_path, data, **frames):
 
 
 def test_all_codes_right(write_wrdata, tmp_path, capsys):
-    assert run(write_wrdata, tmp_path, waveforms()) == {"code_errors": 0, "conversions": 4}
+    assert run(write_wrdata, tmp_path, waveforms()) == {"code_errors": 0, "conversions": 4,
+                                                         "done_per_conversion": 1}
     lines = capsys.readouterr().out.splitlines()
     assert lines[:4] == [f"frame {k + 1}: expected {code} got {code}" for k, code in enumerate(CODES)]
     assert not any(FIGURE.match(line) for line in lines[:4])
-    assert lines[4:] == ["code_errors = 0", "conversions = 4"]
+    assert lines[4:] == ["code_errors = 0", "conversions = 4", "done_per_conversion = 1"]
 
 
 def test_wrong_code(write_wrdata, tmp_path, capsys):
     figures = run(write_wrdata, tmp_path, waveforms(codes=[1, 16, 10, 24]))
-    assert figures == {"code_errors": 1, "conversions": 4}
+    assert figures == {"code_errors": 1, "conversions": 4, "done_per_conversion": 1}
     assert "frame 3: expected 11 got 10" in capsys.readouterr().out
 
 
 def test_bit_order(write_wrdata, tmp_path):
     figures = run(write_wrdata, tmp_path, waveforms(), codes=[16, 1, 26, 3])
-    assert figures == {"code_errors": 4, "conversions": 4}
+    assert figures == {"code_errors": 4, "conversions": 4, "done_per_conversion": 1}
 
 
 def test_missing_pulse(write_wrdata, tmp_path, capsys):
     figures = run(write_wrdata, tmp_path, waveforms(done_rises=[10e-9, 60e-9, 85e-9]))
-    assert figures == {"code_errors": 1, "conversions": 3}
+    assert figures == {"code_errors": 1, "conversions": 3, "done_per_conversion": 0.75}
     assert "frame 2: expected 16 got none" in capsys.readouterr().out
 
 
 def test_stray_pulse(write_wrdata, tmp_path, capsys):
     figures = run(write_wrdata, tmp_path, waveforms(done_rises=RISES + [110e-9]))
-    assert figures == {"code_errors": 1, "conversions": 4}
+    assert figures == {"code_errors": 1, "conversions": 4, "done_per_conversion": 1.25}
     assert "stray DONE at 110.000 ns" in capsys.readouterr().out
 
 
@@ -86,7 +87,7 @@ def test_window_holds_the_rising_edge(write_wrdata, tmp_path):
     """DONE falls 2 ns after it rises: windows around the rises find every pulse, around the falls none."""
     assert run(write_wrdata, tmp_path, waveforms(), before=0.5e-9, after=0.5e-9)["code_errors"] == 0
     assert run(write_wrdata, tmp_path, waveforms(), before=-1.5e-9, after=2.5e-9) == {
-        "code_errors": 8, "conversions": 0}
+        "code_errors": 8, "conversions": 0, "done_per_conversion": 1}
 
 
 def test_done_high_at_the_end(write_wrdata, tmp_path, capsys):
@@ -94,7 +95,7 @@ def test_done_high_at_the_end(write_wrdata, tmp_path, capsys):
     path = tmp_path / "frames.txt"
     path.write_text("9 11 1\n34 36 16\n59 61 11\n118 119 24\n")
     figures = column.main([str(write_wrdata(data)), "--expected", str(path), "--vdd", "1.2"])
-    assert figures == {"code_errors": 1, "conversions": 4}
+    assert figures == {"code_errors": 1, "conversions": 4, "done_per_conversion": 1}
     assert "frame 4: expected 24 got none (DONE still high at the end)" in capsys.readouterr().out
 
 
@@ -106,7 +107,7 @@ def test_supply_level(write_wrdata, tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     data["done"] = 0 * T
     figures = column.main([str(write_wrdata(data)), "--expected", frames])
-    assert figures == {"code_errors": 4, "conversions": 0}
+    assert figures == {"code_errors": 4, "conversions": 0, "done_per_conversion": 0}
     monkeypatch.delenv("SIGNOFF_VDD")
     with pytest.raises(MeasureError, match="DONE never rises"):
         column.main([str(write_wrdata(data)), "--expected", frames])
@@ -195,3 +196,54 @@ def test_extras_x_range_after_the_first_conversion_starts(write_wrdata):
     figures = column.extras({"x": x}, T, ONE_FRAME, VDD, "test")
     assert figures["x_min_v"] == pytest.approx(0.15, abs=1e-3)
     assert figures["x_max_v"] == pytest.approx(0.55, abs=1e-3)
+
+
+# VBN STEPS AND THE ACT KICK
+# The one frame's conversion starts at 26 ns (its ACT edge); resets rise at 30, 34, 38, 42 and 46 ns
+# and fall 1 ns later.
+RESETS = [30e-9, 34e-9, 38e-9, 42e-9, 46e-9]
+
+
+def test_reset_steps_from_rise_to_fall():
+    """VBN climbs 2 mV during the third reset and falls 5 mV during the fifth: steps +2 and -5 mV."""
+    rstx = VDD * sum((pulse(t, t + 1e-9) for t in RESETS), 0 * T)
+    vbn = 0.5 + 2e-3 * np.clip((T - 38.2e-9) / 0.5e-9, 0, 1) - 5e-3 * np.clip((T - 46.2e-9) / 0.5e-9, 0, 1)
+    steps = column.reset_steps(T, vbn, rstx, VDD)
+    assert steps == pytest.approx([0, 0, 2e-3, 0, -5e-3], abs=1e-5)
+    assert column.reset_steps(T, -vbn, rstx, VDD) == pytest.approx([0, 0, -2e-3, 0, 5e-3], abs=1e-5)
+
+
+def test_reset_steps_need_a_reset():
+    with pytest.raises(MeasureError, match="RSTX never rises"):
+        column.reset_steps(T, 0 * T, 0 * T, VDD)
+
+
+def test_capture_steps_to_half_a_period_later():
+    """A 3 mV step 0.2 ns after the 42 ns capture on a 0.1 mV/ns ramp: 0.105 mV over each capture's
+    1.05 ns, and the step only at that capture."""
+    vbn = 0.5 + 3e-3 * (T > 42.2e-9) + 1e5 * T
+    steps = column.capture_steps(T, vbn, ONE_FRAME)
+    assert steps == pytest.approx([1.05e-4, 1.05e-4, 3.105e-3, 1.05e-4, 1.05e-4], abs=2e-6)
+
+
+def test_capture_steps_need_a_capture_inside_the_record():
+    with pytest.raises(MeasureError, match="no capture edge"):
+        column.capture_steps(T[:1000], 0 * T[:1000], ONE_FRAME)
+
+
+@pytest.mark.parametrize("rise, dip", [(0.03, -0.05), (0.05, -0.03)])
+def test_act_kick_is_the_largest_departure(rise, dip):
+    """SL rises by one amount and dips by the other within 2 ns of the 26 ns start: the larger counts;
+    a 0.2 V excursion 3 ns after the start lies outside the window."""
+    sl = 0.25 + rise * pulse(26.3e-9, 26.8e-9) + dip * pulse(27e-9, 27.6e-9) + 0.2 * pulse(29e-9, 29.5e-9)
+    assert column.act_kick(T, sl, ONE_FRAME) == pytest.approx(0.05, abs=1e-4)
+
+
+def test_extras_with_rstx_and_sl():
+    rstx = VDD * sum((pulse(t, t + 1e-9) for t in RESETS), 0 * T)
+    vbn = 0.5 + 4e-3 * np.clip((T - 34.2e-9) / 0.5e-9, 0, 1)
+    data = {"vbn": vbn, "rstx": rstx, "sl": 0.25 + 0.02 * pulse(26.5e-9, 27e-9)}
+    figures = column.extras(data, T, ONE_FRAME, VDD, "test")
+    assert figures["vbn_step_reset_mv"] == pytest.approx(4, abs=0.01)
+    assert figures["vbn_step_capture_mv"] == pytest.approx(4, abs=0.01)
+    assert figures["sl_act_kick_mv"] == pytest.approx(20, abs=0.1)

@@ -37,6 +37,12 @@ def test_power_bench_is_current():
     assert window in (ROOT / "signoff/rigmac.toml").read_text()
 
 
+def test_gates_bench_is_current():
+    netlist, frames = load(ROOT / "benches/column.py").gates_deck()
+    assert netlist == (ROOT / "benches/gates.sp").read_text()
+    assert frames == (ROOT / "benches/gates_frames.txt").read_text()
+
+
 def test_dac_weights():
     text = (ROOT / "ip/rigmac_dac.sp").read_text()
     units = {bit: text.count(f"XS{bit}_") for bit in range(5)}

@@ -138,3 +138,115 @@ at ff_hot went from 190 to 110 mV, but the slew stayed. The booster is class A, 
 equals its standing output current, and the power row has 0.3 uW left at tt. The fix that remains is
 a class-AB output for the booster (slew current not bound to the tail), paid for out of the logic's
 244 uW. The row `conversion_40ms` stays on the pending list with these figures, beside `settling`.
+
+## Logic power over its budget
+
+The plan gives the SAR logic with its own clock input buffer 160 uW. The first cut spent 244 uW in
+the logic, and the bench's buffer charged its clock input besides. We measured where it went with a
+copy of `power` in which each group of synthesised cells, the clock buffer and the column's drivers
+had a supply of their own (`signoff sim` at tt, reltol 1e-4, schematic, mean over the same three
+conversions as `power`).
+
+| Group | First cut (uW) | Now (uW) |
+|---|---|---|
+| Clock input buffer (the bench's buf_1 then, the IP's own now) | 39.5 | 17.1 |
+| Clock gates on the free-running clock | 75.0 (six) | 28.0 (two) |
+| Flip-flops on the free-running clock | 73.2 (the counter) | 0 |
+| Turn flag (see below) | | 19.4 |
+| Trial register (B and testing) | 44.9 (with CODE, DONE, armed) | 49.0 |
+| CODE, DONE and busy | | 17.5 |
+| Synchroniser, armed and the two gates chained on the frame clock | 0.0 | 4.8 |
+| RSTX and LATCH gates and the active clock's inverter | | 19.0 |
+| Other combinational cells | 46.9 | 24.9 |
+| Logic with its clock buffer | 279.6 | 179.7 |
+| Logic-to-analog drivers (column supply, not counted above) | 27.8 | 28.1 |
+
+The charge that the first cut's logic delivered into B, RSTX and LATCH was 4.1 uW, inside the cells
+that drive them. The counter's decoding toggled at 480 MHz, which is most of the first cut's
+combinational share.
+
+The logic now has no flip-flop on the free-running clock and two clock gates on it:
+
+| Clock | Edges in a conversion | Registers |
+|---|---|---|
+| active (lgcp_1 on CLK) | c2 to c11, falling edges | turn |
+| RSTX = active AND NOT turn | c2, c4, c6, c8, c10 | B, testing |
+| LATCH = active AND turn | c3, c5, c7, c9, c11 | none |
+| frame (lgcp_1 on CLK) | c0 and c1, every edge while reset holds | busy, DONE |
+| code (lgcp_1 on frame) | c0, once armed | CODE |
+| sync (lgcp_1 on frame) | until the first frame after the release has ended | synchroniser, armed |
+
+- The trial register is the cycle count: its trailing ones mark the bit under test, testing marks
+  c2 onwards, and busy (clear in c0) clears both asynchronously.
+- turn flips on the falling edges of the active clock, so it is steady while that clock is high and
+  splits it into RSTX and LATCH without a glitch.
+- The IP's clock input buffer (sg13g2_buf_1) sits in `rigmac_column` on the new logic supply port
+  VDDL, so `power` counts it in `power_logic_uw`. `rigmac_column` gains the ports CLKI, CLK and VDDL.
+
+`power` (signoff sim at tt, reltol 1e-4) now reads 628.2 uW in all and 179.7 uW for the logic with
+its buffer, against 719.7 and 243.7 (without the buffer) before. The plan's 650 uW total is met; the
+160 uW logic line is not. Attempts, each from a copy of `power` split by group at tt:
+
+- A phase flip-flop on CLK with gates for RSTX, LATCH and the frame on CLK: 195.4 uW (reltol 1e-4).
+  The enables that follow the phase toggled every cycle and cost 29 uW of gate switching.
+- Two gates and the turn flag, as kept: 181.7 uW; 179.7 uW once armed moved onto the synchroniser's
+  gate, which then closes after the first frame.
+- Three gates on CLK, with the parity of B's trailing ones copied into a flag at each LATCH in place
+  of turn: 192 uW (reltol 1e-3). Two gate enables then toggle every cycle, and lgcp_1 spends about
+  32 fJ inside at each enable toggle.
+- B4 and testing on a gate of their own chained on RSTX: 184 uW against 185 uW (reltol 1e-3), so
+  not kept.
+
+What is left is mostly events that the sequence needs: twelve clock edges a conversion through the
+buffer and two gates (45 uW), ten turn flips and thirty trial-register clocks at about 40 fJ each
+(68 uW), and the RSTX net with the trial register's six clock pins (part of the 19 uW). The row
+`power_logic` stays on the pending list with these attempts.
+
+## b held at 0 in c0 and c1 moves the DAC's kick onto the first test
+
+For R16 the logic now holds b = 0 from c0 until the edge that starts c2 and sets b = 15 at that edge
+with RSTX. With the present DAC this makes the first test fail. In a copy of `power` with its nodes
+saved (`signoff sim` at tt, reltol 1e-3) VBN falls from 397.0 to 381.3 mV while the groups are off in
+c0 and c1, jumps to 399.6 mV as b = 15 switches 30 units on at c2, and is still about 2.5 mV above its
+settled level (395 mV) through the first integration. The DAC's units answer at once, the cells'
+share only through the clamp and the mirror, so the test N >= 16 says no:
+
+- `power` at tt reads 15 in all four conversions of N = 16 (code_errors = 4);
+- `column` at tt reads 15 for every 16 (frames 20, 23, 27 and 31) and every other code right;
+- `gates` at tt reads 15 for both 16s and 15 and 1 right.
+
+Before the change b = 15 was set at c0 and the same kick settled for two cycles before the first
+integration, so `column` at tt read every code. The plan's fix for R16 pairs the held-off groups
+with a charge from each bit's complement that cancels the groups' own when they switch; that is in
+the DAC, which this change does not touch. Until it is built `function_tt` fails.
+
+## Column bench started from a balanced comparator
+
+A copy of `column` cut to a 0.3 ns transient (`signoff sim` at tt) showed the operating point
+leaving the comparator in its evaluate state, with the StrongARM's latch balanced at 0.54 V on both
+sides and CMP and CMPB both near 0 V. The solver converged (dynamic gmin stepping) but on a
+metastable point. The column decks and `gates` now start the comparator's two SR latches in their
+reset state with `.ic` (EVAL low, CMP low) beside the cells; the operating point then converges by
+gmin stepping with the latch at the rail at tt, ss_cold and ff_hot, with neither source stepping nor
+a transient operating point.
+
+## Column record
+
+The writes took two conversion slots each at 2 ns a row. A row now takes 1.5 ns (a 1 ns word-line
+pulse), so each write fits one slot at 40 MS/s (two at 60 MS/s), and the first 16 follows the write,
+which reads 0, so the count list no longer starts with its own 0. The record is 44 conversions
+instead of 47 and keeps every case of the plan. `column` at tt took 20 minutes on one core.
+`column` also prints VBN's step over each reset (RSTX rising to falling) and over each capture (the
+edge to half a period later), SL's largest departure from 0.25 V within 2 ns of each conversion's
+start, and DONE pulses per conversion.
+
+## SAR on kit cells in the loop at ff_hot
+
+The new `gates` bench runs the column with the synthesised SAR on kit-cell transistors through 16
+after 0, 15 after 16, 16 after 15 and 1 after 16 (`signoff sim`, schematic, about 5 minutes a corner
+on one core). At tt it reads 15 for both 16s, from the kick described above. At ff_hot it reads 15,
+13, 15 and 2 (code_errors = 4). A copy of the SAR that keeps b = 15 from c0, as before the R16
+change, still reads 17, 16, 15 and 2 at ff_hot (the same bench on that copy's netlist): the last test
+of 16 (b = 16, threshold 16.5) says yes as the 2-unit group turns off at c10, so every change of B
+still kicks VBN enough at ff_hot to move a decision by one code. Both wait for the DAC's fix for R16;
+the row `gates_code_errors` stays on the pending list.
