@@ -6,10 +6,10 @@
 + IREF VCLAMP VCMP BI0 BI1 BI2 BI3 BI4 RSTXI LATCHI CMP CLKI CLK VDD VDDL VSS
 
 * ANALOG BLOCKS
-XBIAS IREF VBN VCP VBP VDD VSS rigmac_bias
+XBIAS IREF VCLAMP VBN VCP VBP VKP VDD VSS rigmac_bias
 XARRAY SL WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 BL BLB
-+ ACT0 ACT1 ACT2 ACT3 ACT4 ACT5 ACT6 ACT7 ACT8 ACT9 ACT10 ACT11 ACT12 ACT13 ACT14 ACT15 VBN VDD VSS rigmac_array
-XCORE SL VCLAMP X VBN VCP VBP B0 B1 B2 B3 B4 VG VG VDD VSS rigmac_core
++ ACT0 ACT1 ACT2 ACT3 ACT4 ACT5 ACT6 ACT7 ACT8 ACT9 ACT10 ACT11 ACT12 ACT13 ACT14 ACT15 VBN VKP FF VDD VSS rigmac_array
+XCORE SL VCLAMP X VBN VCP VBP B0 B1 B2 B3 B4 VG VG FF VDD VSS rigmac_core
 XCMP X XR VCMP RSTX LATCH CMP VDD VSS rigmac_cmp
 
 * LOGIC TO ANALOG DRIVERS
@@ -24,11 +24,11 @@ XDL LATCH LATCHI VDD VSS sg13g2_buf_2 ; the evaluate latch's NOR inputs, a sharp
 * CLOCK INPUT
 * The logic's own clock buffer sits on the logic supply VDDL, so that the logic's power counts the
 * charge of its clock pins.
-XCLK CLK CLKI VDDL VSS sg13g2_buf_1 ; four clock pins and the route, about 23 fF
+XCLK CLK CLKI VDDL VSS sg13g2_buf_1 ; two clock-gate pins and the route, about 15 fF
 
 * WIRE LOADS
 cw_sl SL VSS 20f       ; array to clamp
-cw_x X VSS 10f         ; mirror and DAC to comparator
+cw_x X VSS 5f          ; core to comparator
 cw_xr XR VSS 10f       ; its matched dummy route
 cw_vbn VBN VSS 30f     ; bias to array and DAC
 cw_b0 B0 VSS 5f       ; logic to the block, estimated route
