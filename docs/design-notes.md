@@ -253,9 +253,12 @@ The logic now has no flip-flop on the free-running clock and two clock gates on 
 - The IP's clock input buffer (sg13g2_buf_1) sits in `rigmac_column` on the new logic supply port
   VDDL, so `power` counts it in `power_logic_uw`. `rigmac_column` gains the ports CLKI, CLK and VDDL.
 
-`power` (signoff sim at tt, reltol 1e-4) now reads 628.2 uW in all and 179.7 uW for the logic with
-its buffer, against 719.7 and 243.7 (without the buffer) before. The plan's 650 uW total is met; the
-160 uW logic line is not. Attempts, each from a copy of `power` split by group at tt:
+`power` (signoff sim at tt, reltol 1e-4) read 628.2 uW in all and 179.7 uW for the logic with its
+buffer, against 719.7 and 243.7 (without the buffer) before, with the first test failing as the next
+note tells. With the analog changes of the DAC compensation merged, the same run reads 696.3 uW in
+all, 167.3 uW for the logic (every code right, so B toggles less), which misses both the plan's
+650 uW total (the analog blocks grew) and its 160 uW logic line. Attempts, each from a copy of
+`power` split by group at tt before that merge:
 
 - A phase flip-flop on CLK with gates for RSTX, LATCH and the frame on CLK: 195.4 uW (reltol 1e-4).
   The enables that follow the phase toggled every cycle and cost 29 uW of gate switching.
@@ -288,7 +291,17 @@ share only through the clamp and the mirror, so the test N >= 16 says no:
 Before the change b = 15 was set at c0 and the same kick settled for two cycles before the first
 integration, so `column` at tt read every code. The plan's fix for R16 pairs the held-off groups
 with a charge from each bit's complement that cancels the groups' own when they switch; that is in
-the DAC, which this change does not touch. Until it is built `function_tt` fails.
+the DAC, which this change does not touch.
+
+With the DAC compensation merged, the 16s read right but the hold still costs codes at tt:
+
+- `column` reads 7 for 8 three times (frames 18, 30, 32) and 16 for 15 twice (frames 22, 24);
+  VBN steps at most 9.6 mV over a reset and 9.9 mV over a capture;
+- `gates` reads 16 for the 15 after a 16, with VBN drifting 8.6 mV within a conversion;
+- the same `gates` run on a copy of the SAR that keeps b = 15 from c0 reads every code, with 2.1 mV
+  of drift.
+
+So the hold as built needs the complement charge of R16's fix before `function_tt` can pass.
 
 ## Column bench started from a balanced comparator
 
@@ -318,5 +331,6 @@ on one core). At tt it reads 15 for both 16s, from the kick described above. At 
 13, 15 and 2 (code_errors = 4). A copy of the SAR that keeps b = 15 from c0, as before the R16
 change, still reads 17, 16, 15 and 2 at ff_hot (the same bench on that copy's netlist): the last test
 of 16 (b = 16, threshold 16.5) says yes as the 2-unit group turns off at c10, so every change of B
-still kicks VBN enough at ff_hot to move a decision by one code. Both wait for the DAC's fix for R16;
-the row `gates_code_errors` stays on the pending list.
+still kicks VBN enough at ff_hot to move a decision by one code. With the DAC compensation merged,
+`gates` reads 16, 16, 16 and 1 at tt (one error) and 14, 16, 14 and 2 at ff_hot (four). Both wait
+for the DAC's fix for R16; the row `gates_code_errors` stays on the pending list.
