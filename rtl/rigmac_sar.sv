@@ -81,16 +81,16 @@ module rigmac_sar (
   // TRIAL REGISTER
   // B holds b = T - 1: the bits already decided, a zero at the bit under test and ones below it.
   // It is clocked by RSTX, which rises at c2 and at every capture edge after it. A capture writes
-  // the decision into the tested bit and moves the zero one place down. In c0 and c1 b is held at
-  // 0, so that the switched DAC groups sink nothing while the sum settles: their units then stay out
-  // of triode and put no channel charge on VBN just before the first integration.
+  // the decision into the tested bit and moves the zero one place down. B is set to b = 15 at c0, so
+  // that the groups of the first test switch while the sum settles and their kick on VBN has two
+  // cycles to fade before the first integration.
   logic [4:0] tested;
 
   assign tested = ~B & {&B[3:0], &B[2:0], &B[1:0], B[0], 1'b1};
 
   always_ff @(posedge RSTX or negedge clear_n)
     if (!clear_n) begin
-      B       <= 5'b00000;
+      B       <= 5'b01111;
       testing <= 1'b0;
     end else begin
       B       <= testing ? (B & ~(tested | tested >> 1)) | (tested & {5{CMP}}) : 5'b01111;

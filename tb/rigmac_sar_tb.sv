@@ -32,10 +32,9 @@ module rigmac_sar_tb;
   endfunction
 
   // REFERENCE SAR
-  // Trial b on B in the given cycle for count n: 0 while the sum settles in c0 and c1, then T - 1.
+  // Trial b on B in the given cycle for count n: T - 1, with T = 16 from c0.
   function automatic int trial_at(int n, int cycle);
     int threshold = 16;
-    if (cycle < 2) return 0;
     for (int bit_index = 4; bit_index > 0; bit_index--) begin
       if (cycle < 2 * (6 - bit_index)) return threshold - 1;
       if (n < threshold) threshold -= 1 << bit_index;
@@ -115,12 +114,12 @@ module rigmac_sar_tb;
       if (LATCH !== b_cycle) fail($sformatf("LATCH %b in cycle %0d", LATCH, cycle_ref));
       if (DONE !== done_ref) fail($sformatf("DONE %b in cycle %0d", DONE, cycle_ref));
       if (CODE !== 5'(code_ref)) fail($sformatf("CODE %0d, expected %0d", CODE, code_ref));
-      if (cycle_ref < 0 && B !== 5'd0) fail($sformatf("B %0d before release", B));
+      if (cycle_ref < 0 && B !== 5'd15) fail($sformatf("B %0d before release", B));
       if (frame_valid && B !== 5'(trial_at(count_now, cycle_ref)))
         fail($sformatf("B %0d in cycle %0d for N = %0d, expected %0d", B, cycle_ref, count_now,
                        trial_at(count_now, cycle_ref)));
-    end else if ({B, RSTX, LATCH, CODE, DONE} !== '0) begin
-      fail("outputs not cleared in reset");
+    end else if (B !== 5'd15 || {RSTX, LATCH, CODE, DONE} !== '0) begin
+      fail("outputs not at their reset values");
     end
     #1.2;
     if (RST_N) begin
@@ -153,7 +152,7 @@ module rigmac_sar_tb;
     if (RST_N && done_time != last_rise) fail("DONE moved away from a CLK rising edge");
   end
 
-  // B moves with RSTX's rise, or to 0 at the c0 edge.
+  // B moves with RSTX's rise, or to b = 15 at the c0 edge.
   realtime trial_time;
 
   always @(B) begin
