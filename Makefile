@@ -12,7 +12,7 @@ SAR_PORTS := CLK RST_N CMP B0 B1 B2 B3 B4 RSTX LATCH CODE0 CODE1 CODE2 CODE3 COD
 # abc hangs with a long TMPDIR
 export TMPDIR := /tmp
 
-.PHONY: build test column netlists cosim synth sar_rtl sar_gates layout clean
+.PHONY: build test column headroom netlists cosim synth sar_rtl sar_gates layout clean
 .DELETE_ON_ERROR:
 
 # TOP
@@ -29,6 +29,10 @@ test: build
 column: build
 	signoff sim signoff/rigmac.toml column --corner tt --out $(BUILD)/column
 	@grep -h '^frame' $(BUILD)/column/spec/column/tt/post.log
+
+# Device margins of the clamp, mirror and DAC at every corner, on the schematic
+headroom: build
+	signoff sim signoff/rigmac.toml headroom --schematic --out $(BUILD)/headroom
 
 # Regular netlists and benches typed out by their scripts
 netlists:

@@ -22,12 +22,19 @@ column returns popcount(activation AND weight), 0 to 16, as a 5-bit code at 40 M
    VBN, VCP, VBP <- rigmac_bias (replica of the read stack on IREF = 5 uA)
 ```
 
-Each cell counted sinks one unit from SL, and the clamp carries one standing unit as well, so the
-mirror sources 2(N + 1) units into X. The DAC sinks 2b + 3 units, so CMP = 1 exactly when N >= b + 1
-and every threshold lies half an LSB from the counts on either side. The logic tests T = 16 first
-and keeps each bit whose test says N >= T. A conversion takes twelve clock cycles (480 MHz at 40
-MS/s): two and a half for the sum to settle, then an A cycle (reset X, integrate) and a B cycle
-(latch) for each bit. DONE pulses for one cycle with each new code.
+Each cell counted sinks one unit from SL, and the clamp carries three standing units as well, so the
+mirror sources 2(N + 3) units into X. The DAC sinks 2b + 7 units (its switched weights, one fixed
+unit and six that cancel the standing ones), so CMP = 1 exactly when N >= b + 1 and every threshold
+lies half an LSB from the counts on either side. The logic tests T = 16 first and keeps each bit
+whose test says N >= T. A conversion takes twelve clock cycles (480 MHz at 40 MS/s): two and a half
+for the sum to settle, then an A cycle (reset X, integrate) and a B cycle (latch) for each bit. DONE
+pulses for one cycle with each new code.
+
+The clamp's booster is a symmetrical OTA with an adaptive tail (class AB). Each cell's keeper parks
+its read port at SL's potential while the cell is not counted, and the keeper's drain node, which
+falls by about 0.9 V when the cell starts to count, kicks the booster's pull-up mirror through a
+2 fF capacitor on the FF line, so the clamp's gate moves with the cells' current. Every DAC bit has
+compensation devices on VBN that take back the channel charge its group gives up when it switches.
 
 ## Ports
 
@@ -38,7 +45,7 @@ MS/s): two and a half for the sum to settle, then an A cycle (reset X, integrate
 | IREF | in | 5 uA reference current |
 | VCLAMP | in | 0.25 V clamp reference |
 | VCMP | in | 0.25 V comparator reset level |
-| CLK, RST_N | in | 480 MHz clock, asynchronous reset (synchronised inside) |
+| CLKI, RST_N | in | 480 MHz clock into the IP's own clock buffer, asynchronous reset (synchronised inside) |
 | CODE[4:0], DONE | out | result and its one-cycle strobe |
 | VDD, VSS | supply | 1.2 V (1.08 to 1.32 V), -40 to 105 C |
 
@@ -71,29 +78,45 @@ what is missed stands in `signoff/pending`.
 
 ## Use
 
-The project needs the sign-off command `signoff`, which judges the design against the locked rows
-of its specification (see `signoff help`). Only a run whose last line is SIGNOFF PASS is signed
-off; SIGNOFF OPEN means that every failing item is on the pending list, `signoff/pending`.
+The project needs these tools, as installed on the development machines:
 
-On a fresh machine with the tools of the `chip` image (ngspice 45 with d_cosim, Verilator, Icarus
-Verilog, Yosys, the IHP SG13G2 kit under `$PDK_ROOT`) and Python 3 with numpy, scipy and pytest:
+| Tool | Version used | For |
+|---|---|---|
+| ngspice, with XSPICE d_cosim and OSDI | 45 | every bench |
+| Verilator | 5.046 | the SAR inside ngspice (d_cosim) |
+| Icarus Verilog | 13.0 | the logic's self-checking and reset benches |
+| Yosys, with read_slang | 0.69 | the SAR's synthesis onto sg13g2_stdcell |
+| KLayout, with its Python module | 0.30 | the core's layout script, the kit's DRC |
+| Magic and Netgen | 8.3.629, 1.5.321 | extraction and LVS inside `signoff` |
+| IHP SG13G2 open PDK | 0.3.0, under `$PDK_ROOT` | devices, standard cells, PCells |
+| Python 3 with numpy, scipy, pytest | 3.11 | measurements and tests |
+| `signoff` | 1.6 | the sign-off of both configurations |
+
+`signoff` judges the design against the locked rows of the specification (see `signoff help`).
+Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item
+is on the pending list, `signoff/pending`. On a fresh machine:
 
 ```
-make column    # builds the logic, runs the whole column at typical, prints the code of every conversion
+make column    # builds the logic and the core's layout, runs the whole column at typical, prints every code
 bash .ci/run   # installs the Python packages, builds everything and runs the tests, as CI does
 ```
 
 The tests are `make test`: pytest on the measurement code and the generated netlists, then
-`signoff run signoff/rigmac.toml`, then the pending list.
+`signoff run signoff/core.toml` (the drawn core: DRC, LVS, extraction and the excursion row on it),
+`signoff run signoff/rigmac.toml` (every row of the column, with the core extracted), then the pending
+list. `make headroom` runs the schematic-only device margins at every corner, and `make layout`
+draws the core into `build/gds/rigmac_core.gds`.
 
 ## Layout of the repository
 
 | Folder | What it holds |
 |---|---|
 | `ip/` | one block a file, hand-written SPICE; `rigmac_dac.sp` and `rigmac_array.sp` are typed out by the scripts beside them |
+| `layout/` | the core's layout script (KLayout, IHP PCells) and its renderer |
 | `rtl/` | SAR logic, its clock gate and the d_cosim wrapper |
 | `tb/` | Icarus benches of the logic (self-checking, reset) |
-| `benches/` | ngspice decks; `column.py` types out the column and power decks and their frame files |
+| `benches/` | ngspice decks; `column.py` types out the column, power and gates decks and their frame files |
 | `meas/` | measurements run after the decks, with their tests in `tests/` |
-| `signoff/` | the configuration, the locked limits and the pending list |
-| `docs/` | design notes and the review findings with their runs |
+| `signoff/` | the two configurations, the locked limits and the pending list |
+| `doc/` | design notes, the review table, the crossing runs and the layout's picture |
+| `tests/` | pytest, and in `tests/cases/` the inputs the project writes (the planted faults' patches) |
