@@ -5,11 +5,15 @@ rigmac mismatch: input-referred error at threshold 16.5 (N = 16, code 16), one s
 .include lib/weights_one.sp
 .include lib/count.sp
 
-.param nact=16 itest=0
+.param nact=16 code=16 itest=0
+* Net current at X for an exact count, in A: 2 (N + 1) units from the mirror, 2b + 3 into the DAC
+.param ideal={5u*(2*(nact+1) - (2*code+3))}
+.csparam ideal={ideal}
 
-* COLUMN AT N = 16, CODE 16
+* COLUMN AT N = NACT, B = CODE
 XBIAS iref vbn vcp vbp vdd 0 rigmac_bias
-XCORE sl vclamp x vbn vcp vbp b0 b1 b2 b3 b4 vg vg vdd 0 rigmac_core
+XCORE sl vclamp xcore vbn vcp vbp b0 b1 b2 b3 b4 vg vg vdd 0 rigmac_core
+VCORE xcore x 0
 XCMP x xr vcmp rstx latch cmp vdd 0 rigmac_cmp
 XCMPBUF cmp_l cmp vdd 0 sg13g2_buf_1
 cw_sl sl 0 20f
@@ -17,11 +21,18 @@ cw_x x 0 10f
 cw_xr xr 0 10f
 VCM vcm_src 0 0.25
 RCM vcm_src vcmp 1k
-XIB0 b0 0 vdd 0 sg13g2_buf_1
-XIB1 b1 0 vdd 0 sg13g2_buf_1
-XIB2 b2 0 vdd 0 sg13g2_buf_2
-XIB3 b3 0 vdd 0 sg13g2_buf_2
-XIB4 b4 vdd vdd 0 sg13g2_buf_4
+
+* DAC CODE THROUGH THE COLUMN'S BIT DRIVERS
+VB0 bin0 0 {vdd*(floor(code/1) - 2*floor(code/2))}
+VB1 bin1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+VB2 bin2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
+VB3 bin3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
+VB4 bin4 0 {vdd*(floor(code/16) - 2*floor(code/32))}
+XIB0 b0 bin0 vdd 0 sg13g2_buf_1
+XIB1 b1 bin1 vdd 0 sg13g2_buf_1
+XIB2 b2 bin2 vdd 0 sg13g2_buf_2
+XIB3 b3 bin3 vdd 0 sg13g2_buf_2
+XIB4 b4 bin4 vdd 0 sg13g2_buf_4
 
 * ONE A CYCLE AND ONE B CYCLE AT 480 MHz
 * RSTX high until 1.04 ns, X integrates until LATCH rises at 2.08 ns; CMP is read at 3.4 ns.
@@ -34,15 +45,18 @@ XDL latch lin vdd 0 sg13g2_buf_2
 ITEST 0 x {itest}
 
 .control
-* net current of cells, mirror and DAC, X held at VCMP through the reset switch
+* NET CURRENT AT X
+* The core's own current, X held at VCMP through the reset switch. The bounds' leakage on X and XR
+* is left to the comparator's share, where it cancels but for the difference of C_X and C_XR.
 op
-let inet_op = i(vcm)
+let inet_op = i(vcore)
 set inet = "$&inet_op"
 * Flip point of the whole path: the test current at which CMP turns to 1, bisected over +-2 LSB
-* around the ideal +1 unit. The bounds are kept in the constants plot, which every run can see.
+* around the one that cancels the ideal net current. The bounds are kept in the constants plot,
+* which every run can see.
 setplot const
-let lo = 5e-6 - 20e-6
-let hi = 5e-6 + 20e-6
+let lo = -ideal - 20e-6
+let hi = -ideal + 20e-6
 let probe = lo
 alterparam itest = $&probe
 reset
@@ -60,7 +74,7 @@ set decided = "$&decided"
 setplot const
 let state_hi = $decided gt 0.6
 if state_lo eq state_hi
-  echo "error: no flip between -1.5 and +2.5 LSB"
+  echo "error: no flip within 2 LSB of the ideal flip point"
   quit 1
 end
 let step = 0
@@ -83,5 +97,6 @@ let flip = (lo + hi) / 2
 let vos_i = 0 - $inet - flip
 echo "inet = $inet" > mismatch.txt
 echo "vos_i = $&vos_i" >> mismatch.txt
+echo "ideal = $&ideal" >> mismatch.txt
 .endc
 .end
