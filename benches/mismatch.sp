@@ -11,7 +11,7 @@ rigmac mismatch: input-referred error at threshold 16.5 (N = 16, code 16), one s
 .csparam ideal={ideal}
 
 * COLUMN AT N = NACT, B = CODE
-XBIAS iref vbn vcp vbp vdd 0 rigmac_bias
+XBIAS iref vclamp vbn vcp vbp vkp vdd 0 rigmac_bias
 XCORE sl vclamp xcore vbn vcp vbp b0 b1 b2 b3 b4 vg vg vdd 0 rigmac_core
 VCORE xcore x 0
 XCMP x xr vcmp rstx latch cmp vdd 0 rigmac_cmp
