@@ -144,6 +144,14 @@ LSB with the compensation and 2.6 LSB without. A 200 ns run at code 15 shows the
 staying about 3.8 uA off the operating point while VBN recovers, so most of that figure is not VBN's
 step, and we have not found its cause; the figure is printed but no row holds it.
 
+At ff_hot the compensation does not hold. `gates` at ff_hot (signoff sim, extracted core, the
+kit-cell SAR) reads 17, 13, 14 and 2 for 16, 15, 16 and 1: VBN falls 10 mV when b = 15 is set at c0
+and jumps 12 mV at the next change of B, then drifts back over several nanoseconds. We estimate that
+the compensation devices' own overlap capacitance is the cause: their sources and drains swing the
+full supply, which couples about 0.9 fC a unit onto VBN against some 4 fC of channel charge, and the
+channel charge shrinks at the hot corners while the overlap's does not. Driving the compensation
+from a swing near the units' own (about 0.25 V) would remove that term; it is not built.
+
 ## Comparator kickback and bounds
 
 A StrongARM with its inputs on X and XR kicked both by 90 to 150 mV when LATCH rose, so any mismatch
