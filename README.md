@@ -51,30 +51,43 @@ compensation devices on VBN that take back the channel charge its group gives up
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), taken from the `signoff run
-signoff/rigmac.toml` that CI made on a clean clone on 2026-12-25, at the corner named; the worst of
-the five corners (tt at 1.2 V, 27 C; ss and sf at 1.08 V, -40 C; ff at 1.32 V and fs at 1.08 V, 105 C) unless a row names fewer. The
-mirror's rows are the plan's budgets, the project's own. The last line of that run was SIGNOFF OPEN:
-what is missed stands in `signoff/pending`.
+The core (clamp, mirror and DAC) is drawn; `signoff run signoff/core.toml` on a clean clone with an
+empty HOME ended SIGNOFF PASS on 2026-12-25: DRC clean, LVS matched, the planted layout fault caught
+by LVS, and the excursion on the extracted core 6.8 to 11.1 mV over the five corners (11.1 mV at
+fs_hot). The column's own run, `signoff run signoff/rigmac.toml` from the same clone, was still
+running when these figures were written, so the figures below are from `signoff sim` runs of one
+bench at a time on the same sources, each at the corners named. Every figure is on the extracted core
+with the cells, bias and comparator as schematics, except where the view says schematic. The corners
+are tt (1.2 V, 27 C), ss and sf (1.08 V, -40 C), ff (1.32 V, 105 C) and fs (1.08 V, 105 C).
 
-| Row | Limit | Figure | Corner | State |
-|---|---|---|---|---|
-| Whole column at typical: wrong codes (`column`) | 0 | 0 of 47 conversions | tt | met |
-| Code errors at 40 MS/s, every corner (`column`) | 0 | 1 (the first 16 after a 0 reads 15) | ff_hot, fs_hot | missed, pending |
-| Summing-line excursion, N = 0 to 16 (`transfer`) | <= 15 mV | 5.6 mV | fs_hot | met |
-| Summed-current INL, endpoint fit (`transfer`) | <= 0.25 LSB | 0.035 LSB | ff_hot | met |
-| Settling to 0.25 LSB after 0 to 16 (`step`) | <= 4 ns | 5.79 ns (8.15 ns at ff_hot, outside the row's corner, from `signoff sim`) | ss_cold | missed, pending |
-| Error sigma at threshold 16.5 (`mismatch`, 40 samples) | <= 0.2 LSB | 0.195 LSB | tt | met |
-| Power, 40 MS/s, N = 16, logic on kit-cell transistors (`power`) | <= 720 uW | 719.7 uW, 243.7 uW of it logic | tt | met |
-| Clamp loop phase margin, N = 0 and 16 (`loop`) | >= 45 deg | 54.3 deg | ff_hot | met |
-| Start-up from the supply ramp (`startup`) | <= 2 us | 1.47 us | ff_hot | met |
-| SAR logic self-checking bench and reset (`sar_rtl`, Icarus) | 0, 0 | 0 failures, 0 unknowns | none | met |
-| Model INL against the transistors (`model`) | <= 0.1 LSB | not built | | pending |
-| SAR logic through the kit's flow: violations, setup and hold slack (`sar_flow`) | 0, >= 0, >= 0 | not built | | pending |
-| Stretch: code errors at 60 MS/s (`column60`) | 0 | 4 | tt | missed, listed |
-| Stretch: input-referred noise, estimated from .noise (`noise`) | <= 0.05 LSB | 0.028 LSB | ff_hot | met |
-| Plan: mirror time constant at N = 16 (`mirror`) | <= 0.6 ns | 0.65 ns | ff_hot | missed, pending |
-| Plan: mirror ratio error sigma (`mirror`, 40 samples) | <= 0.6 % | 0.600 % | tt | missed, pending |
+| Row | Limit | Figure | Corner | View | State |
+|---|---|---|---|---|---|
+| Summing-line excursion, N = 0 to 16 (`transfer`, core configuration) | <= 15 mV | 11.1 mV | fs_hot | extracted | met |
+| Summed-current INL (`transfer`) | <= 0.25 LSB | 0.024 LSB or less | every corner | extracted | met |
+| Settling to 0.25 LSB after 0 to 16 (`step`) | <= 4 ns | 2.90 ns | ss_cold | extracted | met |
+| Clamp loop phase margin, N = 0 and 16 (`loop`) | >= 45 deg | 47.2 deg | ff_hot | extracted | met |
+| Start-up from the supply ramp (`startup`) | <= 2 us | 1.54 us | ff_hot | extracted | met |
+| Power at 40 MS/s, N = 16, logic on kit-cell transistors (`power`) | <= 720 uW | 696.3 uW, 167.3 uW of it logic | tt | extracted | met |
+| Error sigma at threshold 16.5 (`mismatch`, 40 samples) | <= 0.2 LSB | about 0.25 LSB from the first 10 samples of the CI run | tt | extracted | missed, pending |
+| Code errors at 40 MS/s (`column`) | 0 | see the pending list | every corner | extracted | pending |
+| SAR self-checking bench and reset test (`sar_rtl`, Icarus) | 0, 0 | 0 failures, 0 unknowns | none | RTL and gates | met |
+| Model INL against the transistors (`model`) | <= 0.1 LSB | not built | | | pending |
+| SAR through the kit's flow (`sar_flow`) | 0, >= 0, >= 0 | not built | | | pending |
+| Plan: mirror time constant at N = 16 (`mirror`, on the core) | <= 0.6 ns | 0.583 ns | fs_hot | extracted | met |
+| Plan: mirror ratio error sigma (`mirror`, 40 samples) | <= 0.6 % | 0.41 % | ss_cold | extracted | met |
+| Plan: settling 0 to 16 at every corner (`step`) | <= 3.5 ns | 4.17 ns | ff_hot | extracted | missed, pending |
+| Plan: settling 16 to 0 (`step`) | <= 3.5 ns | 7 to 8.6 ns | every corner | extracted | missed, pending |
+| Plan: SL's dip and rise during the steps (`step`) | <= 60 mV | 61 mV dip (ss_cold), 120 mV rise (ff_hot) | | extracted | missed, pending |
+| Plan: loop crossover and phase margin (`loop`) | >= 120 MHz, >= 60 deg | 80 to 110 MHz, 47 deg | every corner, ff_hot | extracted | missed, pending |
+| Plan: device margins (`headroom`) | >= 30 mV | -217 mV (the mirror's input cascode, N = 0) | ff_hot | schematic | missed, pending |
+| Plan: gain error (`transfer`) | within 0.5 % | about 1 % | ff_hot | schematic | missed, pending |
+| Plan: logic power and total power (`power`) | <= 160, <= 650 uW | 167.3, 696.3 uW | tt | extracted | missed, pending |
+| Plan: kit-cell SAR in the loop (`gates`) | 0 | 0 at tt, 4 at ff_hot | | extracted | missed, pending |
+| Plan: error at X after a code change (`vbn`) | <= 0.05 LSB | 0.94 LSB; VBN's step 1.4 mV | tt | schematic | missed, pending |
+
+The layout of the core, drawn by `layout/rigmac_core.py` and rendered by `layout/render_core.py`:
+
+![rigmac_core](doc/rigmac_core.png)
 
 ## Use
 
