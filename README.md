@@ -83,7 +83,7 @@ are tt (1.2 V, 27 C), ss and sf (1.08 V, -40 C), ff (1.32 V, 105 C) and fs (1.08
 | Plan: gain error (`transfer`) | within 0.5 % | about 1 % | ff_hot | schematic | missed, pending |
 | Plan: logic power and total power (`power`) | <= 160, <= 650 uW | 167.3, 696.3 uW | tt | extracted | missed, pending |
 | Plan: kit-cell SAR in the loop (`gates`) | 0 | 0 at tt, 4 at ff_hot | | extracted | missed, pending |
-| Plan: error at X after a code change (`vbn`) | <= 0.05 LSB | 0.94 LSB; VBN's step 1.4 mV | tt | schematic | missed, pending |
+| Plan: error at X after a code change (`vbn`) | <= 0.05 LSB | 0.94 LSB; VBN's step 1.4 mV | tt | extracted | missed, pending |
 
 The layout of the core, drawn by `layout/rigmac_core.py` and rendered by `layout/render_core.py`:
 
