@@ -36,7 +36,8 @@ is missing or unmet stays open, and its row is on the pending list.
      - fatal
      - CMP captured a full cycle after LATCH rises (A and B cycles).
      - ``column`` prints ``cmp_margin_ns`` at every corner; ``gates`` runs the kit-cell logic.
-     - See the README's results; the real gates' delay is in ``gates``.
+     - ``gates`` (signoff sim, extracted core): CMP settles 0.93 ns before its capture at tt and
+       1.20 ns at ff_hot with the real gates in the loop.
      - closed
    * - R3
      - Power over 720 uW; logic power unseen in d_cosim.
@@ -110,7 +111,7 @@ is missing or unmet stays open, and its row is on the pending list.
      - code error at ss_cold
      - ``gates`` runs the column with the synthesised SAR on kit-cell transistors at every corner.
      - ``gates``; the flow's constraint on CMP's arrival comes with the SAR flow.
-     - See the README's results.
+     - ``gates`` reads every code at tt and four wrong at ff_hot, from VBN's kicks (R16).
      - open until the SAR flow (``latch-loop``)
    * - 2.3
      - C_X changes with the code, which a fixed XR cannot match.
@@ -124,8 +125,9 @@ is missing or unmet stays open, and its row is on the pending list.
      - binding row
      - The logic and its own clock input buffer within 160 uW; the whole column within 650 uW.
      - ``power`` at tt, reltol 1e-4, prints ``power_uw`` and ``power_logic_uw``.
-     - See the README's results.
-     - see the pending list
+     - 696.3 uW in all, 167.3 uW of it the logic with its own clock buffer (signoff sim at tt,
+       extracted core); the logic's split and four attempts in the design notes.
+     - power row met; plan's 160 and 650 uW open
    * - R12
      - Benches go blind once the core is drawn: device parameters, sub-blocks built in the decks.
      - check cannot run
@@ -148,8 +150,9 @@ is missing or unmet stays open, and its row is on the pending list.
      - binding row
      - Enlarge the larger share first; print both shares from the same samples.
      - ``mismatch`` at tt, 40 samples, with the split.
-     - See the README's results and the design notes.
-     - see the notes
+     - The first ten samples of the CI run give about 0.25 LSB in all, 0.13 LSB for the net current
+       and 0.17 LSB for the comparator; the comparator's rework is not in this state.
+     - open (``error_sigma``, ``cmp_sigma``)
    * - R15
      - The excursion row is static, while SL moves 230 mV during a step.
      - row of the plan
