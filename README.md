@@ -55,7 +55,8 @@ The core (clamp, mirror and DAC) is drawn; `signoff run signoff/core.toml` on a 
 empty HOME ended SIGNOFF PASS on 2026-12-25: DRC clean, LVS matched, the planted layout fault caught
 by LVS, and the excursion on the extracted core 6.8 to 11.1 mV over the five corners (11.1 mV at
 fs_hot). The column's own run, `signoff run signoff/rigmac.toml` from the same clone, was still
-running when these figures were written, so the figures below are from `signoff sim` runs of one
+running when these figures were written: its `column` results at every corner and the first 24
+samples of `mismatch` are quoted as the CI run; the other figures are from `signoff sim` runs of one
 bench at a time on the same sources, each at the corners named. Every figure is on the extracted core
 with the cells, bias and comparator as schematics, except where the view says schematic. The corners
 are tt (1.2 V, 27 C), ss and sf (1.08 V, -40 C), ff (1.32 V, 105 C) and fs (1.08 V, 105 C).
@@ -68,8 +69,9 @@ are tt (1.2 V, 27 C), ss and sf (1.08 V, -40 C), ff (1.32 V, 105 C) and fs (1.08
 | Clamp loop phase margin, N = 0 and 16 (`loop`) | >= 45 deg | 47.2 deg | ff_hot | extracted | met |
 | Start-up from the supply ramp (`startup`) | <= 2 us | 1.54 us | ff_hot | extracted | met |
 | Power at 40 MS/s, N = 16, logic on kit-cell transistors (`power`) | <= 720 uW | 696.3 uW, 167.3 uW of it logic | tt | extracted | met |
-| Error sigma at threshold 16.5 (`mismatch`, 40 samples) | <= 0.2 LSB | about 0.25 LSB from the first 10 samples of the CI run | tt | extracted | missed, pending |
-| Code errors at 40 MS/s (`column`) | 0 | see the pending list | every corner | extracted | pending |
+| Error sigma at threshold 16.5 (`mismatch`, 40 samples) | <= 0.2 LSB | 0.24 LSB from the first 24 samples of the CI run (net current 0.12, comparator 0.20) | tt | extracted | missed, pending |
+| Whole column at typical: wrong codes (`column`, CI run) | 0 | 2 of 44 (8 read as 7) | tt | extracted | missed, pending |
+| Code errors at 40 MS/s (`column`, CI run) | 0 | 2 to 4 of 44 at each corner, mostly 8 read as 7 | every corner | extracted | missed, pending |
 | SAR self-checking bench and reset test (`sar_rtl`, Icarus) | 0, 0 | 0 failures, 0 unknowns | none | RTL and gates | met |
 | Model INL against the transistors (`model`) | <= 0.1 LSB | not built | | | pending |
 | SAR through the kit's flow (`sar_flow`) | 0, >= 0, >= 0 | not built | | | pending |
