@@ -342,3 +342,17 @@ of 16 (b = 16, threshold 16.5) says yes as the 2-unit group turns off at c10, so
 still kicks VBN enough at ff_hot to move a decision by one code. With the DAC compensation merged,
 `gates` reads 16, 16, 16 and 1 at tt (one error) and 14, 16, 14 and 2 at ff_hot (four). Both wait
 for the DAC's fix for R16; the row `gates_code_errors` stays on the pending list.
+
+## Eight read as seven, and the CI run's length
+
+The CI run of this state (`signoff run signoff/rigmac.toml` on a clean clone, extracted core) read
+the count 8 as 7 in `column` at every corner (twice at tt, three times at ss_cold, sf_cold and
+ff_hot, with 12 read as 11 once at fs_hot). The test T = 8 comes after b moves from 15 to 7, when bit
+3's group of 16 units turns off and its compensation devices' sources and drains rise to VDD. A code
+that reads low is a DAC current that is too large, which fits VBN kicked up by that rise (see the
+note on the DAC bits); we have not yet run the waveforms of that test to show it.
+
+That run also went past CI's 45 minutes: `column` on the extracted core took about 40 minutes a
+corner with five corners and the mismatch samples sharing the 8 cores, and `mismatch` about 6 CPU
+minutes a sample. Its last lines were not in when this state was recorded; the README quotes the
+parts that were.
