@@ -64,7 +64,7 @@ are tt (1.2 V, 27 C), ss and sf (1.08 V, -40 C), ff (1.32 V, 105 C) and fs (1.08
 | Row | Limit | Figure | Corner | View | State |
 |---|---|---|---|---|---|
 | Summing-line excursion, N = 0 to 16 (`transfer`, core configuration) | <= 15 mV | 11.1 mV | fs_hot | extracted | met |
-| Summed-current INL (`transfer`) | <= 0.25 LSB | 0.024 LSB or less | every corner | extracted | met |
+| Summed-current INL (`transfer`) | <= 0.25 LSB | 0.020 LSB (0.006 at ss_cold, 0.001 at tt) | ff_hot | extracted | met |
 | Settling to 0.25 LSB after 0 to 16 (`step`) | <= 4 ns | 2.90 ns | ss_cold | extracted | met |
 | Clamp loop phase margin, N = 0 and 16 (`loop`) | >= 45 deg | 47.2 deg | ff_hot | extracted | met |
 | Start-up from the supply ramp (`startup`) | <= 2 us | 1.54 us | ff_hot | extracted | met |
@@ -82,7 +82,7 @@ are tt (1.2 V, 27 C), ss and sf (1.08 V, -40 C), ff (1.32 V, 105 C) and fs (1.08
 | Plan: SL's dip and rise during the steps (`step`) | <= 60 mV | 61 mV dip (ss_cold), 120 mV rise (ff_hot) | | extracted | missed, pending |
 | Plan: loop crossover and phase margin (`loop`) | >= 120 MHz, >= 60 deg | 80 to 110 MHz, 47 deg | every corner, ff_hot | extracted | missed, pending |
 | Plan: device margins (`headroom`) | >= 30 mV | -217 mV (the mirror's input cascode, N = 0) | ff_hot | schematic | missed, pending |
-| Plan: gain error (`transfer`) | within 0.5 % | about 1 % | ff_hot | schematic | missed, pending |
+| Plan: gain error (`transfer`) | within 0.5 % | 0.95 % | ff_hot | extracted | missed, pending |
 | Plan: logic power and total power (`power`) | <= 160, <= 650 uW | 167.3, 696.3 uW | tt | extracted | missed, pending |
 | Plan: kit-cell SAR in the loop (`gates`) | 0 | 0 at tt, 4 at ff_hot | | extracted | missed, pending |
 | Plan: error at X after a code change (`vbn`) | <= 0.05 LSB | 0.94 LSB; VBN's step 1.4 mV | tt | extracted | missed, pending |
