@@ -13,7 +13,7 @@ XCBN VBN VSS cap_cmim w=40u l=40u                   ; 2.4 pF beside 6 pF of unit
 * Cascode gate for the mirror: one unit through a narrow pMOS diode whose Vsg is the mirror cascode's
 * Vsg plus the main device's Vsd at full scale, tracking the pMOS threshold.
 XMCS VCP VBN VSS VSS sg13_lv_nmos w=3u l=3u         ; unit sink
-XMCP VCP VCP VDD VDD sg13_lv_pmos w=0.3u l=0.8u     ; Vsg near |Vt| + 0.35 V at 5 uA: mains at Vsd near 0.3 V at full scale
+XMCP VCP VCP VDD VDD sg13_lv_pmos w=0.3u l=0.8u     ; Vsg near |Vt| + 0.45 V at 5 uA: mains saturated at 95 uA at the cold corners
 XCCP VCP VSS cap_cmim w=63u l=63u                   ; 6 pF holds VCP within 30 mV of the 0.2 pC that the cascode gates take on a full-scale step
 
 * VBP
@@ -30,10 +30,10 @@ XKU KS VBN VSS VSS sg13_lv_nmos w=1.5u l=3u        ; half a unit source
 XKT KT VBP VDD VDD sg13_lv_pmos w=1u l=1u          ; OTA tail, half the booster's tail copy
 XKI1 K1 VCLAMP KT VDD sg13_lv_pmos w=2u l=0.5u     ; reference input
 XKI2 K2 KS KT VDD sg13_lv_pmos w=2u l=0.5u         ; replica input
-XKL1 K1 K1 VSS VSS sg13_lv_nmos w=1u l=1u
-XKL2 K2 K2 VSS VSS sg13_lv_nmos w=1u l=1u
-XKN1 K3 K2 VSS VSS sg13_lv_nmos w=1u l=1u
-XKP1 K3 K3 VDD VDD sg13_lv_pmos w=2u l=1u
+XKL1 K1 K1 VSS VSS sg13_lv_nmos w=1u l=1u          ; diode loads, long: only DC matters here
+XKL2 K2 K2 VSS VSS sg13_lv_nmos w=1u l=1u          ; copy of XKL1
+XKN1 K3 K2 VSS VSS sg13_lv_nmos w=1u l=1u          ; copy of XKL2 into the pull-up mirror
+XKP1 K3 K3 VDD VDD sg13_lv_pmos w=2u l=1u          ; diode of the pull-up mirror, its output reaches VDD - 0.1 V
 XKP2 VKP K3 VDD VDD sg13_lv_pmos w=2u l=1u         ; pulls VKP up when KS falls
 XKN2 VKP K1 VSS VSS sg13_lv_nmos w=1u l=1u         ; pulls VKP down when KS rises
 XCKP VKP VSS cap_cmim w=26u l=26u                  ; 1 pF: the dominant pole, and the reservoir for the followers' gate charge on ACT edges

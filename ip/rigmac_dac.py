@@ -30,7 +30,7 @@ def compensation(bit, units):
     as the bit turns on and invert their channels.
     """
     width = 0.25 * 2 ** bit
-    lines = [f"XINV{bit}P NB{bit} B{bit} VDD VDD sg13_lv_pmos w={2 * width:g}u l=0.13u",
+    lines = [f"XINV{bit}P NB{bit} B{bit} VDD VDD sg13_lv_pmos w={2 * width:g}u l=0.13u   ; twice the nMOS, a balanced edge",
              f"XINV{bit}N NB{bit} B{bit} VSS VSS sg13_lv_nmos w={width:g}u l=0.13u"
              f"   ; empties the devices below in the time the group's drains take to rise"]
     for k in range(units // 2):

@@ -1,9 +1,10 @@
 * Wide-swing cascode pMOS mirror, 1 : 2
 .subckt rigmac_mirror MI X VCP VDD
 
-* Three equal units of five instances each, L = 0.5 um: W/L = 100 puts Vov near 0.18 V at 85 uA,
-* so MI clears the clamp at the cold corners, and keeps the gate line near 0.7 pF: a time constant
-* of 0.5 ns at tt, 0.65 ns at ff_hot (mirror bench). Five instances a unit average the length mismatch.
+* Three equal units of five instances each, 6/0.6 um: W/L = 50 a unit puts Vov near 0.25 V at 95 uA,
+* so MI clears the clamp at the cold corners and the input cascode keeps its margin there; a time
+* constant of 0.48 ns at tt and 0.58 ns at ff_hot (mirror bench on the core). Five instances a unit
+* average the length mismatch.
 
 * INPUT UNIT
 XMA1 PA MI VDD VDD sg13_lv_pmos w=6u l=0.6u
