@@ -35,7 +35,9 @@ XIB3 b3 bin3 vdd 0 sg13g2_buf_2
 XIB4 b4 bin4 vdd 0 sg13g2_buf_4
 
 * ONE A CYCLE AND ONE B CYCLE AT 480 MHz
-* RSTX high until 1.04 ns, X integrates until LATCH rises at 2.08 ns; CMP is read at 3.4 ns.
+* RSTX high until 1.04 ns, X integrates until LATCH rises at 2.08 ns. CMP starts at 0 and is read at
+* 4.1 ns, a cycle after LATCH rises, where the logic captures it: an input too small to be decided by
+* then reads 0, as in the column. Left to the operating point, the SR latch rests between its states.
 VR rin 0 pwl(0 {vdd} 1.017n {vdd} 1.067n 0)
 VL lin 0 pwl(0 0 2.058n 0 2.108n {vdd} 3.100n {vdd} 3.150n 0)
 XDR rstx rin vdd 0 sg13g2_buf_2
@@ -43,11 +45,17 @@ XDL latch lin vdd 0 sg13g2_buf_2
 
 * TEST CURRENT INTO X
 ITEST 0 x {itest}
+.ic v(cmp)=0
 
 .control
 * NET CURRENT AT X
-* The core's own current, X held at VCMP through the reset switch. The bounds' leakage on X and XR
+* The core's own current, X held at VCMP through the reset switch, with the test current that
+* cancels the ideal net current, so that X sits where it integrates. The bounds' leakage on X and XR
 * is left to the comparator's share, where it cancels but for the difference of C_X and C_XR.
+setplot const
+let probe = -ideal
+alterparam itest = $&probe
+reset
 op
 let inet_op = i(vcore)
 set inet = "$&inet_op"
@@ -60,16 +68,16 @@ let hi = -ideal + 20e-6
 let probe = lo
 alterparam itest = $&probe
 reset
-tran 5p 3.4n
-meas tran decided find v(cmp) at=3.4n
+tran 5p 4.1n
+meas tran decided find v(cmp) at=4.1n
 set decided = "$&decided"
 setplot const
 let state_lo = $decided gt 0.6
 let probe = hi
 alterparam itest = $&probe
 reset
-tran 5p 3.4n
-meas tran decided find v(cmp) at=3.4n
+tran 5p 4.1n
+meas tran decided find v(cmp) at=4.1n
 set decided = "$&decided"
 setplot const
 let state_hi = $decided gt 0.6
@@ -82,8 +90,8 @@ while step < 10
   let probe = (lo + hi) / 2
   alterparam itest = $&probe
   reset
-  tran 5p 3.4n
-  meas tran decided find v(cmp) at=3.4n
+  tran 5p 4.1n
+  meas tran decided find v(cmp) at=4.1n
   set decided = "$&decided"
   setplot const
   if $decided gt 0.6

@@ -11,11 +11,11 @@ XCXR XR VSS cap_cmim w=11.5u l=11.5u $ 200 fF, mirror and DAC load on X
 XCVC VCMP VSS cap_cmim w=36u l=36u $ 2 pF, holds VCMP under reset current
 
 * BOUNDS
-XMBLX VDD LB X VSS sg13_lv_nmos w=48u l=0.13u ng=12 $ 250 uA above 10 mV, 0.7 uA leak at 0.25 V
+XMBLX VDD LB X VSS sg13_lv_nmos w=48u l=0.13u ng=12 $ 250 uA near 0 V, 0.3 uA leak at 0.25 V
 XMBLR VDD LB XR VSS sg13_lv_nmos w=48u l=0.13u ng=12 $ copy of XMBLX
 XMBHX VSS VSS X VDD sg13_lv_pmos w=24u l=0.13u ng=6 $ 250 uA below 0.72 V, nA leak at 0.25 V
 XMBHR VSS VSS XR VDD sg13_lv_pmos w=24u l=0.13u ng=6 $ copy of XMBHX
-XMB1 LB VSS VDD VDD sg13_lv_pmos w=0.15u l=3u $ 2 uA, no start-up loop
+XMB1 LB VSS VDD VDD sg13_lv_pmos w=0.15u l=6u $ 1 uA, no start-up loop
 XMB2 LB LB VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ replica diode, tracks XMBLX threshold
 XCLB LB VSS cap_cmim w=18u l=18u $ 0.5 pF against X's swing
 
@@ -46,8 +46,8 @@ XMUP2 UND O2 NU VDD sg13_lv_pmos w=0.6u l=0.13u $ undecided NOR
 * kickback stays off X and XR, whose capacitances need not match.
 XMSX G1 EVALB X VSS sg13_lv_nmos w=1u l=0.13u $ 1.2-2.4 kOhm, G1 tracks X
 XMSR G2 EVALB XR VSS sg13_lv_nmos w=1u l=0.13u $ copy of XMSX
-XCG1 G1 VSS cap_cmim w=5.1u l=5.1u $ 40 fF, limits gate bootstrap
-XCG2 G2 VSS cap_cmim w=5.1u l=5.1u $ copy of XCG1
+XCG1 G1 VSS cap_cmim w=7.2u l=7.2u $ 80 fF, twice XM1's share when it turns on
+XCG2 G2 VSS cap_cmim w=7.2u l=7.2u $ copy of XCG1
 
 * FIRST STAGE
 XMT T TG VDD VDD sg13_lv_pmos w=1.2u l=0.13u $ short, limits input overdrive
@@ -57,8 +57,8 @@ XMR1 D1 EVALB VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ D1 reset
 XMR2 D2 EVALB VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ D2 reset
 
 * SECOND STAGE
-XMD1 N1 D1 VSS VSS sg13_lv_nmos w=3u l=0.26u $ 0.8 um2 trigger, first stage gain 3
-XMD2 N2 D2 VSS VSS sg13_lv_nmos w=3u l=0.26u $ copy of XMD1
+XMD1 N1 D1 VSS VSS sg13_lv_nmos w=4u l=0.4u $ 1.6 um2, 4.4 mV pair sigma behind a gain of 3
+XMD2 N2 D2 VSS VSS sg13_lv_nmos w=4u l=0.4u $ copy of XMD1
 XMN1 Q1 Q2 N1 VSS sg13_lv_nmos w=1u l=0.26u $ latch, long for matching
 XMN2 Q2 Q1 N2 VSS sg13_lv_nmos w=1u l=0.26u $ copy of XMN1
 XMP1 Q1 Q2 VDD VDD sg13_lv_pmos w=0.8u l=0.13u $ latch, restores winner
