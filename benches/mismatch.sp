@@ -48,49 +48,71 @@ ITEST 0 x {itest}
 .ic v(cmp)=0
 
 .control
+* The test current is changed with alter, so the circuit is never reloaded. The direct Newton
+* attempt of each operating point failed at tt and cost a third of it, so gmin stepping starts at once.
+option noopiter
+
 * NET CURRENT AT X
 * The core's own current, X held at VCMP through the reset switch, with the test current that
 * cancels the ideal net current, so that X sits where it integrates. The bounds' leakage on X and XR
 * is left to the comparator's share, where it cancels but for the difference of C_X and C_XR.
 setplot const
 let probe = -ideal
-alterparam itest = $&probe
-reset
+alter itest = $&probe
 op
 let inet_op = i(vcore)
 set inet = "$&inet_op"
-* Flip point of the whole path: the test current at which CMP turns to 1, bisected over +-2 LSB
-* around the one that cancels the ideal net current. The bounds are kept in the constants plot,
-* which every run can see.
+
+* FLIP POINT OF THE WHOLE PATH
+* The test current at which CMP turns to 1. The first decision is taken where the test current
+* cancels the core's own net current, then a second 1.25 uA to the side it points to, doubled on
+* each miss up to 20 uA (2 LSB). The bracket is then halved down to 0.04 uA (0.004 LSB). The
+* steps are kept in the constants plot, which every run can see. Only the last 0.1 ns is saved.
 setplot const
-let lo = -ideal - 20e-6
-let hi = -ideal + 20e-6
-let probe = lo
-alterparam itest = $&probe
-reset
-tran 5p 4.1n
+let centre = 0 - $inet
+let probe = centre
+alter itest = $&probe
+tran 10p 4.1n 4n 50p
 meas tran decided find v(cmp) at=4.1n
 set decided = "$&decided"
 setplot const
-let state_lo = $decided gt 0.6
-let probe = hi
-alterparam itest = $&probe
-reset
-tran 5p 4.1n
-meas tran decided find v(cmp) at=4.1n
-set decided = "$&decided"
-setplot const
-let state_hi = $decided gt 0.6
-if state_lo eq state_hi
-  echo "error: no flip within 2 LSB of the ideal flip point"
-  quit 1
+let state_centre = $decided gt 0.6
+let direction = 1 - 2*state_centre
+let width = 1.25e-6
+let near = centre
+let far = centre + direction*width
+let tries = 0
+let found = 0
+while found eq 0
+  let probe = far
+  alter itest = $&probe
+  tran 10p 4.1n 4n 50p
+  meas tran decided find v(cmp) at=4.1n
+  set decided = "$&decided"
+  setplot const
+  let tries = tries + 1
+  if ($decided gt 0.6) ne state_centre
+    let found = 1
+  else
+    if tries ge 5
+      echo "error: no flip within 2 LSB of the core's own net current"
+      quit 1
+    end
+    let near = far
+    let far = far + direction*width
+    let width = 2*width
+  end
 end
-let step = 0
-while step < 10
+let lo = near
+let hi = far
+if direction lt 0
+  let lo = far
+  let hi = near
+end
+while hi - lo gt 0.05e-6
   let probe = (lo + hi) / 2
-  alterparam itest = $&probe
-  reset
-  tran 5p 4.1n
+  alter itest = $&probe
+  tran 10p 4.1n 4n 50p
   meas tran decided find v(cmp) at=4.1n
   set decided = "$&decided"
   setplot const
@@ -99,7 +121,6 @@ while step < 10
   else
     let lo = probe
   end
-  let step = step + 1
 end
 let flip = (lo + hi) / 2
 let vos_i = 0 - $inet - flip

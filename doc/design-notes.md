@@ -161,8 +161,9 @@ charge. The single StrongARM also became two stages, so that the held copies see
 pair: that pair's tail turns off as soon as one side has decided, and a cross-coupled latch behind it makes
 the decision full swing. Its lower bound cannot reach 0.15 V: a source follower strong enough to hold
 250 uA there leaks several uA at 0.25 V, and the mismatch of that leak would dominate the offset. X
-stays above 0.031 V in `cmp`'s bound test at tt (0.014 V at ss_cold; signoff sim) and above 0.063 V
-in `column` at tt (0.050 V at ss_cold; signoff run).
+stayed above 0.031 V in `cmp`'s bound test at tt (0.014 V at ss_cold; signoff sim) and above 0.063 V
+in `column` at tt (0.050 V at ss_cold; signoff run), before the bounds' leakage was cut (see "The
+comparator's mean and X's load by code" below).
 
 ## The first 16 after a 0 at the hot corners
 
@@ -356,3 +357,220 @@ That run also went past CI's 45 minutes: `column` on the extracted core took abo
 corner with five corners and the mismatch samples sharing the 8 cores, and `mismatch` about 6 CPU
 minutes a sample. Its last lines were not in when this state was recorded; the README quotes the
 parts that were.
+
+## Error sigma split into its two shares
+
+`mismatch` prints, from the same sample, `err_lsb` and its two shares. `net_lsb` is the core's own
+net current at X (an operating point with N = 16 and b = 16, read through a 0 V source at the core's
+X port) against the ideal -5 uA. `cmp_lsb` is the rest of the path: comparator offset, reset and
+switch charge, the bounds' leakage, and X against XR. The rows `cmp_sigma` (0.03 LSB) and `net_sigma`
+(0.14 LSB, the plan's budget for the whole random total) judge their sigmas over 40 samples at tt.
+The code and the count are parameters of the deck (`--at code=... --at nact=...`).
+
+The first cut read the net current through VCMP's source. That current also carries the bounds'
+leakage on X and on XR (0.76 and 0.74 uA at tt), which cancel in the comparison but were booked into
+the net share. Its nominal split at tt was +0.245 and -0.172 LSB; with the core's own current it is
++0.096 and -0.024 LSB, for the same `err_lsb` of +0.072 LSB (`mismatch`, signoff sim, no mismatch,
+schematic, first-cut core and comparator). Most of the "cancelling pair" of means in R14 was this
+booking.
+
+`spec/values.csv` holds one line a row, the row's statistic. Each sample's inputs stay in its run
+folder, so the means and sigmas of every share come from
+
+    python3 -m meas.mismatch RUN/spec/mismatch/tt_sample_*/mismatch.txt
+
+## Mismatch bench read CMP before the comparator had decided
+
+The first corner runs of the split bench gave comparator shares of +0.083 LSB at b = 0 and -0.142 LSB
+at b = 16 at ss_cold (`mismatch`, signoff sim, no mismatch, schematic core of that time). A transient
+near the flip point showed why. The SR latch's operating point rested between its states (CMP =
+0.56 V at ss_cold), and inputs of 0.3 uA had not switched O1 or O2 by 3.4 ns, where the bench read
+CMP. The bench now starts CMP at 0 with `.ic` and reads it at 4.1 ns, a cycle after LATCH rises,
+where the logic captures it. Its operating point also carries the test current that cancels the
+ideal net current, so that X sits where it integrates: at ff_hot and b = 16 the net current read
+with no test current was 0.55 uA off.
+
+## Comparator offset against its 0.03 LSB budget
+
+At b = 16 the core puts about 0.48 pF on X (AC at X with the reset open, a copy of the `mismatch`
+deck run by hand, schematic core of that time: 476 fF at tt, 432 fF at ss_cold, 600 fF at ff_hot),
+against the plan's 100 to 150 fF. One LSB then moves the held gates G1 and G2 by 18 mV (1.79 mV/uA at
+tt, first-cut core), so the comparator's 0.03 LSB is 0.54 mV at its input.
+
+We split the comparator's share by giving mismatch to one group of devices at a time. These runs
+used the comparator alone with 420 fF on X, as the core's load at b = 16, with `mm_ok` cleared on
+every other device (schematic, scratch decks at tt, bisection of the flip current, 20 samples a
+group).
+
+| Devices | Sigma, LSB |
+|---|---|
+| All (40 samples) | 0.155 |
+| Input pair XM1, XM2 | 0.108 |
+| Second-stage pair XMD1, XMD2 | 0.101 |
+| Latch XMN, XMP, XMPQ | 0.050 |
+| Reset switches and dummies | 0.015 |
+| Bounds | 0.014 |
+| Sampling switches | 0.013 |
+| D resets XMR1, XMR2 | 0.011 |
+
+The input pair weighs as much as the second stage. Its gates are held on XCG when the first stage
+starts, and the channel that forms then takes a share of their charge, so the pair's 1.1 mV appears
+as 1.9 mV at the held input. A larger pair raises that share and loads X through the sampling switch.
+Sizing alone got these (same 20 samples, comparator alone; LATCH to CMP at ss_cold for +-0.5 LSB, and
+power at tt from a two-decision transient with 420 fF on X):
+
+| Change from the first cut | Sigma, LSB | LATCH to CMP, ss_cold | Power, tt |
+|---|---|---|---|
+| none | 0.155 (40) | 1.24 ns | 42.5 uW |
+| XMD 6u/0.5u | 0.13 (its pair alone 0.062) | 1.40 ns | 48.3 uW |
+| XMD 6u/0.5u, latch 2u/0.5u and 1.6u/0.26u | 0.108 | 1.51 ns | 55.8 uW |
+| as above, XMT 1.2u/0.2u | 0.097 | 1.67 ns | 49.4 uW |
+| XMD 6u/0.5u, pair 32u/0.5u, XCG 80 fF | 0.101 | 1.52 ns | 54.6 uW |
+| XMD 4u/0.4u, XCG 80 fF, XMB1 0.15u/6u (kept) | 0.118 | 1.25 ns | 45.6 uW |
+
+A weak tail (XMT 0.6u/0.26u) left the decision unfinished at ss_cold. We kept the last line, the
+second-stage pair first as planned, since the power row then had 0.3 uW left. Of the first cut's
+42.5 uW in the scratch transient, the first stage took 17 uW, the latch 7.1, the EVAL latch 5.5, the
+SR latch 3.6, the bounds and their bias 3.5, the output inverters 2.9, the dummy driver 2.9 and the
+tail logic 2.4. The comparator was over the plan's 40 uW before this change.
+
+`cmp` with the kept sizes (signoff sim, comparator schematic) reads LATCH to CMP of 783 ps at tt,
+1127 ps at ss_cold and 561 ps at ff_hot, against 749, 1093 and 532 ps before, and 54.3 uW at tt
+(51.1 uW before). Run again on this state, it reads 783 ps and 54.3 uW at tt, and 1127 ps and
+40.1 uW at ss_cold. The bench decides every second cycle, 240 M
+decisions/s against the column's 200 M.
+
+The row stays out of reach by sizing. For a sampled pair, the input-referred current is about
+sigma_Vt (C_X + C_h)(C_h + c A) / (C_h T) for a pair of area A, hold capacitance C_h and window T,
+with c near 4 fF/um2 (fitted to the input pair's figure above). Its best over A and C_h is about
+4 A_VT sqrt(c C_X) / T, some 0.05 LSB at C_X = 0.5 pF for the input pair alone. A pair on X itself,
+biased all the time, does not share its charge, but by the same estimate its best is still about
+0.035 LSB. Reaching 0.03 LSB needs either a smaller C_X from the core (the bit switches and their
+groups add about 14 fF a code step at tt) or offset storage during the reset, for example a
+preamplifier whose offset is held while X and XR sit at VCMP. For the gain it needs inside a 1 ns
+window, we estimate such a preamplifier at 30 to 60 uW, more than the comparator's budget.
+
+## The comparator's mean and X's load by code
+
+X's load grows with the code, and XR's is fixed (AC, schematic core of that time with three standing
+units, scratch decks):
+
+| Corner | C_X at b = 0 | C_X at b = 16 | C_X at b = 23 | C_XR |
+|---|---|---|---|---|
+| tt | 252 fF | 476 fF | 573 fF | 266 fF |
+| ss_cold | 247 fF | 432 fF | 513 fF | 286 fF |
+| ff_hot | 287 fF | 600 fF | 731 fF | 261 fF |
+
+Any current or charge that reaches X and XR alike becomes an offset in proportion to C_X / C_XR - 1.
+The largest was the bounds' leakage, 0.76 uA a node at tt, 0.08 uA at ss_cold and 2.66 uA at ff_hot
+as first cut. With the comparator's new sizes and the first cut's bound bias, the comparator's share
+at ff_hot moved from 0.000 LSB at b = 0 to -0.106 LSB at b = 16 (linear interpolation of the held
+difference, scratch decks). XMB1 at 6 um instead of 3 um sets LB some 40 mV lower and cuts the
+leakage to 0.28, 0.024 and 1.10 uA, and the move at ff_hot to 0.028 LSB. The price is the lower
+bound: X falls to -0.0003 V at tt, -0.012 V at ss_cold and 0.010 V at ff_hot in `cmp`'s 250 uA bound
+test (signoff sim), against 0.031, 0.014 and 0.047 V before.
+
+We also tried a load on XR switched with the code: per bit a MIM capacitor of 9.1 fF a code step,
+switched at its bottom plate by an nMOS on B_k. It moved the change from b = 0 to b = 16 from 0.037 to
+0.019 LSB at tt and from 0.035 to 0.011 LSB at ss_cold, but from 0.028 to 0.034 LSB at ff_hot, where
+C_X grows half as fast again. It was not kept: it needs the bits at the comparator, loads the bit
+drivers, and the fixed load already meets the budget.
+
+The comparator's share with the fixed load (`mismatch`, signoff sim, no mismatch, schematic core of
+that time; b = 0 with N = 0, b = 16 and b = 23 with N = 16):
+
+| Corner | b = 0 | b = 16 | b = 23 |
+|---|---|---|---|
+| tt | +0.007 LSB | +0.045 LSB | +0.077 LSB |
+| ss_cold | -0.003 LSB | +0.031 LSB | +0.062 LSB |
+| ff_hot | +0.010 LSB | +0.042 LSB | +0.069 LSB |
+
+From b = 0 to b = 16 the offset moves by at most 0.037 LSB, inside the 0.05 LSB systematic budget,
+so XR's fixed load is enough for every threshold from 0.5 to 16.5, which answers the pending item
+`cx-match`. At b = 23 it moves by up to 0.070 LSB, but codes above 16 are tested only with N = 16, at
+least 1.5 LSB from their threshold. The b = 23 runs hold X balanced with a 73 uA test current, since
+no count reaches that threshold. The part that still grows with the code may be the DAC's output
+conductance (about 65 uS at b = 16 and tt) acting on X's step when the reset opens; we have not shown
+that.
+
+## The net current's mean
+
+The first cut's +0.25 LSB held +0.149 LSB of bounds' leakage (see above). The core's own +0.096 LSB at
+tt (first-cut core, operating point with probes on the mirror, the DAC and MI, scratch copy of the
+`mismatch` deck) was the sum of three parts:
+
+- the mirror's ratio, 2.0044: its output cascode has 0.70 V across it against the input cascode's
+  0.26 V, so PB sits 5.8 mV below PA, and the output mains, at 0.24 V near their edge of saturation,
+  carry 0.22 % more (+0.037 LSB);
+- the DAC's drains 7.1 mV below SL (X 3.2 mV below SL through VCMP's source resistance and the reset
+  switch, then 3.8 mV across the bit switch), at 0.038 % a mV, so each DAC unit carries 0.28 % less
+  than a cell (+0.047 LSB);
+- the unit itself, 4.88 uA against the 5 uA that the LSB is counted in (+0.012 LSB).
+
+The core with three standing units, before the 6/0.6 um mirror units and the feedforward, gave with X
+balanced (same method, schematic):
+
+| Corner | Mirror ratio | PA - PB | SL - VCLAMP | DAC drains - SL | From the mirror | From the drains | Net share |
+|---|---|---|---|---|---|---|---|
+| tt | 2.0047 | 5.6 mV | -3.4 mV | +0.6 mV | +0.043 LSB | -0.005 LSB | +0.051 LSB |
+| ss_cold | 2.0033 | 3.1 mV | -17.9 mV | +10.8 mV | +0.030 LSB | -0.077 LSB | -0.033 LSB |
+| ff_hot | 2.0086 | 12.2 mV | +11.9 mV | -11.8 mV | +0.081 LSB | +0.118 LSB | +0.202 LSB |
+
+The unit's own scale adds +0.013, +0.013 and +0.003 LSB. At ff_hot SL sits 11.9 mV above VCLAMP, so
+the cells' drains sit above the DAC's, and PB sits 12.2 mV below PA. These are the clamp's and the
+mirror's, and they are not changed here. VCMP, which the plan lets move by 50 mV, would only follow
+the DAC's drains to SL at one corner, since SL's own offset changes sign between ss_cold and ff_hot.
+The present extracted core reads net shares of +0.048 LSB at tt, -0.036 LSB at ss_cold and +0.203 LSB
+at ff_hot (`mismatch`, signoff sim `--samples 0`, no mismatch).
+
+## The mismatch bench's cost
+
+The CI run spent about 6 CPU minutes a sample in `mismatch`. In a copy of one sample's deck run by
+hand with `rusage` (tt, extracted core, sample 1) each decision cost about 20 s: 3.1 s to reload the
+circuit after `alterparam`, 2.2 s for the transient's operating point (308 iterations, of which 101
+in a direct Newton attempt that always failed before gmin stepping), and 14.7 s for the transient
+itself, 846 points held to the 5 ps step and 2042 iterations. Twelve decisions made a sample.
+
+The bench now keeps the same measurement and spends less on each part:
+
+- ITEST is changed with `alter`, so the circuit is loaded once; `option noopiter` skips the failing
+  Newton attempt.
+- The transient runs with a 50 ps step ceiling and saves only its last 0.1 ns. With a bracket of
+  0.005 uA on the same sample, the flip point read 3.1125 uA at 5 ps, 3.1076 at 20 ps, 3.1173 at
+  50 ps and 3.1027 at 100 ps, so the ceiling moves it by less than 0.001 LSB.
+- The search starts where the test current cancels the core's own net current (read in the first
+  operating point), steps 1.25 uA to the side the first decision points to, doubling on a miss up to
+  2 LSB, and halves the bracket to 0.04 uA, the old bisection's resolution. A sample takes 7 to 10
+  decisions instead of 12.
+
+Same four samples (`signoff sim signoff/rigmac.toml mismatch --corner tt --samples 4`, extracted
+core, each sample on a core of its own):
+
+| Sample | err_lsb before | err_lsb now | cmp_lsb before | cmp_lsb now | Time before | Time now |
+|---|---|---|---|---|---|---|
+| 1 | 0.18945 | 0.18851 | 0.17868 | 0.17773 | 265 s | 50 s |
+| 2 | 0.58789 | 0.58996 | 0.33192 | 0.33398 | 316 s | 75 s |
+| 3 | 0.15039 | 0.15254 | 0.16386 | 0.16602 | 307 s | 53 s |
+| 4 | 0.37305 | 0.37517 | 0.10921 | 0.11133 | 298 s | 43 s |
+
+`net_lsb` is unchanged (0.010775, 0.255976, -0.013472, 0.263842), and every change stays within
+0.0022 LSB. The whole command took 1175 CPU-s before and 223 CPU-s now, extraction included.
+
+## Error sigma with the reworked comparator
+
+`mismatch` over 40 samples at tt (`signoff sim signoff/rigmac.toml mismatch --corner tt --samples
+40`, extracted core, the bench and comparator above), aggregated with `meas.mismatch`:
+
+| Figure | Sigma | Mean | Row |
+|---|---|---|---|
+| err_lsb | 0.217 LSB | +0.089 LSB | error_sigma, at most 0.2: missed |
+| net_lsb | 0.129 LSB | +0.055 LSB | net_sigma, at most 0.14: met |
+| cmp_lsb | 0.162 LSB | +0.034 LSB | cmp_sigma, at most 0.03: missed |
+
+The CI run with the first-cut comparator read 0.236, 0.129 and 0.186 LSB. The net share is the same
+to three places, so these are the CI run's draws. The comparator's share fell by 13 %, less than
+the comparator alone with 420 fF on X suggested (0.155 to 0.118). The samples averaged 7.7 decisions
+and 46 CPU-s each (67 s at most), 31 CPU minutes for the 40. Without mismatch at the same settings
+the bench reads `err_lsb` +0.100 LSB at tt, +0.009 LSB at ss_cold and +0.244 LSB at ff_hot, with
+comparator shares of +0.053, +0.045 and +0.041 LSB. `error_sigma` and `cmp_sigma` stay on the
+pending list with these figures.
