@@ -27,12 +27,16 @@ def compensation(bit, units):
     A group's units go from triode (switch off, drains at VSS) to saturation (drains near X) when its
     bit turns on, and give back a third of their channel charge to VBN. Gates of a third of the group's
     area on VBN take that charge back: their sources and drains, on the bit's complement, fall to VSS
-    as the bit turns on and invert their channels.
+    as the bit turns on and invert their channels. A pull-down on the group's node matches the turn-off
+    to NB's edge: left to the units' own current, the node took some 2 ns to fall, and VBN first jumped
+    with NB and then sank with the group.
     """
     width = 0.25 * 2 ** bit
     lines = [f"XINV{bit}P NB{bit} B{bit} VDD VDD sg13_lv_pmos w={2 * width:g}u l=0.13u   ; twice the nMOS, a balanced edge",
              f"XINV{bit}N NB{bit} B{bit} VSS VSS sg13_lv_nmos w={width:g}u l=0.13u"
              f"   ; empties the devices below in the time the group's drains take to rise"]
+    lines.append(f"XPD{bit} G{bit} NB{bit} VSS VSS sg13_lv_nmos w={units / 8:g}u l=0.13u"
+                 f"   ; empties the group as its bit turns off, so its units enter triode as NB rises")
     for k in range(units // 2):
         lines.append(f"XC{bit}_{k} NB{bit} VBN NB{bit} VSS sg13_lv_nmos w=2u l=3u   ; a third of two units' gate area")
     return lines

@@ -252,6 +252,11 @@ DAC_SWITCHES = [  # name, drain, gate, source, w, l, fingers
     ("XSWB3", "X", "B3", "G3", 20, 0.13, 4),
     ("XSWB4", "X", "B4", "G4", 40, 0.13, 8),
     ("XSWF", "X", "VDD", "GF", 8.75, 0.13, 1),
+    ("XPD0", "G0", "NB0", "VSS", 0.25, 0.13, 1),
+    ("XPD1", "G1", "NB1", "VSS", 0.5, 0.13, 1),
+    ("XPD2", "G2", "NB2", "VSS", 1, 0.13, 1),
+    ("XPD3", "G3", "NB3", "VSS", 2, 0.13, 1),
+    ("XPD4", "G4", "NB4", "VSS", 4, 0.13, 1),
 ]
 DAC_COMPENSATION = [  # each bit's XC devices (2u/3u, all on NB) drawn as one device of their whole width
     ("XINV0N", "NB0", "B0", "VSS", 0.25, 0.13, 1),

@@ -346,17 +346,56 @@ for the DAC's fix for R16; the row `gates_code_errors` stays on the pending list
 
 ## Eight read as seven, and the CI run's length
 
-The CI run of this state (`signoff run signoff/rigmac.toml` on a clean clone, extracted core) read
-the count 8 as 7 in `column` at every corner (twice at tt, three times at ss_cold, sf_cold and
-ff_hot, with 12 read as 11 once at fs_hot). The test T = 8 comes after b moves from 15 to 7, when bit
-3's group of 16 units turns off and its compensation devices' sources and drains rise to VDD. A code
-that reads low is a DAC current that is too large, which fits VBN kicked up by that rise (see the
-note on the DAC bits); we have not yet run the waveforms of that test to show it.
+The CI run of the previous state (`signoff run signoff/rigmac.toml` on a clean clone, extracted core)
+read the count 8 as 7 in `column` at every corner, and went past CI's 45 minutes: `column` on the
+extracted core took about 40 minutes a corner, `mismatch` about 6 CPU minutes a sample.
 
-That run also went past CI's 45 minutes: `column` on the extracted core took about 40 minutes a
-corner with five corners and the mismatch samples sharing the 8 cores, and `mismatch` about 6 CPU
-minutes a sample. Its last lines were not in when this state was recorded; the README quotes the
-parts that were.
+We cut `column` to a record of nine conversions (the pattern, then 0, 8, 16, 8, 0, 8), saved VCMP,
+XR, the held gates, B3, LATCH, the bit-3 group's node and its complement, and ran it on the
+extracted core (`signoff sim`, one run a corner). It read every 8 as 7 at tt, with these waveforms
+around the test T = 8 (b = 7, right after b = 15):
+
+- In c0 and c1, and after every decision, X rested on its lower bound at 85 mV. The DAC's units went
+  into triode there, their channels took charge from VBN, and VBN sank 9 mV; the reset that ends
+  each rest gave it back at once.
+- When bit 3 turned off, NB3 rose in 0.2 ns but the group's node took 2 ns to fall on the units'
+  own current, so VBN first jumped with the compensation devices and then sank with the group.
+  At fs_hot it peaked 10 mV above its rest in the reset before T = 8.
+- The DAC's share answered VBN at once and the cells' share only through the clamp and the mirror,
+  so X rose 6 mV instead of 14 mV in the window, and started 3 mV below XR from the reset's residue.
+- VCMP fell 35 mV whenever the reset brought X up from its bound.
+
+The same record with 1 nF on VBN read every code right on the extracted core at tt; with 1 nF on
+VCMP and a 1 mOhm source it still read every 8 as 7. VBN's kicks were the cause, not VCMP.
+
+Attempts, each the nine-conversion record on the extracted core (`signoff sim`):
+
+| Change | tt | ss_cold | sf_cold | ff_hot | fs_hot |
+|---|---|---|---|---|---|
+| none | 4 wrong | 4 wrong | | 4 wrong | |
+| 10 pF more on VBN | right | | | | |
+| lower bound switched off inside the window, knee 0.23 V at tt | right | 4 wrong | right | right | 4 wrong |
+| as above, and 10 pF more on VBN | right | 4 wrong | | | right |
+| as above, 5.6 pF more on VBN (the plan's 8 pF decap) | | 4 wrong | | | right |
+| pull-down on each group's node | right | 4 wrong | 4 wrong | right | right |
+| pull-down, reset switches twice as wide | | 4 wrong | | | |
+| pull-down, VCMP at 0.28 V | | 4 wrong | | | |
+| pull-down and switched bound | | 3 wrong | | | right |
+| pull-down and switched bound, XR without a bound, EN two gates behind EVAL | right | right | right | 5 high | right |
+| as above, knee 0.16 V at tt | right | right | right | 5 high | right |
+| as above, the upper bound switched too, follower a third or a fifth as wide | | 4 wrong | | 1 high | |
+
+The switched lower bound was the plan's: off inside the window, so that its leakage never enters an
+integration. It cost power, though. `power` at tt (`signoff sim`, extracted core) read 697.9 uW for
+the state before this note, 699.7 uW with the pull-downs, and 735.5 to 754.4 uW with every switched
+bound we tried, against the locked 720 uW: once the bound comes on after a decision, its follower
+charges X from VDD towards its knee and the reset then returns that charge to VCMP, every test. At
+ff_hot the version with XR unbounded read high, as the upper bound's leakage then moved XR, on its
+smaller capacitance, faster than X. We kept the pull-downs alone. They read every code at tt,
+ff_hot and fs_hot and still read every 8 as 7 at ss_cold and sf_cold, where X's rest on its bound
+at 85 mV still kicks VBN (`conversion_40ms` stays on the pending list). A bound that holds X near
+0.2 V at the cold corners without charging it at the hot ones needs a knee that tracks VCMP, not the
+replica's threshold; we have not built it.
 
 ## Error sigma split into its two shares
 
