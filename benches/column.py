@@ -2,10 +2,10 @@
 """Types out the column benches (column.sp at 40 MS/s, column60.sp at 60 MS/s, power.sp, gates.sp)
 and their frame files.
 
-The sequence: write the complement of a pattern with eight zeros, write the pattern over it, read it
-back row by row, read all rows at once, write all ones, then the 17 counts in an order that holds 0 to
-16 (the first 16 follows the write, which reads 0), 16 to 0, 0 to 15, 16 to 15, and 11 and 8 each
-after 0 and after 16.
+The sequence: write the complement of a pattern with eight zeros, write the pattern over it, read
+back the rows written 1 together (8), the rows written 0 together (0) and all rows at once (8), write
+all ones, then the 17 counts in an order that holds 0 to 16 (the first 16 follows the write, which
+reads 0), 16 to 0, 0 to 15, 16 to 15, and 11 and 8 each after 0 and after 16.
 """
 import math
 import os
@@ -38,7 +38,10 @@ def schedule(period):
     """Slots of one conversion each: the rows active and the code expected, and the writes."""
     writes = write_slots(period)
     slots = [("write", None)] * writes                                   # pattern over its complement
-    slots += [({row}, PATTERN[row]) for row in range(ROWS)]               # read back row by row
+    # Read back the rows of each value together: a 1 that failed to write can only lower the count of
+    # 8 and a 0 only raise the count of 0, so two conversions show every cell as row-by-row reads do.
+    ones = {row for row in range(ROWS) if PATTERN[row]}
+    slots += [(ones, len(ones)), (set(range(ROWS)) - ones, 0)]
     slots += [(set(range(ROWS)), sum(PATTERN))]                           # all rows at once
     slots += [("write", None)] * writes                                   # all ones
     for index, count in enumerate(COUNTS):

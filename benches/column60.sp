@@ -45,75 +45,75 @@ XCODE4 code4 code4_a vdd 0 sg13g2_buf_1
 * ROW DRIVERS
 * Activation changes at the clock edge that starts a conversion; kit inverters sized for a row
 * of sixteen columns drive the lines.
-VA0 ain0 0 pwl(0 {vdd} 57.9444n {vdd} 57.9944n 0 74.6111n 0 74.6611n {vdd} 324.6111n {vdd} 324.6611n 0 341.2778n 0 341.3278n {vdd} 374.6111n {vdd} 374.6611n 0 391.2778n 0 391.3278n {vdd} 407.9444n {vdd} 407.9944n 0 457.9444n 0 457.9944n {vdd} 474.6111n {vdd} 474.6611n 0 524.6111n 0 524.6611n {vdd} 557.9444n {vdd} 557.9944n 0 591.2778n 0 591.3278n {vdd} 607.9444n {vdd} 607.9944n 0 624.6111n 0 624.6611n {vdd} 641.2778n {vdd} 641.3278n 0 674.6111n 0 674.6611n {vdd} 691.2778n {vdd} 691.3278n 0 707.9444n 0 707.9944n {vdd} 741.2778n {vdd} 741.3278n 0 757.9444n 0 757.9944n {vdd})
+VA0 ain0 0 pwl(0 {vdd} 57.9444n {vdd} 57.9944n 0 74.6111n 0 74.6611n {vdd} 91.2778n {vdd} 91.3278n 0 107.9444n 0 107.9944n {vdd} 141.2778n {vdd} 141.3278n 0 157.9444n 0 157.9944n {vdd} 174.6111n {vdd} 174.6611n 0 224.6111n 0 224.6611n {vdd} 241.2778n {vdd} 241.3278n 0 291.2778n 0 291.3278n {vdd} 324.6111n {vdd} 324.6611n 0 357.9444n 0 357.9944n {vdd} 374.6111n {vdd} 374.6611n 0 391.2778n 0 391.3278n {vdd} 407.9444n {vdd} 407.9944n 0 441.2778n 0 441.3278n {vdd} 457.9444n {vdd} 457.9944n 0 474.6111n 0 474.6611n {vdd} 507.9444n {vdd} 507.9944n 0 524.6111n 0 524.6611n {vdd})
 XIA0 act0 ain0 vdd 0 sg13g2_inv_4
-VA1 ain1 0 pwl(0 {vdd} 74.6111n {vdd} 74.6611n 0 91.2778n 0 91.3278n {vdd} 324.6111n {vdd} 324.6611n 0 341.2778n 0 341.3278n {vdd} 374.6111n {vdd} 374.6611n 0 391.2778n 0 391.3278n {vdd} 407.9444n {vdd} 407.9944n 0 457.9444n 0 457.9944n {vdd} 474.6111n {vdd} 474.6611n 0 524.6111n 0 524.6611n {vdd} 557.9444n {vdd} 557.9944n 0 624.6111n 0 624.6611n {vdd} 641.2778n {vdd} 641.3278n 0 674.6111n 0 674.6611n {vdd} 691.2778n {vdd} 691.3278n 0 707.9444n 0 707.9944n {vdd} 741.2778n {vdd} 741.3278n 0 757.9444n 0 757.9944n {vdd})
+VA1 ain1 0 pwl(0 {vdd} 74.6111n {vdd} 74.6611n 0 107.9444n 0 107.9944n {vdd} 141.2778n {vdd} 141.3278n 0 157.9444n 0 157.9944n {vdd} 174.6111n {vdd} 174.6611n 0 224.6111n 0 224.6611n {vdd} 241.2778n {vdd} 241.3278n 0 291.2778n 0 291.3278n {vdd} 324.6111n {vdd} 324.6611n 0 391.2778n 0 391.3278n {vdd} 407.9444n {vdd} 407.9944n 0 441.2778n 0 441.3278n {vdd} 457.9444n {vdd} 457.9944n 0 474.6111n 0 474.6611n {vdd} 507.9444n {vdd} 507.9944n 0 524.6111n 0 524.6611n {vdd})
 XIA1 act1 ain1 vdd 0 sg13g2_inv_4
-VA2 ain2 0 pwl(0 {vdd} 91.2778n {vdd} 91.3278n 0 107.9444n 0 107.9944n {vdd} 324.6111n {vdd} 324.6611n 0 341.2778n 0 341.3278n {vdd} 374.6111n {vdd} 374.6611n 0 391.2778n 0 391.3278n {vdd} 407.9444n {vdd} 407.9944n 0 457.9444n 0 457.9944n {vdd} 474.6111n {vdd} 474.6611n 0 524.6111n 0 524.6611n {vdd} 541.2778n {vdd} 541.3278n 0 624.6111n 0 624.6611n {vdd} 641.2778n {vdd} 641.3278n 0 674.6111n 0 674.6611n {vdd} 691.2778n {vdd} 691.3278n 0 707.9444n 0 707.9944n {vdd} 741.2778n {vdd} 741.3278n 0 757.9444n 0 757.9944n {vdd})
+VA2 ain2 0 pwl(0 {vdd} 57.9444n {vdd} 57.9944n 0 74.6111n 0 74.6611n {vdd} 91.2778n {vdd} 91.3278n 0 107.9444n 0 107.9944n {vdd} 141.2778n {vdd} 141.3278n 0 157.9444n 0 157.9944n {vdd} 174.6111n {vdd} 174.6611n 0 224.6111n 0 224.6611n {vdd} 241.2778n {vdd} 241.3278n 0 291.2778n 0 291.3278n {vdd} 307.9444n {vdd} 307.9944n 0 391.2778n 0 391.3278n {vdd} 407.9444n {vdd} 407.9944n 0 441.2778n 0 441.3278n {vdd} 457.9444n {vdd} 457.9944n 0 474.6111n 0 474.6611n {vdd} 507.9444n {vdd} 507.9944n 0 524.6111n 0 524.6611n {vdd})
 XIA2 act2 ain2 vdd 0 sg13g2_inv_4
-VA3 ain3 0 pwl(0 {vdd} 107.9444n {vdd} 107.9944n 0 124.6111n 0 124.6611n {vdd} 324.6111n {vdd} 324.6611n 0 341.2778n 0 341.3278n {vdd} 374.6111n {vdd} 374.6611n 0 391.2778n 0 391.3278n {vdd} 407.9444n {vdd} 407.9944n 0 441.2778n 0 441.3278n {vdd} 474.6111n {vdd} 474.6611n 0 507.9444n 0 507.9944n {vdd} 541.2778n {vdd} 541.3278n 0 607.9444n 0 607.9944n {vdd} 641.2778n {vdd} 641.3278n 0 657.9444n 0 657.9944n {vdd} 691.2778n {vdd} 691.3278n 0 707.9444n 0 707.9944n {vdd} 741.2778n {vdd} 741.3278n 0 774.6111n 0 774.6611n {vdd})
+VA3 ain3 0 pwl(0 {vdd} 57.9444n {vdd} 57.9944n 0 74.6111n 0 74.6611n {vdd} 91.2778n {vdd} 91.3278n 0 107.9444n 0 107.9944n {vdd} 141.2778n {vdd} 141.3278n 0 157.9444n 0 157.9944n {vdd} 174.6111n {vdd} 174.6611n 0 207.9444n 0 207.9944n {vdd} 241.2778n {vdd} 241.3278n 0 274.6111n 0 274.6611n {vdd} 307.9444n {vdd} 307.9944n 0 374.6111n 0 374.6611n {vdd} 407.9444n {vdd} 407.9944n 0 424.6111n 0 424.6611n {vdd} 457.9444n {vdd} 457.9944n 0 474.6111n 0 474.6611n {vdd} 507.9444n {vdd} 507.9944n 0 541.2778n 0 541.3278n {vdd})
 XIA3 act3 ain3 vdd 0 sg13g2_inv_4
-VA4 ain4 0 pwl(0 {vdd} 124.6111n {vdd} 124.6611n 0 141.2778n 0 141.3278n {vdd} 324.6111n {vdd} 324.6611n 0 341.2778n 0 341.3278n {vdd} 374.6111n {vdd} 374.6611n 0 391.2778n 0 391.3278n {vdd} 407.9444n {vdd} 407.9944n 0 457.9444n 0 457.9944n {vdd} 474.6111n {vdd} 474.6611n 0 507.9444n 0 507.9944n {vdd} 541.2778n {vdd} 541.3278n 0 574.6111n 0 574.6611n {vdd} 591.2778n {vdd} 591.3278n 0 607.9444n 0 607.9944n {vdd} 641.2778n {vdd} 641.3278n 0 657.9444n 0 657.9944n {vdd} 691.2778n {vdd} 691.3278n 0 724.6111n 0 724.6611n {vdd} 741.2778n {vdd} 741.3278n 0 774.6111n 0 774.6611n {vdd})
+VA4 ain4 0 pwl(0 {vdd} 74.6111n {vdd} 74.6611n 0 107.9444n 0 107.9944n {vdd} 141.2778n {vdd} 141.3278n 0 157.9444n 0 157.9944n {vdd} 174.6111n {vdd} 174.6611n 0 224.6111n 0 224.6611n {vdd} 241.2778n {vdd} 241.3278n 0 274.6111n 0 274.6611n {vdd} 307.9444n {vdd} 307.9944n 0 341.2778n 0 341.3278n {vdd} 357.9444n {vdd} 357.9944n 0 374.6111n 0 374.6611n {vdd} 407.9444n {vdd} 407.9944n 0 424.6111n 0 424.6611n {vdd} 457.9444n {vdd} 457.9944n 0 491.2778n 0 491.3278n {vdd} 507.9444n {vdd} 507.9944n 0 541.2778n 0 541.3278n {vdd})
 XIA4 act4 ain4 vdd 0 sg13g2_inv_4
-VA5 ain5 0 pwl(0 {vdd} 141.2778n {vdd} 141.3278n 0 157.9444n 0 157.9944n {vdd} 324.6111n {vdd} 324.6611n 0 341.2778n 0 341.3278n {vdd} 374.6111n {vdd} 374.6611n 0 391.2778n 0 391.3278n {vdd} 407.9444n {vdd} 407.9944n 0 457.9444n 0 457.9944n {vdd} 474.6111n {vdd} 474.6611n 0 507.9444n 0 507.9944n {vdd} 541.2778n {vdd} 541.3278n 0 574.6111n 0 574.6611n {vdd} 591.2778n {vdd} 591.3278n 0 607.9444n 0 607.9944n {vdd} 641.2778n {vdd} 641.3278n 0 674.6111n 0 674.6611n {vdd} 691.2778n {vdd} 691.3278n 0 724.6111n 0 724.6611n {vdd} 741.2778n {vdd} 741.3278n 0 774.6111n 0 774.6611n {vdd})
+VA5 ain5 0 pwl(0 {vdd} 74.6111n {vdd} 74.6611n 0 107.9444n 0 107.9944n {vdd} 141.2778n {vdd} 141.3278n 0 157.9444n 0 157.9944n {vdd} 174.6111n {vdd} 174.6611n 0 224.6111n 0 224.6611n {vdd} 241.2778n {vdd} 241.3278n 0 274.6111n 0 274.6611n {vdd} 307.9444n {vdd} 307.9944n 0 341.2778n 0 341.3278n {vdd} 357.9444n {vdd} 357.9944n 0 374.6111n 0 374.6611n {vdd} 407.9444n {vdd} 407.9944n 0 441.2778n 0 441.3278n {vdd} 457.9444n {vdd} 457.9944n 0 491.2778n 0 491.3278n {vdd} 507.9444n {vdd} 507.9944n 0 541.2778n 0 541.3278n {vdd})
 XIA5 act5 ain5 vdd 0 sg13g2_inv_4
-VA6 ain6 0 pwl(0 {vdd} 157.9444n {vdd} 157.9944n 0 174.6111n 0 174.6611n {vdd} 324.6111n {vdd} 324.6611n 0 341.2778n 0 341.3278n {vdd} 374.6111n {vdd} 374.6611n 0 391.2778n 0 391.3278n {vdd} 407.9444n {vdd} 407.9944n 0 457.9444n 0 457.9944n {vdd} 474.6111n {vdd} 474.6611n 0 507.9444n 0 507.9944n {vdd} 541.2778n {vdd} 541.3278n 0 574.6111n 0 574.6611n {vdd} 607.9444n {vdd} 607.9944n 0 624.6111n 0 624.6611n {vdd} 641.2778n {vdd} 641.3278n 0 674.6111n 0 674.6611n {vdd} 707.9444n {vdd} 707.9944n 0 724.6111n 0 724.6611n {vdd} 741.2778n {vdd} 741.3278n 0 774.6111n 0 774.6611n {vdd})
+VA6 ain6 0 pwl(0 {vdd} 57.9444n {vdd} 57.9944n 0 74.6111n 0 74.6611n {vdd} 91.2778n {vdd} 91.3278n 0 107.9444n 0 107.9944n {vdd} 141.2778n {vdd} 141.3278n 0 157.9444n 0 157.9944n {vdd} 174.6111n {vdd} 174.6611n 0 224.6111n 0 224.6611n {vdd} 241.2778n {vdd} 241.3278n 0 274.6111n 0 274.6611n {vdd} 307.9444n {vdd} 307.9944n 0 341.2778n 0 341.3278n {vdd} 374.6111n {vdd} 374.6611n 0 391.2778n 0 391.3278n {vdd} 407.9444n {vdd} 407.9944n 0 441.2778n 0 441.3278n {vdd} 474.6111n {vdd} 474.6611n 0 491.2778n 0 491.3278n {vdd} 507.9444n {vdd} 507.9944n 0 541.2778n 0 541.3278n {vdd})
 XIA6 act6 ain6 vdd 0 sg13g2_inv_4
-VA7 ain7 0 pwl(0 {vdd} 174.6111n {vdd} 174.6611n 0 191.2778n 0 191.3278n {vdd} 324.6111n {vdd} 324.6611n 0 341.2778n 0 341.3278n {vdd} 374.6111n {vdd} 374.6611n 0 391.2778n 0 391.3278n {vdd} 407.9444n {vdd} 407.9944n 0 457.9444n 0 457.9944n {vdd} 474.6111n {vdd} 474.6611n 0 507.9444n 0 507.9944n {vdd} 541.2778n {vdd} 541.3278n 0 574.6111n 0 574.6611n {vdd} 607.9444n {vdd} 607.9944n 0 624.6111n 0 624.6611n {vdd} 641.2778n {vdd} 641.3278n 0 674.6111n 0 674.6611n {vdd} 707.9444n {vdd} 707.9944n 0 724.6111n 0 724.6611n {vdd} 741.2778n {vdd} 741.3278n 0 774.6111n 0 774.6611n {vdd})
+VA7 ain7 0 pwl(0 {vdd} 74.6111n {vdd} 74.6611n 0 107.9444n 0 107.9944n {vdd} 141.2778n {vdd} 141.3278n 0 157.9444n 0 157.9944n {vdd} 174.6111n {vdd} 174.6611n 0 224.6111n 0 224.6611n {vdd} 241.2778n {vdd} 241.3278n 0 274.6111n 0 274.6611n {vdd} 307.9444n {vdd} 307.9944n 0 341.2778n 0 341.3278n {vdd} 374.6111n {vdd} 374.6611n 0 391.2778n 0 391.3278n {vdd} 407.9444n {vdd} 407.9944n 0 441.2778n 0 441.3278n {vdd} 474.6111n {vdd} 474.6611n 0 491.2778n 0 491.3278n {vdd} 507.9444n {vdd} 507.9944n 0 541.2778n 0 541.3278n {vdd})
 XIA7 act7 ain7 vdd 0 sg13g2_inv_4
-VA8 ain8 0 pwl(0 {vdd} 191.2778n {vdd} 191.3278n 0 207.9444n 0 207.9944n {vdd} 324.6111n {vdd} 324.6611n 0 341.2778n 0 341.3278n {vdd} 374.6111n {vdd} 374.6611n 0 391.2778n 0 391.3278n {vdd} 407.9444n {vdd} 407.9944n 0 457.9444n 0 457.9944n {vdd} 474.6111n {vdd} 474.6611n 0 524.6111n 0 524.6611n {vdd} 541.2778n {vdd} 541.3278n 0 574.6111n 0 574.6611n {vdd} 607.9444n {vdd} 607.9944n 0 624.6111n 0 624.6611n {vdd} 641.2778n {vdd} 641.3278n 0 674.6111n 0 674.6611n {vdd} 707.9444n {vdd} 707.9944n 0 724.6111n 0 724.6611n {vdd} 757.9444n {vdd} 757.9944n 0)
+VA8 ain8 0 pwl(0 {vdd} 74.6111n {vdd} 74.6611n 0 107.9444n 0 107.9944n {vdd} 141.2778n {vdd} 141.3278n 0 157.9444n 0 157.9944n {vdd} 174.6111n {vdd} 174.6611n 0 224.6111n 0 224.6611n {vdd} 241.2778n {vdd} 241.3278n 0 291.2778n 0 291.3278n {vdd} 307.9444n {vdd} 307.9944n 0 341.2778n 0 341.3278n {vdd} 374.6111n {vdd} 374.6611n 0 391.2778n 0 391.3278n {vdd} 407.9444n {vdd} 407.9944n 0 441.2778n 0 441.3278n {vdd} 474.6111n {vdd} 474.6611n 0 491.2778n 0 491.3278n {vdd} 524.6111n {vdd} 524.6611n 0)
 XIA8 act8 ain8 vdd 0 sg13g2_inv_4
-VA9 ain9 0 pwl(0 {vdd} 207.9444n {vdd} 207.9944n 0 224.6111n 0 224.6611n {vdd} 324.6111n {vdd} 324.6611n 0 341.2778n 0 341.3278n {vdd} 374.6111n {vdd} 374.6611n 0 391.2778n 0 391.3278n {vdd} 424.6111n {vdd} 424.6611n 0 457.9444n 0 457.9944n {vdd} 491.2778n {vdd} 491.3278n 0 524.6111n 0 524.6611n {vdd} 541.2778n {vdd} 541.3278n 0 574.6111n 0 574.6611n {vdd} 607.9444n {vdd} 607.9944n 0 624.6111n 0 624.6611n {vdd} 657.9444n {vdd} 657.9944n 0 674.6111n 0 674.6611n {vdd} 707.9444n {vdd} 707.9944n 0 741.2778n 0 741.3278n {vdd} 774.6111n {vdd} 774.6611n 0)
+VA9 ain9 0 pwl(0 {vdd} 57.9444n {vdd} 57.9944n 0 74.6111n 0 74.6611n {vdd} 91.2778n {vdd} 91.3278n 0 107.9444n 0 107.9944n {vdd} 141.2778n {vdd} 141.3278n 0 157.9444n 0 157.9944n {vdd} 191.2778n {vdd} 191.3278n 0 224.6111n 0 224.6611n {vdd} 257.9444n {vdd} 257.9944n 0 291.2778n 0 291.3278n {vdd} 307.9444n {vdd} 307.9944n 0 341.2778n 0 341.3278n {vdd} 374.6111n {vdd} 374.6611n 0 391.2778n 0 391.3278n {vdd} 424.6111n {vdd} 424.6611n 0 441.2778n 0 441.3278n {vdd} 474.6111n {vdd} 474.6611n 0 507.9444n 0 507.9944n {vdd} 541.2778n {vdd} 541.3278n 0)
 XIA9 act9 ain9 vdd 0 sg13g2_inv_4
-VA10 ain10 0 pwl(0 {vdd} 224.6111n {vdd} 224.6611n 0 241.2778n 0 241.3278n {vdd} 324.6111n {vdd} 324.6611n 0 341.2778n 0 341.3278n {vdd} 374.6111n {vdd} 374.6611n 0 391.2778n 0 391.3278n {vdd} 407.9444n {vdd} 407.9944n 0 457.9444n 0 457.9944n {vdd} 491.2778n {vdd} 491.3278n 0 524.6111n 0 524.6611n {vdd} 557.9444n {vdd} 557.9944n 0 574.6111n 0 574.6611n {vdd} 607.9444n {vdd} 607.9944n 0 624.6111n 0 624.6611n {vdd} 657.9444n {vdd} 657.9944n 0 691.2778n 0 691.3278n {vdd} 707.9444n {vdd} 707.9944n 0 741.2778n 0 741.3278n {vdd} 774.6111n {vdd} 774.6611n 0)
+VA10 ain10 0 pwl(0 {vdd} 57.9444n {vdd} 57.9944n 0 74.6111n 0 74.6611n {vdd} 91.2778n {vdd} 91.3278n 0 107.9444n 0 107.9944n {vdd} 141.2778n {vdd} 141.3278n 0 157.9444n 0 157.9944n {vdd} 174.6111n {vdd} 174.6611n 0 224.6111n 0 224.6611n {vdd} 257.9444n {vdd} 257.9944n 0 291.2778n 0 291.3278n {vdd} 324.6111n {vdd} 324.6611n 0 341.2778n 0 341.3278n {vdd} 374.6111n {vdd} 374.6611n 0 391.2778n 0 391.3278n {vdd} 424.6111n {vdd} 424.6611n 0 457.9444n 0 457.9944n {vdd} 474.6111n {vdd} 474.6611n 0 507.9444n 0 507.9944n {vdd} 541.2778n {vdd} 541.3278n 0)
 XIA10 act10 ain10 vdd 0 sg13g2_inv_4
-VA11 ain11 0 pwl(0 {vdd} 241.2778n {vdd} 241.3278n 0 257.9444n 0 257.9944n {vdd} 324.6111n {vdd} 324.6611n 0 341.2778n 0 341.3278n {vdd} 374.6111n {vdd} 374.6611n 0 391.2778n 0 391.3278n {vdd} 407.9444n {vdd} 407.9944n 0 457.9444n 0 457.9944n {vdd} 491.2778n {vdd} 491.3278n 0 524.6111n 0 524.6611n {vdd} 557.9444n {vdd} 557.9944n 0 574.6111n 0 574.6611n {vdd} 607.9444n {vdd} 607.9944n 0 641.2778n 0 641.3278n {vdd} 657.9444n {vdd} 657.9944n 0 674.6111n 0 674.6611n {vdd} 707.9444n {vdd} 707.9944n 0 741.2778n 0 741.3278n {vdd} 774.6111n {vdd} 774.6611n 0)
+VA11 ain11 0 pwl(0 {vdd} 74.6111n {vdd} 74.6611n 0 107.9444n 0 107.9944n {vdd} 141.2778n {vdd} 141.3278n 0 157.9444n 0 157.9944n {vdd} 174.6111n {vdd} 174.6611n 0 224.6111n 0 224.6611n {vdd} 257.9444n {vdd} 257.9944n 0 291.2778n 0 291.3278n {vdd} 324.6111n {vdd} 324.6611n 0 341.2778n 0 341.3278n {vdd} 374.6111n {vdd} 374.6611n 0 407.9444n 0 407.9944n {vdd} 424.6111n {vdd} 424.6611n 0 441.2778n 0 441.3278n {vdd} 474.6111n {vdd} 474.6611n 0 507.9444n 0 507.9944n {vdd} 541.2778n {vdd} 541.3278n 0)
 XIA11 act11 ain11 vdd 0 sg13g2_inv_4
-VA12 ain12 0 pwl(0 {vdd} 257.9444n {vdd} 257.9944n 0 274.6111n 0 274.6611n {vdd} 324.6111n {vdd} 324.6611n 0 341.2778n 0 341.3278n {vdd} 374.6111n {vdd} 374.6611n 0 391.2778n 0 391.3278n {vdd} 407.9444n {vdd} 407.9944n 0 457.9444n 0 457.9944n {vdd} 491.2778n {vdd} 491.3278n 0 524.6111n 0 524.6611n {vdd} 557.9444n {vdd} 557.9944n 0 591.2778n 0 591.3278n {vdd} 607.9444n {vdd} 607.9944n 0 641.2778n 0 641.3278n {vdd} 657.9444n {vdd} 657.9944n 0 674.6111n 0 674.6611n {vdd} 707.9444n {vdd} 707.9944n 0 724.6111n 0 724.6611n {vdd})
+VA12 ain12 0 pwl(0 {vdd} 57.9444n {vdd} 57.9944n 0 74.6111n 0 74.6611n {vdd} 91.2778n {vdd} 91.3278n 0 107.9444n 0 107.9944n {vdd} 141.2778n {vdd} 141.3278n 0 157.9444n 0 157.9944n {vdd} 174.6111n {vdd} 174.6611n 0 224.6111n 0 224.6611n {vdd} 257.9444n {vdd} 257.9944n 0 291.2778n 0 291.3278n {vdd} 324.6111n {vdd} 324.6611n 0 357.9444n 0 357.9944n {vdd} 374.6111n {vdd} 374.6611n 0 407.9444n 0 407.9944n {vdd} 424.6111n {vdd} 424.6611n 0 441.2778n 0 441.3278n {vdd} 474.6111n {vdd} 474.6611n 0 491.2778n 0 491.3278n {vdd})
 XIA12 act12 ain12 vdd 0 sg13g2_inv_4
-VA13 ain13 0 pwl(0 {vdd} 274.6111n {vdd} 274.6611n 0 291.2778n 0 291.3278n {vdd} 324.6111n {vdd} 324.6611n 0 341.2778n 0 341.3278n {vdd} 374.6111n {vdd} 374.6611n 0 391.2778n 0 391.3278n {vdd} 407.9444n {vdd} 407.9944n 0 457.9444n 0 457.9944n {vdd} 491.2778n {vdd} 491.3278n 0 524.6111n 0 524.6611n {vdd} 557.9444n {vdd} 557.9944n 0 591.2778n 0 591.3278n {vdd} 607.9444n {vdd} 607.9944n 0 624.6111n 0 624.6611n {vdd} 657.9444n {vdd} 657.9944n 0 674.6111n 0 674.6611n {vdd} 707.9444n {vdd} 707.9944n 0 724.6111n 0 724.6611n {vdd})
+VA13 ain13 0 pwl(0 {vdd} 74.6111n {vdd} 74.6611n 0 107.9444n 0 107.9944n {vdd} 141.2778n {vdd} 141.3278n 0 157.9444n 0 157.9944n {vdd} 174.6111n {vdd} 174.6611n 0 224.6111n 0 224.6611n {vdd} 257.9444n {vdd} 257.9944n 0 291.2778n 0 291.3278n {vdd} 324.6111n {vdd} 324.6611n 0 357.9444n 0 357.9944n {vdd} 374.6111n {vdd} 374.6611n 0 391.2778n 0 391.3278n {vdd} 424.6111n {vdd} 424.6611n 0 441.2778n 0 441.3278n {vdd} 474.6111n {vdd} 474.6611n 0 491.2778n 0 491.3278n {vdd})
 XIA13 act13 ain13 vdd 0 sg13g2_inv_4
-VA14 ain14 0 pwl(0 {vdd} 291.2778n {vdd} 291.3278n 0 307.9444n 0 307.9944n {vdd} 324.6111n {vdd} 324.6611n 0 341.2778n 0 341.3278n {vdd} 374.6111n {vdd} 374.6611n 0 391.2778n 0 391.3278n {vdd} 407.9444n {vdd} 407.9944n 0 457.9444n 0 457.9944n {vdd} 474.6111n {vdd} 474.6611n 0 524.6111n 0 524.6611n {vdd} 557.9444n {vdd} 557.9944n 0 591.2778n 0 591.3278n {vdd} 607.9444n {vdd} 607.9944n 0 624.6111n 0 624.6611n {vdd} 657.9444n {vdd} 657.9944n 0 674.6111n 0 674.6611n {vdd} 707.9444n {vdd} 707.9944n 0 724.6111n 0 724.6611n {vdd} 741.2778n {vdd} 741.3278n 0 757.9444n 0 757.9944n {vdd})
+VA14 ain14 0 pwl(0 {vdd} 74.6111n {vdd} 74.6611n 0 107.9444n 0 107.9944n {vdd} 141.2778n {vdd} 141.3278n 0 157.9444n 0 157.9944n {vdd} 174.6111n {vdd} 174.6611n 0 224.6111n 0 224.6611n {vdd} 241.2778n {vdd} 241.3278n 0 291.2778n 0 291.3278n {vdd} 324.6111n {vdd} 324.6611n 0 357.9444n 0 357.9944n {vdd} 374.6111n {vdd} 374.6611n 0 391.2778n 0 391.3278n {vdd} 424.6111n {vdd} 424.6611n 0 441.2778n 0 441.3278n {vdd} 474.6111n {vdd} 474.6611n 0 491.2778n 0 491.3278n {vdd} 507.9444n {vdd} 507.9944n 0 524.6111n 0 524.6611n {vdd})
 XIA14 act14 ain14 vdd 0 sg13g2_inv_4
-VA15 ain15 0 pwl(0 {vdd} 307.9444n {vdd} 307.9944n 0 341.2778n 0 341.3278n {vdd} 374.6111n {vdd} 374.6611n 0 391.2778n 0 391.3278n {vdd} 407.9444n {vdd} 407.9944n 0 457.9444n 0 457.9944n {vdd} 474.6111n {vdd} 474.6611n 0 524.6111n 0 524.6611n {vdd} 557.9444n {vdd} 557.9944n 0 591.2778n 0 591.3278n {vdd} 607.9444n {vdd} 607.9944n 0 624.6111n 0 624.6611n {vdd} 657.9444n {vdd} 657.9944n 0 674.6111n 0 674.6611n {vdd} 691.2778n {vdd} 691.3278n 0 724.6111n 0 724.6611n {vdd} 741.2778n {vdd} 741.3278n 0 757.9444n 0 757.9944n {vdd})
+VA15 ain15 0 pwl(0 {vdd} 57.9444n {vdd} 57.9944n 0 74.6111n 0 74.6611n {vdd} 91.2778n {vdd} 91.3278n 0 107.9444n 0 107.9944n {vdd} 141.2778n {vdd} 141.3278n 0 157.9444n 0 157.9944n {vdd} 174.6111n {vdd} 174.6611n 0 224.6111n 0 224.6611n {vdd} 241.2778n {vdd} 241.3278n 0 291.2778n 0 291.3278n {vdd} 324.6111n {vdd} 324.6611n 0 357.9444n 0 357.9944n {vdd} 374.6111n {vdd} 374.6611n 0 391.2778n 0 391.3278n {vdd} 424.6111n {vdd} 424.6611n 0 441.2778n 0 441.3278n {vdd} 457.9444n {vdd} 457.9944n 0 491.2778n 0 491.3278n {vdd} 507.9444n {vdd} 507.9944n 0 524.6111n 0 524.6611n {vdd})
 XIA15 act15 ain15 vdd 0 sg13g2_inv_4
 
 * WRITES
 * Word-line pulses of 1 ns, bit lines set 0.2 ns before and held high between writes.
-VW0 win0 0 pwl(0 {vdd} 1.7000n {vdd} 1.7500n 0 2.7000n 0 2.7500n {vdd} 25.3111n {vdd} 25.3611n 0 26.3111n 0 26.3611n {vdd} 341.9778n {vdd} 342.0278n 0 342.9778n 0 343.0278n {vdd})
+VW0 win0 0 pwl(0 {vdd} 1.7000n {vdd} 1.7500n 0 2.7000n 0 2.7500n {vdd} 25.3111n {vdd} 25.3611n 0 26.3111n 0 26.3611n {vdd} 108.6444n {vdd} 108.6944n 0 109.6444n 0 109.6944n {vdd})
 XIW0 wl0 win0 vdd 0 sg13g2_inv_1
-VW1 win1 0 pwl(0 {vdd} 3.2000n {vdd} 3.2500n 0 4.2000n 0 4.2500n {vdd} 26.8111n {vdd} 26.8611n 0 27.8111n 0 27.8611n {vdd} 343.4778n {vdd} 343.5278n 0 344.4778n 0 344.5278n {vdd})
+VW1 win1 0 pwl(0 {vdd} 3.2000n {vdd} 3.2500n 0 4.2000n 0 4.2500n {vdd} 26.8111n {vdd} 26.8611n 0 27.8111n 0 27.8611n {vdd} 110.1444n {vdd} 110.1944n 0 111.1444n 0 111.1944n {vdd})
 XIW1 wl1 win1 vdd 0 sg13g2_inv_1
-VW2 win2 0 pwl(0 {vdd} 4.7000n {vdd} 4.7500n 0 5.7000n 0 5.7500n {vdd} 28.3111n {vdd} 28.3611n 0 29.3111n 0 29.3611n {vdd} 344.9778n {vdd} 345.0278n 0 345.9778n 0 346.0278n {vdd})
+VW2 win2 0 pwl(0 {vdd} 4.7000n {vdd} 4.7500n 0 5.7000n 0 5.7500n {vdd} 28.3111n {vdd} 28.3611n 0 29.3111n 0 29.3611n {vdd} 111.6444n {vdd} 111.6944n 0 112.6444n 0 112.6944n {vdd})
 XIW2 wl2 win2 vdd 0 sg13g2_inv_1
-VW3 win3 0 pwl(0 {vdd} 6.2000n {vdd} 6.2500n 0 7.2000n 0 7.2500n {vdd} 29.8111n {vdd} 29.8611n 0 30.8111n 0 30.8611n {vdd} 346.4778n {vdd} 346.5278n 0 347.4778n 0 347.5278n {vdd})
+VW3 win3 0 pwl(0 {vdd} 6.2000n {vdd} 6.2500n 0 7.2000n 0 7.2500n {vdd} 29.8111n {vdd} 29.8611n 0 30.8111n 0 30.8611n {vdd} 113.1444n {vdd} 113.1944n 0 114.1444n 0 114.1944n {vdd})
 XIW3 wl3 win3 vdd 0 sg13g2_inv_1
-VW4 win4 0 pwl(0 {vdd} 7.7000n {vdd} 7.7500n 0 8.7000n 0 8.7500n {vdd} 31.3111n {vdd} 31.3611n 0 32.3111n 0 32.3611n {vdd} 347.9778n {vdd} 348.0278n 0 348.9778n 0 349.0278n {vdd})
+VW4 win4 0 pwl(0 {vdd} 7.7000n {vdd} 7.7500n 0 8.7000n 0 8.7500n {vdd} 31.3111n {vdd} 31.3611n 0 32.3111n 0 32.3611n {vdd} 114.6444n {vdd} 114.6944n 0 115.6444n 0 115.6944n {vdd})
 XIW4 wl4 win4 vdd 0 sg13g2_inv_1
-VW5 win5 0 pwl(0 {vdd} 9.2000n {vdd} 9.2500n 0 10.2000n 0 10.2500n {vdd} 32.8111n {vdd} 32.8611n 0 33.8111n 0 33.8611n {vdd} 349.4778n {vdd} 349.5278n 0 350.4778n 0 350.5278n {vdd})
+VW5 win5 0 pwl(0 {vdd} 9.2000n {vdd} 9.2500n 0 10.2000n 0 10.2500n {vdd} 32.8111n {vdd} 32.8611n 0 33.8111n 0 33.8611n {vdd} 116.1444n {vdd} 116.1944n 0 117.1444n 0 117.1944n {vdd})
 XIW5 wl5 win5 vdd 0 sg13g2_inv_1
-VW6 win6 0 pwl(0 {vdd} 10.7000n {vdd} 10.7500n 0 11.7000n 0 11.7500n {vdd} 34.3111n {vdd} 34.3611n 0 35.3111n 0 35.3611n {vdd} 350.9778n {vdd} 351.0278n 0 351.9778n 0 352.0278n {vdd})
+VW6 win6 0 pwl(0 {vdd} 10.7000n {vdd} 10.7500n 0 11.7000n 0 11.7500n {vdd} 34.3111n {vdd} 34.3611n 0 35.3111n 0 35.3611n {vdd} 117.6444n {vdd} 117.6944n 0 118.6444n 0 118.6944n {vdd})
 XIW6 wl6 win6 vdd 0 sg13g2_inv_1
-VW7 win7 0 pwl(0 {vdd} 12.2000n {vdd} 12.2500n 0 13.2000n 0 13.2500n {vdd} 35.8111n {vdd} 35.8611n 0 36.8111n 0 36.8611n {vdd} 352.4778n {vdd} 352.5278n 0 353.4778n 0 353.5278n {vdd})
+VW7 win7 0 pwl(0 {vdd} 12.2000n {vdd} 12.2500n 0 13.2000n 0 13.2500n {vdd} 35.8111n {vdd} 35.8611n 0 36.8111n 0 36.8611n {vdd} 119.1444n {vdd} 119.1944n 0 120.1444n 0 120.1944n {vdd})
 XIW7 wl7 win7 vdd 0 sg13g2_inv_1
-VW8 win8 0 pwl(0 {vdd} 13.7000n {vdd} 13.7500n 0 14.7000n 0 14.7500n {vdd} 37.3111n {vdd} 37.3611n 0 38.3111n 0 38.3611n {vdd} 353.9778n {vdd} 354.0278n 0 354.9778n 0 355.0278n {vdd})
+VW8 win8 0 pwl(0 {vdd} 13.7000n {vdd} 13.7500n 0 14.7000n 0 14.7500n {vdd} 37.3111n {vdd} 37.3611n 0 38.3111n 0 38.3611n {vdd} 120.6444n {vdd} 120.6944n 0 121.6444n 0 121.6944n {vdd})
 XIW8 wl8 win8 vdd 0 sg13g2_inv_1
-VW9 win9 0 pwl(0 {vdd} 15.2000n {vdd} 15.2500n 0 16.2000n 0 16.2500n {vdd} 38.8111n {vdd} 38.8611n 0 39.8111n 0 39.8611n {vdd} 355.4778n {vdd} 355.5278n 0 356.4778n 0 356.5278n {vdd})
+VW9 win9 0 pwl(0 {vdd} 15.2000n {vdd} 15.2500n 0 16.2000n 0 16.2500n {vdd} 38.8111n {vdd} 38.8611n 0 39.8111n 0 39.8611n {vdd} 122.1444n {vdd} 122.1944n 0 123.1444n 0 123.1944n {vdd})
 XIW9 wl9 win9 vdd 0 sg13g2_inv_1
-VW10 win10 0 pwl(0 {vdd} 16.7000n {vdd} 16.7500n 0 17.7000n 0 17.7500n {vdd} 40.3111n {vdd} 40.3611n 0 41.3111n 0 41.3611n {vdd} 356.9778n {vdd} 357.0278n 0 357.9778n 0 358.0278n {vdd})
+VW10 win10 0 pwl(0 {vdd} 16.7000n {vdd} 16.7500n 0 17.7000n 0 17.7500n {vdd} 40.3111n {vdd} 40.3611n 0 41.3111n 0 41.3611n {vdd} 123.6444n {vdd} 123.6944n 0 124.6444n 0 124.6944n {vdd})
 XIW10 wl10 win10 vdd 0 sg13g2_inv_1
-VW11 win11 0 pwl(0 {vdd} 18.2000n {vdd} 18.2500n 0 19.2000n 0 19.2500n {vdd} 41.8111n {vdd} 41.8611n 0 42.8111n 0 42.8611n {vdd} 358.4778n {vdd} 358.5278n 0 359.4778n 0 359.5278n {vdd})
+VW11 win11 0 pwl(0 {vdd} 18.2000n {vdd} 18.2500n 0 19.2000n 0 19.2500n {vdd} 41.8111n {vdd} 41.8611n 0 42.8111n 0 42.8611n {vdd} 125.1444n {vdd} 125.1944n 0 126.1444n 0 126.1944n {vdd})
 XIW11 wl11 win11 vdd 0 sg13g2_inv_1
-VW12 win12 0 pwl(0 {vdd} 19.7000n {vdd} 19.7500n 0 20.7000n 0 20.7500n {vdd} 43.3111n {vdd} 43.3611n 0 44.3111n 0 44.3611n {vdd} 359.9778n {vdd} 360.0278n 0 360.9778n 0 361.0278n {vdd})
+VW12 win12 0 pwl(0 {vdd} 19.7000n {vdd} 19.7500n 0 20.7000n 0 20.7500n {vdd} 43.3111n {vdd} 43.3611n 0 44.3111n 0 44.3611n {vdd} 126.6444n {vdd} 126.6944n 0 127.6444n 0 127.6944n {vdd})
 XIW12 wl12 win12 vdd 0 sg13g2_inv_1
-VW13 win13 0 pwl(0 {vdd} 21.2000n {vdd} 21.2500n 0 22.2000n 0 22.2500n {vdd} 44.8111n {vdd} 44.8611n 0 45.8111n 0 45.8611n {vdd} 361.4778n {vdd} 361.5278n 0 362.4778n 0 362.5278n {vdd})
+VW13 win13 0 pwl(0 {vdd} 21.2000n {vdd} 21.2500n 0 22.2000n 0 22.2500n {vdd} 44.8111n {vdd} 44.8611n 0 45.8111n 0 45.8611n {vdd} 128.1444n {vdd} 128.1944n 0 129.1444n 0 129.1944n {vdd})
 XIW13 wl13 win13 vdd 0 sg13g2_inv_1
-VW14 win14 0 pwl(0 {vdd} 22.7000n {vdd} 22.7500n 0 23.7000n 0 23.7500n {vdd} 46.3111n {vdd} 46.3611n 0 47.3111n 0 47.3611n {vdd} 362.9778n {vdd} 363.0278n 0 363.9778n 0 364.0278n {vdd})
+VW14 win14 0 pwl(0 {vdd} 22.7000n {vdd} 22.7500n 0 23.7000n 0 23.7500n {vdd} 46.3111n {vdd} 46.3611n 0 47.3111n 0 47.3611n {vdd} 129.6444n {vdd} 129.6944n 0 130.6444n 0 130.6944n {vdd})
 XIW14 wl14 win14 vdd 0 sg13g2_inv_1
-VW15 win15 0 pwl(0 {vdd} 24.2000n {vdd} 24.2500n 0 25.2000n 0 25.2500n {vdd} 47.8111n {vdd} 47.8611n 0 48.8111n 0 48.8611n {vdd} 364.4778n {vdd} 364.5278n 0 365.4778n 0 365.5278n {vdd})
+VW15 win15 0 pwl(0 {vdd} 24.2000n {vdd} 24.2500n 0 25.2000n 0 25.2500n {vdd} 47.8111n {vdd} 47.8611n 0 48.8111n 0 48.8611n {vdd} 131.1444n {vdd} 131.1944n 0 132.1444n 0 132.1944n {vdd})
 XIW15 wl15 win15 vdd 0 sg13g2_inv_1
 VBL blin 0 pwl(0 0 1.5000n 0 1.5500n {vdd} 2.9000n {vdd} 2.9500n 0 4.5000n 0 4.5500n {vdd} 5.9000n {vdd} 5.9500n 0 6.0000n 0 6.0500n {vdd} 7.4000n {vdd} 7.4500n 0 10.5000n 0 10.5500n {vdd} 11.9000n {vdd} 11.9500n 0 15.0000n 0 15.0500n {vdd} 16.4000n {vdd} 16.4500n 0 16.5000n 0 16.5500n {vdd} 17.9000n {vdd} 17.9500n 0 19.5000n 0 19.5500n {vdd} 20.9000n {vdd} 20.9500n 0 24.0000n 0 24.0500n {vdd} 25.4000n {vdd} 25.4500n 0 26.6111n 0 26.6611n {vdd} 28.0111n {vdd} 28.0611n 0 31.1111n 0 31.1611n {vdd} 32.5111n {vdd} 32.5611n 0 32.6111n 0 32.6611n {vdd} 34.0111n {vdd} 34.0611n 0 35.6111n 0 35.6611n {vdd} 37.0111n {vdd} 37.0611n 0 37.1111n 0 37.1611n {vdd} 38.5111n {vdd} 38.5611n 0 41.6111n 0 41.6611n {vdd} 43.0111n {vdd} 43.0611n 0 44.6111n 0 44.6611n {vdd} 46.0111n {vdd} 46.0611n 0 46.1111n 0 46.1611n {vdd} 47.5111n {vdd} 47.5611n 0)
-VBLB blbin 0 pwl(0 0 3.0000n 0 3.0500n {vdd} 4.4000n {vdd} 4.4500n 0 7.5000n 0 7.5500n {vdd} 8.9000n {vdd} 8.9500n 0 9.0000n 0 9.0500n {vdd} 10.4000n {vdd} 10.4500n 0 12.0000n 0 12.0500n {vdd} 13.4000n {vdd} 13.4500n 0 13.5000n 0 13.5500n {vdd} 14.9000n {vdd} 14.9500n 0 18.0000n 0 18.0500n {vdd} 19.4000n {vdd} 19.4500n 0 21.0000n 0 21.0500n {vdd} 22.4000n {vdd} 22.4500n 0 22.5000n 0 22.5500n {vdd} 23.9000n {vdd} 23.9500n 0 25.1111n 0 25.1611n {vdd} 26.5111n {vdd} 26.5611n 0 28.1111n 0 28.1611n {vdd} 29.5111n {vdd} 29.5611n 0 29.6111n 0 29.6611n {vdd} 31.0111n {vdd} 31.0611n 0 34.1111n 0 34.1611n {vdd} 35.5111n {vdd} 35.5611n 0 38.6111n 0 38.6611n {vdd} 40.0111n {vdd} 40.0611n 0 40.1111n 0 40.1611n {vdd} 41.5111n {vdd} 41.5611n 0 43.1111n 0 43.1611n {vdd} 44.5111n {vdd} 44.5611n 0 47.6111n 0 47.6611n {vdd} 49.0111n {vdd} 49.0611n 0 341.7778n 0 341.8278n {vdd} 343.1778n {vdd} 343.2278n 0 343.2778n 0 343.3278n {vdd} 344.6778n {vdd} 344.7278n 0 344.7778n 0 344.8278n {vdd} 346.1778n {vdd} 346.2278n 0 346.2778n 0 346.3278n {vdd} 347.6778n {vdd} 347.7278n 0 347.7778n 0 347.8278n {vdd} 349.1778n {vdd} 349.2278n 0 349.2778n 0 349.3278n {vdd} 350.6778n {vdd} 350.7278n 0 350.7778n 0 350.8278n {vdd} 352.1778n {vdd} 352.2278n 0 352.2778n 0 352.3278n {vdd} 353.6778n {vdd} 353.7278n 0 353.7778n 0 353.8278n {vdd} 355.1778n {vdd} 355.2278n 0 355.2778n 0 355.3278n {vdd} 356.6778n {vdd} 356.7278n 0 356.7778n 0 356.8278n {vdd} 358.1778n {vdd} 358.2278n 0 358.2778n 0 358.3278n {vdd} 359.6778n {vdd} 359.7278n 0 359.7778n 0 359.8278n {vdd} 361.1778n {vdd} 361.2278n 0 361.2778n 0 361.3278n {vdd} 362.6778n {vdd} 362.7278n 0 362.7778n 0 362.8278n {vdd} 364.1778n {vdd} 364.2278n 0 364.2778n 0 364.3278n {vdd} 365.6778n {vdd} 365.7278n 0)
+VBLB blbin 0 pwl(0 0 3.0000n 0 3.0500n {vdd} 4.4000n {vdd} 4.4500n 0 7.5000n 0 7.5500n {vdd} 8.9000n {vdd} 8.9500n 0 9.0000n 0 9.0500n {vdd} 10.4000n {vdd} 10.4500n 0 12.0000n 0 12.0500n {vdd} 13.4000n {vdd} 13.4500n 0 13.5000n 0 13.5500n {vdd} 14.9000n {vdd} 14.9500n 0 18.0000n 0 18.0500n {vdd} 19.4000n {vdd} 19.4500n 0 21.0000n 0 21.0500n {vdd} 22.4000n {vdd} 22.4500n 0 22.5000n 0 22.5500n {vdd} 23.9000n {vdd} 23.9500n 0 25.1111n 0 25.1611n {vdd} 26.5111n {vdd} 26.5611n 0 28.1111n 0 28.1611n {vdd} 29.5111n {vdd} 29.5611n 0 29.6111n 0 29.6611n {vdd} 31.0111n {vdd} 31.0611n 0 34.1111n 0 34.1611n {vdd} 35.5111n {vdd} 35.5611n 0 38.6111n 0 38.6611n {vdd} 40.0111n {vdd} 40.0611n 0 40.1111n 0 40.1611n {vdd} 41.5111n {vdd} 41.5611n 0 43.1111n 0 43.1611n {vdd} 44.5111n {vdd} 44.5611n 0 47.6111n 0 47.6611n {vdd} 49.0111n {vdd} 49.0611n 0 108.4444n 0 108.4944n {vdd} 109.8444n {vdd} 109.8944n 0 109.9444n 0 109.9944n {vdd} 111.3444n {vdd} 111.3944n 0 111.4444n 0 111.4944n {vdd} 112.8444n {vdd} 112.8944n 0 112.9444n 0 112.9944n {vdd} 114.3444n {vdd} 114.3944n 0 114.4444n 0 114.4944n {vdd} 115.8444n {vdd} 115.8944n 0 115.9444n 0 115.9944n {vdd} 117.3444n {vdd} 117.3944n 0 117.4444n 0 117.4944n {vdd} 118.8444n {vdd} 118.8944n 0 118.9444n 0 118.9944n {vdd} 120.3444n {vdd} 120.3944n 0 120.4444n 0 120.4944n {vdd} 121.8444n {vdd} 121.8944n 0 121.9444n 0 121.9944n {vdd} 123.3444n {vdd} 123.3944n 0 123.4444n 0 123.4944n {vdd} 124.8444n {vdd} 124.8944n 0 124.9444n 0 124.9944n {vdd} 126.3444n {vdd} 126.3944n 0 126.4444n 0 126.4944n {vdd} 127.8444n {vdd} 127.8944n 0 127.9444n 0 127.9944n {vdd} 129.3444n {vdd} 129.3944n 0 129.4444n 0 129.4944n {vdd} 130.8444n {vdd} 130.8944n 0 130.9444n 0 130.9944n {vdd} 132.3444n {vdd} 132.3944n 0)
 XIBL bl blin vdd 0 sg13g2_inv_2
 XIBLB blb blbin vdd 0 sg13g2_inv_2
 
@@ -145,7 +145,7 @@ XIBLB blb blbin vdd 0 sg13g2_inv_2
 set wr_singlescale
 set wr_vecnames
 save done code0 code1 code2 code3 code4 clk cmp xcol.x xcol.sl xcol.vbn xcol.xcore.mi xcol.rstx
-tran 0.1n 794.056n
+tran 0.1n 560.722n
 let x = v(xcol.x)
 let sl = v(xcol.sl)
 let vbn = v(xcol.vbn)
