@@ -30,6 +30,23 @@ def test_column_bench_is_current(name, rate):
     assert frames == (ROOT / f"benches/{name}_frames.txt").read_text()
 
 
+@pytest.mark.parametrize("rate, writes", [(40e6, 1), (60e6, 2)])
+def test_column_record_keeps_every_case(rate, writes):
+    """The pattern's ones, its zeros and all its rows read back between the writes, then the counts in
+    their order, each from as many rows as it counts."""
+    bench = load(ROOT / "benches/column.py")
+    slots = bench.schedule(1 / (rate * bench.CYCLES))
+    ones = {row for row, value in enumerate(bench.PATTERN) if value}
+    every = set(range(16))
+    assert len(ones) == 8
+    assert slots[:2 * writes + 3] == [("write", None)] * writes + [
+        (ones, 8), (every - ones, 0), (every, 8)] + [("write", None)] * writes
+    counts = slots[2 * writes + 3:]
+    assert [code for _, code in counts] == [16, 0, 15, 16, 15, 0, 11, 16, 11, 0, 8, 16, 8, 5, 13, 2, 9,
+                                            14, 1, 7, 12, 3, 10, 6, 4]
+    assert all(len(rows) == code for rows, code in counts)
+
+
 def test_power_bench_is_current():
     netlist, frames, window = load(ROOT / "benches/column.py").power_deck()
     assert netlist == (ROOT / "benches/power.sp").read_text()
