@@ -331,6 +331,37 @@ instead of 47 and keeps every case of the plan. `column` at tt took 20 minutes o
 edge to half a period later), SL's largest departure from 0.25 V within 2 ns of each conversion's
 start, and DONE pulses per conversion.
 
+The CI run took 41 to 52 minutes a corner for `column` on the extracted core, and the readback of
+the pattern, row by row, held 16 of its 44 conversions. We now read the pattern back in two
+conversions, the rows written 1 together (8) and the rows written 0 together (0), beside the read of
+all rows. A 1 that failed to write can only lower the first count and a 0 that failed can only raise
+the second, so every cell's written state still shows. The 25 counts keep their order. The record is
+30 conversions and 788 ns at 40 MS/s instead of 44 and 1139 ns (32 instead of 46 at 60 MS/s).
+
+- `column` at tt on the extracted core (`signoff sim`, one core) took 1193 CPU seconds (20 minutes),
+  against 1596 (27 minutes) for the old record run the same way.
+- It read 8 as 7 four times, in both readbacks of 8 and in both 8s of the counts. The old record
+  read 2 codes wrong at tt in the same way, the two 8s of the counts; its all-rows 8 followed a
+  single row's 1 and read right. A run of the new deck to 140 ns that saved every cell's Q showed
+  the complement and then the pattern written in full, so both readback errors are the 8-as-7 error
+  (eight read as seven, below), not a write. While that error stands, a readback of 7 cannot tell a
+  failed write from it.
+- The least capture margin went from 1.134 ns to 1.235 ns at tt, as the old minimum came from that 8
+  after a 1. The other figures moved by less than 1 %.
+- At ff_hot (`signoff sim`, extracted core) the new record took 1129 CPU seconds against 1557 and
+  read 5 codes wrong, the four 8s and the first 16 of the counts as 15, where the old record read
+  its three 8s wrong. That 16 now starts at 159 ns instead of 509 ns, while VBN is still climbing
+  from its operating point (329.1 mV) to the level the conversions hold it at. It starts the
+  conversion at 330.1 mV against 331.5 mV in the old record, and its first decision goes low. At tt
+  a like deficit (1.3 mV) leaves that 16 right.
+- We kept the transient's 0.1 ns step cap. With a cap of 0.2 ns, or only ngspice's own of a fiftieth
+  of the record, `column` at tt read the same codes and moved no figure by more than 0.3 %.
+  `column60` at tt read the same 7 codes wrong with the 0.1 ns cap and with none (8 as 7 four times,
+  16 as 15 twice, 12 as 11) and its figures within 0.8 % (the deck `signoff sim` writes, run in
+  ngspice). It gains little because the solver's error control, not the cap, sets the step. Without
+  the cap the record took 33037 time points instead of 34570, the CPU time fell by 3 to 5 % in runs
+  side by side, and at 60 MS/s the Newton iterations differed by 0.06 %.
+
 ## SAR on kit cells in the loop at ff_hot
 
 The new `gates` bench runs the column with the synthesised SAR on kit-cell transistors through 16
