@@ -18,12 +18,17 @@ export TMPDIR := /tmp
 # TOP
 build: cosim synth layout
 
+# The core's configuration runs beside the column's on two cores, so that its time hides behind the
+# column's longest runs; its report follows the column's.
 test: build
 	python3 -m pytest -q tests
-	signoff run signoff/core.toml
-	signoff run signoff/rigmac.toml
-	@echo "signoff/pending:"
-	@cat signoff/pending
+	@mkdir -p $(BUILD)
+	@signoff run -j 2 signoff/core.toml > $(BUILD)/core.log 2>&1 & core=$$!; \
+	signoff run signoff/rigmac.toml; rigmac=$$?; \
+	wait $$core; core_rc=$$?; \
+	echo "signoff run signoff/core.toml"; cat $(BUILD)/core.log; \
+	echo "signoff/pending:"; cat signoff/pending; \
+	test $$rigmac -eq 0 && test $$core_rc -eq 0
 
 # The column at typical, with the code of every conversion
 column: build

@@ -117,9 +117,11 @@ is missing or unmet stays open, and its row is on the pending list.
      - C_X changes with the code, which a fixed XR cannot match.
      - code error
      - The comparator samples X and XR onto held copies before it decides.
-     - The comparator with the core at b = 0 and 23, at ss_cold and ff_hot.
-     - See the design notes (comparator).
-     - see the notes
+     - ``mismatch`` without mismatch at b = 0, 16 and 23, at tt, ss_cold and ff_hot, with XR's fixed
+       load, and once with a load on XR switched with the code.
+     - The comparator's offset moves at most 0.037 LSB from b = 0 to b = 16 with the fixed load
+       (design notes, the comparator's mean and X's load by code); the switched load was not kept.
+     - closed
    * - R11
      - The power row's margin is 0.3 uW; the logic's clock input is charged from the bench.
      - binding row
@@ -150,8 +152,9 @@ is missing or unmet stays open, and its row is on the pending list.
      - binding row
      - Enlarge the larger share first; print both shares from the same samples.
      - ``mismatch`` at tt, 40 samples, with the split.
-     - The first ten samples of the CI run give about 0.25 LSB in all, 0.13 LSB for the net current
-       and 0.17 LSB for the comparator; the comparator's rework is not in this state.
+     - With the reworked comparator (larger second-stage pair and hold capacitors), 0.217 LSB in all,
+       0.129 LSB for the net current and 0.162 LSB for the comparator (40 samples at tt, extracted
+       core, signoff sim); the estimate of the best a sampled pair can do is in the design notes.
      - open (``error_sigma``, ``cmp_sigma``)
    * - R15
      - The excursion row is static, while SL moves 230 mV during a step.
@@ -163,9 +166,12 @@ is missing or unmet stays open, and its row is on the pending list.
    * - R16
      - VBN moves with X and with every change of B; the first 16 after a 0 reads 15 hot.
      - code error
-     - B held at 0 while the sum settles; compensation devices on VBN cancel each group's channel
-       charge as it switches.
-     - ``vbn`` (code steps as in a conversion); ``column`` prints VBN's step at each reset and capture.
-     - VBN's step 15.4 mV without, 1.1 mV with the compensation (``vbn`` at tt, signoff sim); the
-       window error figure is 0.94 LSB and not yet understood (design notes, DAC bits).
-     - open (``vbn_memory``)
+     - Compensation devices on VBN cancel each group's channel charge as it switches, and a pull-down
+       on each group's node makes the group turn off with them. (B held at 0 while the sum settles
+       was tried and reverted.)
+     - ``vbn`` (code steps as in a conversion); ``column`` prints VBN's step at each reset and capture;
+       a nine-conversion ``column`` with VBN, VCMP, XR and the group's node saved.
+     - VBN's step 1.0 to 1.4 mV at the code steps (``vbn``, schematic, signoff sim); in ``column`` the
+       8 after a 15 reads right at tt, ff_hot and fs_hot and still reads 7 at ss_cold and sf_cold,
+       where X's rest on its lower bound kicks VBN (design notes, eight read as seven).
+     - open (``vbn_memory``, ``conversion_40ms``)

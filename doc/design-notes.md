@@ -422,9 +422,24 @@ the state before this note, 699.7 uW with the pull-downs, and 735.5 to 754.4 uW 
 bound we tried, against the locked 720 uW: once the bound comes on after a decision, its follower
 charges X from VDD towards its knee and the reset then returns that charge to VCMP, every test. At
 ff_hot the version with XR unbounded read high, as the upper bound's leakage then moved XR, on its
-smaller capacitance, faster than X. We kept the pull-downs alone. They read every code at tt,
-ff_hot and fs_hot and still read every 8 as 7 at ss_cold and sf_cold, where X's rest on its bound
-at 85 mV still kicks VBN (`conversion_40ms` stays on the pending list). A bound that holds X near
+smaller capacitance, faster than X. We kept the pull-downs alone. In the nine-conversion record they read every code at
+tt, ff_hot and fs_hot and still read every 8 as 7 at ss_cold and sf_cold, where X's rest on its
+bound at 85 mV still kicks VBN.
+
+The whole record (30 conversions, `signoff sim`, extracted core, the pull-downs and the reworked
+comparator) then read every 8 right at tt, ff_hot and fs_hot, but both 11s as 12 at tt, ff_hot and
+sf_cold, and 13 as 14 once at ff_hot:
+
+| Corner | tt | ss_cold | sf_cold | ff_hot | fs_hot |
+|---|---|---|---|---|---|
+| Codes wrong of 30 | 2 | 4 | 6 | 3 | 0 |
+
+The test T = 12 of an 11 follows b = 7, so bit 3 turns on as bit 2 turns off. A code read high is a
+DAC current that is short in the window: the group now starts from VSS every time, where before the
+pull-downs its node still held part of its charge, and the larger turn-on charge of its units seems
+to outweigh the compensation in the first nanoseconds. We have not run its waveforms. `gates` on the
+same state read no error at tt, 1 at ss_cold, sf_cold and fs_hot, and 4 at ff_hot.
+`function_tt` and `conversion_40ms` stay on the pending list. A bound that holds X near
 0.2 V at the cold corners without charging it at the hot ones needs a knee that tracks VCMP, not the
 replica's threshold; we have not built it.
 
