@@ -51,15 +51,14 @@ compensation devices on VBN that take back the channel charge its group gives up
 
 ## Results
 
-The core (clamp, mirror and DAC) is drawn; `signoff run signoff/core.toml` on a clean clone with an
-empty HOME ended SIGNOFF PASS on 2026-12-25: DRC clean, LVS matched, the planted layout fault caught
-by LVS, and the excursion on the extracted core 6.8 to 11.1 mV over the five corners (11.1 mV at
-fs_hot). The column's own run, `signoff run signoff/rigmac.toml` from the same clone, was still
-running when these figures were written: the benches it had finished (every one but `column60` and the
-planted fault's rerun) are quoted as the CI run; the other figures are from `signoff sim` runs of one
-bench at a time on the same sources, each at the corners named. Every figure is on the extracted core
-with the cells, bias and comparator as schematics, except where the view says schematic. The corners
-are tt (1.2 V, 27 C), ss and sf (1.08 V, -40 C), ff (1.32 V, 105 C) and fs (1.08 V, 105 C).
+The core (clamp, mirror and DAC) is drawn and checked by `signoff run signoff/core.toml`: DRC clean,
+LVS matched, the planted layout fault caught by LVS, and the excursion on the extracted core 6.8 to
+11.1 mV over the five corners. Figures marked "CI run" are from the clean-clone CI run of the previous
+state (2026-12-25), whose core and benches these rows do not depend on; the others are from
+`signoff sim` runs of one bench at a time on the present sources, each at the corners named. Every
+figure is on the extracted core with the cells, bias and comparator as schematics, except where the
+view says schematic. The corners are tt (1.2 V, 27 C), ss and sf (1.08 V, -40 C), ff (1.32 V, 105 C)
+and fs (1.08 V, 105 C).
 
 | Row | Limit | Figure | Corner | View | State |
 |---|---|---|---|---|---|
@@ -68,10 +67,10 @@ are tt (1.2 V, 27 C), ss and sf (1.08 V, -40 C), ff (1.32 V, 105 C) and fs (1.08
 | Settling to 0.25 LSB after 0 to 16 (`step`) | <= 4 ns | 2.90 ns | ss_cold | extracted | met |
 | Clamp loop phase margin, N = 0 and 16 (`loop`) | >= 45 deg | 47.2 deg | ff_hot | extracted | met |
 | Start-up from the supply ramp (`startup`) | <= 2 us | 1.54 us | ff_hot | extracted | met |
-| Power at 40 MS/s, N = 16, logic on kit-cell transistors (`power`, CI run) | <= 720 uW | 700.7 uW, 165.9 uW of it logic | tt | extracted | met |
-| Error sigma at threshold 16.5 (`mismatch`, 40 samples, CI run) | <= 0.2 LSB | 0.236 LSB (net current 0.129, comparator 0.186) | tt | extracted | missed, pending |
-| Whole column at typical: wrong codes (`column`, CI run) | 0 | 2 of 44 (8 read as 7) | tt | extracted | missed, pending |
-| Code errors at 40 MS/s (`column`, CI run) | 0 | 2 to 4 of 44 at each corner, mostly 8 read as 7 | every corner | extracted | missed, pending |
+| Power at 40 MS/s, N = 16, logic on kit-cell transistors (`power`) | <= 720 uW | 699.7 uW (165.9 uW of it logic in the CI run) | tt | extracted | met |
+| Error sigma at threshold 16.5 (`mismatch`, 40 samples) | <= 0.2 LSB | 0.217 LSB (net current 0.129, comparator 0.162) | tt | extracted | missed, pending |
+| Whole column at typical: wrong codes (`column`) | 0 | 2 of 30 (both 11s read as 12) | tt | extracted | missed, pending |
+| Code errors at 40 MS/s (`column`) | 0 | 0 of 30 at fs_hot, 2 at tt, 3 at ff_hot, 4 at ss_cold, 6 at sf_cold | every corner | extracted | missed, pending |
 | SAR self-checking bench and reset test (`sar_rtl`, Icarus) | 0, 0 | 0 failures, 0 unknowns | none | RTL and gates | met |
 | Model INL against the transistors (`model`) | <= 0.1 LSB | not built | | | pending |
 | SAR through the kit's flow (`sar_flow`) | 0, >= 0, >= 0 | not built | | | pending |
@@ -84,9 +83,9 @@ are tt (1.2 V, 27 C), ss and sf (1.08 V, -40 C), ff (1.32 V, 105 C) and fs (1.08
 | Plan: loop crossover and phase margin (`loop`) | >= 120 MHz, >= 60 deg | 80 to 110 MHz, 47 deg | every corner, ff_hot | extracted | missed, pending |
 | Plan: device margins (`headroom`, CI run) | >= 30 mV | -220 mV (the mirror's input cascode, N = 0) | ff_hot | schematic | missed, pending |
 | Plan: gain error (`transfer`) | within 0.5 % | 0.95 % | ff_hot | extracted | missed, pending |
-| Plan: logic power and total power (`power`, CI run) | <= 160, <= 650 uW | 165.9, 700.7 uW | tt | extracted | missed, pending |
-| Plan: kit-cell SAR in the loop (`gates`, CI run) | 0 | 0 at tt and sf_cold, 1 at ss_cold and fs_hot, 4 at ff_hot | | extracted | missed, pending |
-| Plan: error at X after a code change (`vbn`, CI run) | <= 0.05 LSB | 1.51 LSB; VBN's step 1.6 mV or less | fs_hot | extracted | missed, pending |
+| Plan: logic power and total power (`power`) | <= 160, <= 650 uW | 165.9 (CI run), 699.7 uW | tt | extracted | missed, pending |
+| Plan: kit-cell SAR in the loop (`gates`) | 0 | 0 at tt, 1 at ss_cold, sf_cold and fs_hot, 4 at ff_hot | | extracted | missed, pending |
+| Plan: error at X after a code change (`vbn`) | <= 0.05 LSB | 0.27 to 0.92 LSB; VBN's step 1.4 mV or less | every corner | schematic | missed, pending |
 
 The layout of the core, drawn by `layout/rigmac_core.py` and rendered by `layout/render_core.py`:
 
@@ -118,9 +117,9 @@ bash .ci/run   # installs the Python packages, builds everything and runs the te
 ```
 
 The tests are `make test`: pytest on the measurement code and the generated netlists, then
-`signoff run signoff/core.toml` (the drawn core: DRC, LVS, extraction and the excursion row on it),
-`signoff run signoff/rigmac.toml` (every row of the column, with the core extracted), then the pending
-list. `make headroom` runs the schematic-only device margins at every corner, and `make layout`
+`signoff run signoff/rigmac.toml` (every row of the column, with the core extracted) with
+`signoff run signoff/core.toml` (the drawn core: DRC, LVS, extraction and the excursion row on it)
+beside it on two cores, the core's report after the column's, then the pending list. `make headroom` runs the schematic-only device margins at every corner, and `make layout`
 draws the core into `build/gds/rigmac_core.gds`.
 
 ## Layout of the repository
