@@ -439,7 +439,10 @@ DAC current that is short in the window: the group now starts from VSS every tim
 pull-downs its node still held part of its charge, and the larger turn-on charge of its units seems
 to outweigh the compensation in the first nanoseconds. We have not run its waveforms. `gates` on the
 same state read no error at tt, 1 at ss_cold, sf_cold and fs_hot, and 4 at ff_hot.
-`function_tt` and `conversion_40ms` stay on the pending list. A bound that holds X near
+`function_tt` and `conversion_40ms` stay on the pending list. The CI run of this state (clean
+clone, `bash .ci/run`, 2026-12-26) read the same codes at every corner, and `gates` the same errors.
+It took 37 minutes of wall time and 241 CPU minutes on the 8 cores, against 71 minutes before the
+shorter record and the cheaper `mismatch`, with the core's configuration run beside the column's. A bound that holds X near
 0.2 V at the cold corners without charging it at the hot ones needs a knee that tracks VCMP, not the
 replica's threshold; we have not built it.
 
@@ -657,5 +660,10 @@ to three places, so these are the CI run's draws. The comparator's share fell by
 the comparator alone with 420 fF on X suggested (0.155 to 0.118). The samples averaged 7.7 decisions
 and 46 CPU-s each (67 s at most), 31 CPU minutes for the 40. Without mismatch at the same settings
 the bench reads `err_lsb` +0.100 LSB at tt, +0.009 LSB at ss_cold and +0.244 LSB at ff_hot, with
-comparator shares of +0.053, +0.045 and +0.041 LSB. `error_sigma` and `cmp_sigma` stay on the
-pending list with these figures.
+comparator shares of +0.053, +0.045 and +0.041 LSB.
+
+The CI run of the state with the DAC's pull-downs (clean clone, 2026-12-26) drew other samples, as
+the added devices move the draws: 0.261 LSB in all (mean +0.040), 0.117 LSB for the net current
+(+0.035) and 0.207 LSB for the comparator (+0.005). Over 40 samples a sigma is known to about
+11 %, so the two runs' comparator shares, 0.162 and 0.207 LSB, differ by about twice that. Both
+miss. `error_sigma` and `cmp_sigma` stay on the pending list.
