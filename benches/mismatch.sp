@@ -65,9 +65,10 @@ set inet = "$&inet_op"
 
 * FLIP POINT OF THE WHOLE PATH
 * The test current at which CMP turns to 1. The first decision is taken where the test current
-* cancels the core's own net current, then a second 1.25 uA to the side it points to, doubled on
-* each miss up to 20 uA (2 LSB). The bracket is then halved down to 0.04 uA (0.004 LSB). The
-* steps are kept in the constants plot, which every run can see. Only the last 0.1 ns is saved.
+* cancels the core's own net current, then a second 1.25 uA to the side it points to, the step doubled
+* on each miss, five tries out to 38.75 uA (about 4 LSB). The bracket is then halved down to
+* 0.04 uA (0.004 LSB). The steps are kept in the constants plot, which every run can see. Only the
+* last 0.1 ns is saved.
 setplot const
 let centre = 0 - $inet
 let probe = centre
@@ -95,7 +96,7 @@ while found eq 0
     let found = 1
   else
     if tries ge 5
-      echo "error: no flip within 2 LSB of the core's own net current"
+      echo "error: no flip within 4 LSB of the core's own net current"
       quit 1
     end
     let near = far

@@ -36,7 +36,7 @@ def compensation(bit, units):
              f"XINV{bit}N NB{bit} B{bit} VSS VSS sg13_lv_nmos w={width:g}u l=0.13u"
              f"   ; empties the devices below in the time the group's drains take to rise"]
     lines.append(f"XPD{bit} G{bit} NB{bit} VSS VSS sg13_lv_nmos w={units / 8:g}u l=0.13u"
-                 f"   ; empties the group as its bit turns off, so its units enter triode as NB rises")
+                 f"   ; an eighth of a micron a unit, so that by estimate the group's node falls within tens of ps of NB's edge")
     for k in range(units // 2):
         lines.append(f"XC{bit}_{k} NB{bit} VBN NB{bit} VSS sg13_lv_nmos w=2u l=3u   ; a third of two units' gate area")
     return lines

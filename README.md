@@ -52,7 +52,8 @@ compensation devices on VBN that take back the channel charge its group gives up
 ## Results
 
 The figures are from the CI run of the present sources (`bash .ci/run` on a clean clone with an
-empty HOME, 2026-12-26, 37 minutes of wall time, 241 CPU minutes on 8 cores), unless a row names
+empty HOME, 2026-12-26, 37 minutes of wall time and about 240 CPU minutes on 8 cores in each of two
+runs), unless a row names
 another run. `signoff run signoff/core.toml` ended SIGNOFF PASS: DRC clean, LVS matched, the planted
 layout fault caught by LVS, and the excursion on the extracted core 6.8 to 11.1 mV over the five
 corners. `signoff run signoff/rigmac.toml` ended SIGNOFF OPEN, every failing row on the pending list.
@@ -85,7 +86,7 @@ the view says schematic. The corners are tt (1.2 V, 27 C), ss and sf (1.08 V, -4
 | Plan: gain error (`transfer`) | within 0.5 % | 0.94 % | ff_hot | extracted | missed, pending |
 | Plan: logic power and total power (`power`) | <= 160, <= 650 uW | 165.9, 699.7 uW | tt | extracted | missed, pending |
 | Plan: kit-cell SAR in the loop (`gates`) | 0 | 0 at tt, 1 at ss_cold, sf_cold and fs_hot, 4 at ff_hot | | extracted | missed, pending |
-| Plan: error at X after a code change (`vbn`) | <= 0.05 LSB | 0.36 to 1.10 LSB; VBN's step 1.4 mV or less | every corner | schematic | missed, pending |
+| Plan: error at X after a code change (`vbn`) | <= 0.05 LSB | 0.36 to 1.10 LSB (1.10 at sf_cold) | every corner | extracted | missed, pending |
 
 The layout of the core, drawn by `layout/rigmac_core.py` and rendered by `layout/render_core.py`:
 
@@ -119,7 +120,8 @@ bash .ci/run   # installs the Python packages, builds everything and runs the te
 The tests are `make test`: pytest on the measurement code and the generated netlists, then
 `signoff run signoff/rigmac.toml` (every row of the column, with the core extracted) with
 `signoff run signoff/core.toml` (the drawn core: DRC, LVS, extraction and the excursion row on it)
-beside it on two cores, the core's report after the column's, then the pending list. `make headroom` runs the schematic-only device margins at every corner, and `make layout`
+beside it on two cores, the core's report after the column's, then the pending list. `make headroom`
+runs the schematic-only device margins at every corner, and `make layout`
 draws the core into `build/gds/rigmac_core.gds`.
 
 ## Layout of the repository

@@ -403,7 +403,7 @@ Attempts, each the nine-conversion record on the extracted core (`signoff sim`):
 
 | Change | tt | ss_cold | sf_cold | ff_hot | fs_hot |
 |---|---|---|---|---|---|
-| none | 4 wrong | 4 wrong | | 4 wrong | |
+| none | 4 wrong | | | 4 wrong | |
 | 10 pF more on VBN | right | | | | |
 | lower bound switched off inside the window, knee 0.23 V at tt | right | 4 wrong | right | right | 4 wrong |
 | as above, and 10 pF more on VBN | right | 4 wrong | | | right |
@@ -422,9 +422,13 @@ the state before this note, 699.7 uW with the pull-downs, and 735.5 to 754.4 uW 
 bound we tried, against the locked 720 uW: once the bound comes on after a decision, its follower
 charges X from VDD towards its knee and the reset then returns that charge to VCMP, every test. At
 ff_hot the version with XR unbounded read high, as the upper bound's leakage then moved XR, on its
-smaller capacitance, faster than X. We kept the pull-downs alone. In the nine-conversion record they read every code at
-tt, ff_hot and fs_hot and still read every 8 as 7 at ss_cold and sf_cold, where X's rest on its
-bound at 85 mV still kicks VBN.
+smaller capacitance, faster than X. A bound that holds X near 0.2 V at the cold corners without
+charging it at the hot ones needs a knee that tracks VCMP, not the replica's threshold; we have not
+built it.
+
+We kept the pull-downs alone. In the nine-conversion record they read every code at tt, ff_hot and
+fs_hot and still read every 8 as 7 at ss_cold and sf_cold, where X's rest on its bound at 85 mV
+still kicks VBN.
 
 The whole record (30 conversions, `signoff sim`, extracted core, the pull-downs and the reworked
 comparator) then read every 8 right at tt, ff_hot and fs_hot, but both 11s as 12 at tt, ff_hot and
@@ -442,9 +446,7 @@ same state read no error at tt, 1 at ss_cold, sf_cold and fs_hot, and 4 at ff_ho
 `function_tt` and `conversion_40ms` stay on the pending list. The CI run of this state (clean
 clone, `bash .ci/run`, 2026-12-26) read the same codes at every corner, and `gates` the same errors.
 It took 37 minutes of wall time and 241 CPU minutes on the 8 cores, against 71 minutes before the
-shorter record and the cheaper `mismatch`, with the core's configuration run beside the column's. A bound that holds X near
-0.2 V at the cold corners without charging it at the hot ones needs a knee that tracks VCMP, not the
-replica's threshold; we have not built it.
+shorter record and the cheaper `mismatch`, with the core's configuration run beside the column's.
 
 ## Error sigma split into its two shares
 
