@@ -74,6 +74,9 @@ XIW15 wl15 wl_off vddb 0 sg13g2_inv_1
 XIBL bl 0 vddb 0 sg13g2_inv_16
 XIBLB blb bl vddb 0 sg13g2_inv_16
 
+* The comparator's two SR latches start in their reset state, as in the column benches.
+.ic v(xcol.xcmp.eval)=0 v(xcol.xcmp.evalb)=0.9 v(cmp)=0 v(xcol.xcmp.cmpb)=0.9
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -168,11 +168,13 @@ is missing or unmet stays open, and its row is on the pending list.
      - VBN moves with X and with every change of B; the first 16 after a 0 reads 15 hot.
      - code error
      - Compensation devices on VBN cancel each group's channel charge as it switches, and a pull-down
-       on each group's node makes the group turn off with them. (B held at 0 while the sum settles
-       was tried and reverted.)
+       on each group's node makes the group turn off with them; from bit 2 up the group's switch is
+       driven from the bit's complement through a second inverter, so that the group turns on while
+       the compensation devices take its charge. (B held at 0 while the sum settles, switched bounds
+       and a NOR on the compensation devices were tried and not kept.)
      - ``vbn`` (code steps as in a conversion); ``column`` prints VBN's step at each reset and capture;
-       a nine-conversion ``column`` with VBN, VCMP, XR and the group's node saved.
-     - VBN's step 1.0 to 1.4 mV at the code steps (``vbn``, schematic, signoff sim); in ``column`` the
-       8 after a 15 reads right at tt, ff_hot and fs_hot and still reads 7 at ss_cold and sf_cold,
-       where X's rest on its lower bound kicks VBN (design notes, eight read as seven).
+       short ``column`` records with VBN, VCMP, XR, SL, MI and the groups' nodes saved.
+     - ``column`` reads every code at tt, ss_cold, sf_cold and fs_hot and both 11s as 12 at ff_hot;
+       ``vbn`` 0.34 to 0.62 LSB (signoff run, extracted core; design notes, eight read as seven and
+       eleven read as twelve).
      - open (``vbn_memory``, ``conversion_40ms``)

@@ -4,6 +4,7 @@ import sys
 
 UNIT_SWITCH_UM = 1.25  # series switch width per unit: 31 Ohm at 32 units, 5 mV at 160 uA
 STANDING = 3  # standing units through the clamp and the mirror
+ORDERED = 2  # bits from this one up drive their switch from NB through a second inverter
 
 
 def unit(name, top):
@@ -21,25 +22,47 @@ def switch(name, gate, group, units):
             f"   ; {UNIT_SWITCH_UM:g} um a unit: 5 mV drop at its {units} units")
 
 
+def fingers(width):
+    """Fingers of at most 4 um."""
+    return max(1, -int(-width // 4))
+
+
+def mos(name, drain, gate, source, kind, width, note):
+    bulk = "VDD" if kind == "pmos" else "VSS"
+    return f"{name} {drain} {gate} {source} {bulk} sg13_lv_{kind} w={width:g}u l=0.13u ng={fingers(width)}   ; {note}"
+
+
 def compensation(bit, units):
-    """Devices whose channel charge on VBN cancels the group's as it switches.
+    """Drivers of the group's switch and pull-down, and devices whose channel charge on VBN cancels the
+    group's as it switches.
 
     A group's units go from triode (switch off, drains at VSS) to saturation (drains near X) when its
-    bit turns on, and give back a third of their channel charge to VBN. Gates of a third of the group's
-    area on VBN take that charge back: their sources and drains, on the bit's complement, fall to VSS
-    as the bit turns on and invert their channels. A pull-down on the group's node matches the turn-off
-    to NB's edge: left to the units' own current, the node took some 2 ns to fall, and VBN first jumped
-    with NB and then sank with the group.
+    bit turns on, and give back a third of their channel charge to VBN. Gates on VBN take that charge
+    back: their sources and drains, on the bit's complement NB, fall to VSS as the bit turns on and
+    invert their channels. They take it only at the end of NB's fall, once NB is below VBN less a
+    threshold, so the switch's gate BS is driven from NB, one gate later, and the units turn on while
+    the cancelling devices invert. With the switch on B itself the units' charge came 0.2 ns before the
+    cancelling charge, and VBN jumped 8 mV between them (design notes, eleven read as twelve). Bits 0
+    and 1 keep the switch on B: their groups are an eighth and a quarter of bit 3's, and the two gates
+    more put bit 1's turn-on into the window at 1.08 V.
     """
-    width = 0.25 * 2 ** bit
-    lines = [f"XINV{bit}P NB{bit} B{bit} VDD VDD sg13_lv_pmos w={2 * width:g}u l=0.13u   ; twice the nMOS, a balanced edge",
-             f"XINV{bit}N NB{bit} B{bit} VSS VSS sg13_lv_nmos w={width:g}u l=0.13u"
-             f"   ; empties the devices below in the time the group's drains take to rise"]
-    lines.append(f"XPD{bit} G{bit} NB{bit} VSS VSS sg13_lv_nmos w={units / 8:g}u l=0.13u"
-                 f"   ; an eighth of a micron a unit, so that by estimate the group's node falls within tens of ps of NB's edge")
-    for k in range(units // 2):
-        lines.append(f"XC{bit}_{k} NB{bit} VBN NB{bit} VSS sg13_lv_nmos w=2u l=3u   ; a third of two units' gate area")
-    return lines
+    s = 2 ** bit
+    lines = [
+        mos(f"XINV{bit}P", f"NB{bit}", f"B{bit}", "VDD", "pmos", 1 * s, "twice the nMOS, a balanced edge"),
+        mos(f"XINV{bit}N", f"NB{bit}", f"B{bit}", "VSS", "nmos", 0.5 * s,
+            "twice the first cut's: the turn-on's jump on VBN fell from 8.3 to 1.9 mV (design notes)"
+            if bit >= ORDERED else "twice the first cut's, as the bits above"),
+    ]
+    if bit >= ORDERED:
+        lines += [
+            mos(f"XDRV{bit}P", f"BS{bit}", f"NB{bit}", "VDD", "pmos", 1 * s, "twice the nMOS"),
+            mos(f"XDRV{bit}N", f"BS{bit}", f"NB{bit}", "VSS", "nmos", 0.5 * s, "a fifth of the switch's width"),
+        ]
+    lines.append(mos(f"XPD{bit}", f"G{bit}", f"NB{bit}", "VSS", "nmos", units / 8,
+                     "an eighth of a micron a unit, so that by estimate the group's node falls within tens of ps of the switch opening"))
+    return lines + [f"XC{bit}_{k} NB{bit} VBN NB{bit} VSS sg13_lv_nmos w=1.5u l=3u"
+         f"   ; a quarter of two units' gate area: a third left VBN 1 to 2 mV low after each turn-on"
+         for k in range(units // 2)]
 
 
 def netlist():
@@ -54,7 +77,7 @@ def netlist():
     for bit in range(5):
         units = 2 ** (bit + 1)
         lines += ["", f"* BIT {bit}, {units} UNITS",
-                  switch(f"B{bit}", f"B{bit}", f"G{bit}", units)]
+                  switch(f"B{bit}", f"BS{bit}" if bit >= ORDERED else f"B{bit}", f"G{bit}", units)]
         for k in range(units):
             lines += unit(f"{bit}_{k}", f"G{bit}")
         lines += compensation(bit, units)

@@ -245,37 +245,35 @@ class Block:
 # DAC
 DAC_UNIT = {"weight": (0.5, 0.13), "activation": (0.15, 0.13), "source": (3.0, 3.0)}
 DAC_GROUPS = [("GF", 7), ("G0", 2), ("G1", 4), ("G2", 8), ("G3", 16), ("G4", 32)]
+DAC_ORDERED = 2  # bits from this one up drive their switch from NB through a second inverter (ip/rigmac_dac.py)
+
+
+def _fingers(width):
+    """Fingers of at most 4 um, as ip/rigmac_dac.py draws them."""
+    return max(1, -int(-width // 4))
+
+
 DAC_SWITCHES = [  # name, drain, gate, source, w, l, fingers
     ("XSWB0", "X", "B0", "G0", 2.5, 0.13, 1),
     ("XSWB1", "X", "B1", "G1", 5, 0.13, 1),
-    ("XSWB2", "X", "B2", "G2", 10, 0.13, 2),
-    ("XSWB3", "X", "B3", "G3", 20, 0.13, 4),
-    ("XSWB4", "X", "B4", "G4", 40, 0.13, 8),
+    ("XSWB2", "X", "BS2", "G2", 10, 0.13, 2),
+    ("XSWB3", "X", "BS3", "G3", 20, 0.13, 4),
+    ("XSWB4", "X", "BS4", "G4", 40, 0.13, 8),
     ("XSWF", "X", "VDD", "GF", 8.75, 0.13, 1),
-    ("XPD0", "G0", "NB0", "VSS", 0.25, 0.13, 1),
-    ("XPD1", "G1", "NB1", "VSS", 0.5, 0.13, 1),
-    ("XPD2", "G2", "NB2", "VSS", 1, 0.13, 1),
-    ("XPD3", "G3", "NB3", "VSS", 2, 0.13, 1),
-    ("XPD4", "G4", "NB4", "VSS", 4, 0.13, 1),
-]
-DAC_COMPENSATION = [  # each bit's XC devices (2u/3u, all on NB) drawn as one device of their whole width
-    ("XINV0N", "NB0", "B0", "VSS", 0.25, 0.13, 1),
-    ("XINV1N", "NB1", "B1", "VSS", 0.5, 0.13, 1),
-    ("XINV2N", "NB2", "B2", "VSS", 1, 0.13, 1),
-    ("XINV3N", "NB3", "B3", "VSS", 2, 0.13, 1),
-    ("XINV4N", "NB4", "B4", "VSS", 4, 0.13, 1),
-    ("XC0", "NB0", "VBN", "NB0", 2, 3, 1),
-    ("XC1", "NB1", "VBN", "NB1", 4, 3, 1),
-    ("XC2", "NB2", "VBN", "NB2", 8, 3, 1),
-    ("XC3", "NB3", "VBN", "NB3", 16, 3, 2),
-    ("XC4", "NB4", "VBN", "NB4", 32, 3, 4),
-]
+] + [(f"XPD{b}", f"G{b}", f"NB{b}", "VSS", 2 ** b / 4, 0.13, 1) for b in range(5)]
+# Each bit's drivers (ip/rigmac_dac.py): B to NB, and from bit 2 up NB to the switch's gate BS; the XC
+# devices (1.5u/3u, all on NB) drawn as one device of their whole width.
+DAC_COMPENSATION = [
+    dev for b in range(5) for dev in (
+        (f"XINV{b}N", f"NB{b}", f"B{b}", "VSS", 0.5 * 2 ** b, 0.13, _fingers(0.5 * 2 ** b)),
+        (f"XDRV{b}N", f"BS{b}", f"NB{b}", "VSS", 0.5 * 2 ** b, 0.13, _fingers(0.5 * 2 ** b)),
+    )[:2 if b >= DAC_ORDERED else 1]
+] + [(f"XC{b}", f"NB{b}", "VBN", f"NB{b}", 1.5 * 2 ** b, 3, max(1, 2 ** b // 4)) for b in range(5)]
 DAC_INVERTERS = [
-    ("XINV0P", "NB0", "B0", "VDD", 0.5, 0.13, 1),
-    ("XINV1P", "NB1", "B1", "VDD", 1, 0.13, 1),
-    ("XINV2P", "NB2", "B2", "VDD", 2, 0.13, 1),
-    ("XINV3P", "NB3", "B3", "VDD", 4, 0.13, 1),
-    ("XINV4P", "NB4", "B4", "VDD", 8, 0.13, 2),
+    dev for b in range(5) for dev in (
+        (f"XINV{b}P", f"NB{b}", f"B{b}", "VDD", 1 * 2 ** b, 0.13, _fingers(1 * 2 ** b)),
+        (f"XDRV{b}P", f"BS{b}", f"NB{b}", "VDD", 1 * 2 ** b, 0.13, _fingers(1 * 2 ** b)),
+    )[:2 if b >= DAC_ORDERED else 1]
 ]
 DAC_ROWS, DAC_COLS = 7, 11
 DAC_PITCH = (4.0, 6.2)

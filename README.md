@@ -34,7 +34,9 @@ The clamp's booster is a symmetrical OTA with an adaptive tail (class AB). Each 
 its read port at SL's potential while the cell is not counted, and the keeper's drain node, which
 falls by about 0.9 V when the cell starts to count, kicks the booster's pull-up mirror through a
 2 fF capacitor on the FF line, so the clamp's gate moves with the cells' current. Every DAC bit has
-compensation devices on VBN that take back the channel charge its group gives up when it switches.
+compensation devices on VBN that take back the channel charge its group gives up when it switches;
+from bit 2 up the group's switch is driven from the bit's complement through a second inverter, so
+that the group turns on while those devices take its charge.
 
 ## Ports
 
@@ -67,26 +69,26 @@ the view says schematic. The corners are tt (1.2 V, 27 C), ss and sf (1.08 V, -4
 | Summed-current INL (`transfer`) | <= 0.25 LSB | 0.020 LSB (0.006 at ss_cold, 0.001 at tt) | ff_hot | extracted | met |
 | Settling to 0.25 LSB after 0 to 16 (`step`) | <= 4 ns | 2.89 ns | ss_cold | extracted | met |
 | Clamp loop phase margin, N = 0 and 16 (`loop`) | >= 45 deg | 47.2 deg | ff_hot | extracted | met |
-| Start-up from the supply ramp (`startup`) | <= 2 us | 1.55 us | ff_hot | extracted | met |
-| Power at 40 MS/s, N = 16, logic on kit-cell transistors (`power`) | <= 720 uW | 699.7 uW, 165.9 uW of it logic | tt | extracted | met |
-| Error sigma at threshold 16.5 (`mismatch`, 40 samples) | <= 0.2 LSB | 0.261 LSB (net current 0.117, comparator 0.207) | tt | extracted | missed, pending |
-| Whole column at typical: wrong codes (`column`) | 0 | 2 of 30 (both 11s read as 12) | tt | extracted | missed, pending |
-| Code errors at 40 MS/s (`column`) | 0 | 0 of 30 at fs_hot, 2 at tt, 3 at ff_hot, 4 at ss_cold, 6 at sf_cold | every corner | extracted | missed, pending |
+| Start-up from the supply ramp (`startup`) | <= 2 us | 1.54 us | ff_hot | extracted | met |
+| Power at 40 MS/s, N = 16, logic on kit-cell transistors (`power`) | <= 720 uW | 710.6 uW, 165.9 uW of it logic | tt | extracted | met |
+| Error sigma at threshold 16.5 (`mismatch`, 40 samples) | <= 0.2 LSB | 0.260 LSB (net current 0.149, comparator 0.197) | tt | extracted | missed, pending |
+| Whole column at typical: wrong codes (`column`) | 0 | 0 of 30 | tt | extracted | met |
+| Code errors at 40 MS/s (`column`) | 0 | 0 of 30 at tt, ss_cold, sf_cold and fs_hot, 2 at ff_hot (both 11s read as 12) | every corner | extracted | missed, pending |
 | SAR self-checking bench and reset test (`sar_rtl`, Icarus) | 0, 0 | 0 failures, 0 unknowns | none | RTL and gates | met |
 | Model INL against the transistors (`model`) | <= 0.1 LSB | not built | | | pending |
 | SAR through the kit's flow (`sar_flow`) | 0, >= 0, >= 0 | not built | | | pending |
 | Stretch: input-referred noise, estimated from .noise (`noise`) | <= 0.05 LSB | 0.035 LSB | worst corner | extracted | met |
 | Plan: mirror time constant at N = 16 (`mirror`, on the core) | <= 0.6 ns | 0.583 ns | fs_hot | extracted | met |
-| Plan: mirror ratio error sigma (`mirror`, 40 samples) | <= 0.6 % | 0.57 % | tt | extracted | met |
+| Plan: mirror ratio error sigma (`mirror`, 40 samples) | <= 0.6 % | 0.46 % | tt | extracted | met |
 | Plan: settling 0 to 16 at every corner (`step`) | <= 3.5 ns | 5.76 ns (4.16 at ff_hot) | fs_hot | extracted | missed, pending |
 | Plan: settling 16 to 0 (`step`) | <= 3.5 ns | 3.96 to 8.56 ns | every corner | extracted | missed, pending |
 | Plan: SL's dip and rise during the steps (`step`) | <= 60 mV | 61 mV dip (ss_cold), 120 mV rise (ff_hot) | | extracted | missed, pending |
 | Plan: loop crossover and phase margin (`loop`) | >= 120 MHz, >= 60 deg | 80 to 110 MHz, 47 deg | every corner, ff_hot | extracted | missed, pending |
 | Plan: device margins (`headroom`) | >= 30 mV | -220 mV (the mirror's input cascode, N = 0) | ff_hot | schematic | missed, pending |
-| Plan: gain error (`transfer`) | within 0.5 % | 0.94 % | ff_hot | extracted | missed, pending |
-| Plan: logic power and total power (`power`) | <= 160, <= 650 uW | 165.9, 699.7 uW | tt | extracted | missed, pending |
+| Plan: gain error (`transfer`) | within 0.5 % | 0.93 % | ff_hot | extracted | missed, pending |
+| Plan: logic power and total power (`power`) | <= 160, <= 650 uW | 165.9, 710.6 uW | tt | extracted | missed, pending |
 | Plan: kit-cell SAR in the loop (`gates`) | 0 | 0 at tt, 1 at ss_cold, sf_cold and fs_hot, 4 at ff_hot | | extracted | missed, pending |
-| Plan: error at X after a code change (`vbn`) | <= 0.05 LSB | 0.36 to 1.10 LSB (1.10 at sf_cold) | every corner | extracted | missed, pending |
+| Plan: error at X after a code change (`vbn`) | <= 0.05 LSB | 0.34 to 0.62 LSB (0.62 at fs_hot) | every corner | extracted | missed, pending |
 
 The layout of the core, drawn by `layout/rigmac_core.py` and rendered by `layout/render_core.py`:
 

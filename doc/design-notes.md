@@ -448,6 +448,101 @@ clone, `bash .ci/run`, 2026-12-26) read the same codes at every corner, and `gat
 It took 37 minutes of wall time and 241 CPU minutes on the 8 cores, against 71 minutes before the
 shorter record and the cheaper `mismatch`, with the core's configuration run beside the column's.
 
+## Eleven read as twelve, and the DAC's edges
+
+The CI run with the DAC's pull-downs read both 11s as 12 at tt, ff_hot and sf_cold. For its waveforms
+we cut `column` to a short record (the two writes and one idle conversion, then 0, 11, 16, 11, 0, 8,
+16, 8: eleven conversions) and saved X, XR, VCMP, SL, VBN, MI, VG, VCP, the mirror's nodes PA and PB,
+B, RSTX, LATCH, EVAL, and the nodes G2, G3, NB2 and NB3 of the DAC's groups; `signoff sim` on the
+extracted core, one run a corner. The state of the CI run read 2 codes wrong of 11 at tt (both 11s as
+12), 2 at ss_cold (both 8s as 7) and 2 at ff_hot (both 11s as 12).
+
+What the waveforms at tt show around the test T = 12 of an 11, where b goes from 7 to 11 at RSTX's
+rise (bit 3 on, bit 2 off):
+
+- VBN rose 8.3 mV in 0.2 ns and fell back within 0.5 ns, to 2.1 mV below its level before the edge.
+  The units' own charge moved first: bit 3's units left triode as G3 rose (B3 past 0.6 V at 147.11 ns,
+  G3 past 0.1 V at 147.17 ns), and bit 2's cancelling gates let go of theirs as NB2 rose (147.15 ns).
+  The charge that cancels them came 0.2 to 0.3 ns later: bit 3's cancelling gates invert only at the
+  end of NB3's fall (below 0.05 V at 147.55 ns, on a slow tail through the inverted gates), and G2
+  fell through its pull-down only once NB2 was high (below 0.1 V at 147.47 ns).
+- The cells answered the spike at once. SL rose 3 mV and then dipped 6 mV, the clamp brought it back
+  over 2 ns, and MI sat up to 5 mV low through the window, so the mirror carried up to 4 % more.
+- X - XR at LATCH read +3.6 mV, where the tests beside it put this one near -6 mV: some two units
+  high. The same edge in the conversion of an 8 moved MI alike, where the test is far from its
+  threshold.
+- VCP moved 1.3 mV with X's swing to 0.44 V; PA and PB followed MI. The mirror's shared cascode line
+  is not the path.
+
+At ss_cold the 8s read as 7 as in the note above: X rested at 0.05 V after each decision and in c0
+and c1, and the reset lifted the DAC's units out of triode, so VBN rose 4.9 mV in the 2 ns before
+the test T = 8.
+
+Attempts, each the short record on the extracted core (`signoff sim`, one run a corner), and `power`
+at tt on the extracted core. Driver widths are per two units of the group (the bit-0 size); the
+cancelling gates are 3 um long.
+
+| Change | tt | ss_cold | sf_cold | ff_hot | fs_hot | power (uW) |
+|---|---|---|---|---|---|---|
+| none (the CI run's state) | 2 | 2 | | 2 | | 699.7 (CI run) |
+| VBN's decap 8 pF, the plan's most (was 2.4 pF) | 2 | 2 | | | | |
+| NB's inverter three times as wide | 2 | 2 | | | | |
+| Lower bound switched by EVAL, its knee referred to VCMP (bound A) | 2 | 0 | 2 | 4 | 0 | |
+| bound A and 8 pF on VBN | 2 | 0 | | | | |
+| bound A, NB's inverter three times as wide, cancelling gates 1.5 um a pair (was 2 um) | 2 | 0 | | | | |
+| bound A with its switch on the follower's drain | 11 | 11 | | 11 | | 738.0 |
+| bound A with a keeper on the follower's source | | | | | | 728.3 |
+| as above, NB's inverter three times as wide, cancelling gates 1.5 um a pair | 2 | | | 6 | | |
+| as above, the replica at a sixth of the follower's density (was a twelfth) | | | | | | 720.6 |
+| both bounds switched, XR with the switches' copies only | 2 | 0 | 2 | 4 | 0 | 733.2 |
+| as above, NB's inverter three times as wide, cancelling gates 1.5 um a pair | 2 | | 0 | | | |
+| switch from NB through a second inverter, cancelling gates on NOR(B, BS), inverters 0.25 um, NOR 0.75 um, bound A with a keeper | 2 | 4 | | 4 | | |
+| as above with the first cut's bounds, drivers 0.75 um, B's buffers one size up | 0 | 2 | 0 | 2 | 0 | 779.2 |
+| as above, first inverter and switch driver 0.25 um | 2 | 4 | | 2 | | 764.0 |
+| as above, switch driver 0.75 um, B's buffers as the first cut but B0 and B1 | 0 | 4 | | 2 | | 765.8 |
+| as above, the NOR's pMOS 0.75 um | 0 | | | | | 759.5 |
+| as above, NOR 0.5 um, switch driver 0.5 um, B's buffers as the first cut | 2 | | | | | 755.1 |
+| switch from NB through a second inverter, cancelling gates on NB, both inverters 0.5 um | 0 | 2 | 0 | 2 | 0 | 718.7 |
+| as above from bit 2 up, bits 0 and 1 with their switch on B (kept) | 0 | 0 | | | 0 | 710.6 |
+
+What we learned:
+
+- Bound A holds X at 0.14 to 0.19 V (a follower whose gate sits one replica diode above VCMP) from the
+  decision to the reset, and lets go inside the window. It mends the 8s at the cold corners, but its
+  follower passes 10 to 30 uA at X = VCMP whenever it is on, and that cost 21 to 34 uW, past the
+  locked 720 uW. At ff_hot it read 16 as 17: the test T = 17 of a 16 has 1.7 mV of margin in the short
+  record of the CI run's state (the mirror's 0.94 % gain error at ff_hot takes a third of that half
+  LSB), and any change in X's or XR's leakage moves it.
+- A follower switched on its drain side leaks into X through the window: its drain, charged to VDD in
+  the rest, empties through the follower (10 to 30 uA) for some 3 ns by estimate, and every code read
+  one high.
+- Ordering the DAC's edges mends the elevens. With the switch driven from NB through a second
+  inverter, the units turn on while NB ends its fall, and the jump on VBN at T = 12 fell from 8.3 mV
+  to 1.9 mV; X - XR at LATCH read -2.6 mV. The NOR that also held the cancelling gates' rise until the
+  group was empty cost 55 to 80 uW in drivers and buffers, sized per unit, and delayed the small
+  groups' turn-on at ss_cold into the window.
+- With the second inverter on every bit, the short record read 11 as 10 at ss_cold: X starts the
+  test T = 11 12 mV below XR, as when a group's node still charges from X, and that test turns bit 1
+  on. The whole record (30 conversions, `signoff run` on the extracted core, stopped before `vbn`,
+  `mismatch` and `gates` at ss_cold had finished) read every code at tt and sf_cold, 2 wrong at ff_hot (16 as 17, 11 as 12), but
+  6 at ss_cold and 4 at fs_hot, both at 1.08 V: 15, 11, 7 and 3 one low, the codes whose last test
+  turns bit 1 on. `gates` read 1 wrong at tt. Bit 1's group is a quarter of bit 3's and bit 0's an
+  eighth, so they keep the switch on B, and the short record then read every code at tt, ss_cold and fs_hot.
+
+We kept the switch driven through a second inverter from bit 2 up, the cancelling gates on NB (1.5 um
+a pair, NB's inverter twice the first cut's) and the pull-downs; the bounds stay as they were.
+`power` gained a start state for the comparator's two latches, as the column benches have: with the
+switched bounds its operating point did not converge without it.
+
+The whole record of the kept version (`signoff run signoff/rigmac.toml`, extracted core, 24 minutes
+on 8 cores) read every code at tt, ss_cold, sf_cold and fs_hot, and both 11s as 12 at ff_hot, whose
+waveforms we have not run; `gates` read 0 wrong at tt, 1 at ss_cold, sf_cold and fs_hot and 4 at
+ff_hot, as before; `power` 710.6 uW; `vbn` 0.34 to 0.62 LSB, worst at fs_hot. `function_tt` is met.
+The DAC's new devices change which random draw each device of the extracted core takes in `mismatch`
+and `mirror`: the mirror's ratio sigma moved from 0.57 to 0.46 % with the mirror unchanged, and the
+net current's share of the error sigma from 0.117 to 0.149 LSB, past its 0.14 LSB row, with the
+comparator's at 0.197 and the whole at 0.260 LSB.
+
 ## Error sigma split into its two shares
 
 `mismatch` prints, from the same sample, `err_lsb` and its two shares. `net_lsb` is the core's own
