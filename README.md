@@ -54,9 +54,8 @@ that the group turns on while those devices take its charge.
 ## Results
 
 The figures are from the CI run of the present sources (`bash .ci/run` on a clean clone with an
-empty HOME, 2026-12-26, 37 minutes of wall time and about 240 CPU minutes on 8 cores in each of two
-runs), unless a row names
-another run. `signoff run signoff/core.toml` ended SIGNOFF PASS: DRC clean, LVS matched, the planted
+empty HOME, 2026-12-26, 26 minutes of wall time and about 146 CPU minutes on 8 cores), unless a row
+names another run. `signoff run signoff/core.toml` ended SIGNOFF PASS: DRC clean, LVS matched, the planted
 layout fault caught by LVS, and the excursion on the extracted core 6.8 to 11.1 mV over the five
 corners. `signoff run signoff/rigmac.toml` ended SIGNOFF OPEN, every failing row on the pending list.
 Every figure is on the extracted core with the cells, bias and comparator as schematics, except where

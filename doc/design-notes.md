@@ -492,8 +492,8 @@ cancelling gates are 3 um long.
 | bound A, NB's inverter three times as wide, cancelling gates 1.5 um a pair (was 2 um) | 2 | 0 | | | | |
 | bound A with its switch on the follower's drain | 11 | 11 | | 11 | | 738.0 |
 | bound A with a keeper on the follower's source | | | | | | 728.3 |
-| as above, NB's inverter three times as wide, cancelling gates 1.5 um a pair | 2 | | | 6 | | |
 | as above, the replica at a sixth of the follower's density (was a twelfth) | | | | | | 720.6 |
+| bound A with a keeper, NB's inverter three times as wide, cancelling gates 1.5 um a pair | 2 | | | 6 | | |
 | both bounds switched, XR with the switches' copies only | 2 | 0 | 2 | 4 | 0 | 733.2 |
 | as above, NB's inverter three times as wide, cancelling gates 1.5 um a pair | 2 | | 0 | | | |
 | switch from NB through a second inverter, cancelling gates on NOR(B, BS), inverters 0.25 um, NOR 0.75 um, bound A with a keeper | 2 | 4 | | 4 | | |
@@ -501,7 +501,7 @@ cancelling gates are 3 um long.
 | as above, first inverter and switch driver 0.25 um | 2 | 4 | | 2 | | 764.0 |
 | as above, switch driver 0.75 um, B's buffers as the first cut but B0 and B1 | 0 | 4 | | 2 | | 765.8 |
 | as above, the NOR's pMOS 0.75 um | 0 | | | | | 759.5 |
-| as above, NOR 0.5 um, switch driver 0.5 um, B's buffers as the first cut | 2 | | | | | 755.1 |
+| as above, NOR 0.5 um (pMOS 1 um), switch driver 0.5 um, B's buffers as the first cut | 2 | | | | | 755.1 |
 | switch from NB through a second inverter, cancelling gates on NB, both inverters 0.5 um | 0 | 2 | 0 | 2 | 0 | 718.7 |
 | as above from bit 2 up, bits 0 and 1 with their switch on B (kept) | 0 | 0 | | | 0 | 710.6 |
 
@@ -524,10 +524,11 @@ What we learned:
 - With the second inverter on every bit, the short record read 11 as 10 at ss_cold: X starts the
   test T = 11 12 mV below XR, as when a group's node still charges from X, and that test turns bit 1
   on. The whole record (30 conversions, `signoff run` on the extracted core, stopped before `vbn`,
-  `mismatch` and `gates` at ss_cold had finished) read every code at tt and sf_cold, 2 wrong at ff_hot (16 as 17, 11 as 12), but
-  6 at ss_cold and 4 at fs_hot, both at 1.08 V: 15, 11, 7 and 3 one low, the codes whose last test
-  turns bit 1 on. `gates` read 1 wrong at tt. Bit 1's group is a quarter of bit 3's and bit 0's an
-  eighth, so they keep the switch on B, and the short record then read every code at tt, ss_cold and fs_hot.
+  `mismatch` and `gates` at ss_cold had finished) read every code at tt and sf_cold, 2 wrong at
+  ff_hot (16 as 17, 11 as 12), but 6 at ss_cold and 4 at fs_hot, both at 1.08 V: 15, 11, 7 and 3 one
+  low, the codes whose last test turns bit 1 on. `gates` read 1 wrong at tt. Bit 1's group is a
+  quarter of bit 3's and bit 0's an eighth, so they keep the switch on B, and the short record then
+  read every code at tt, ss_cold and fs_hot.
 
 We kept the switch driven through a second inverter from bit 2 up, the cancelling gates on NB (1.5 um
 a pair, NB's inverter twice the first cut's) and the pull-downs; the bounds stay as they were.
