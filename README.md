@@ -55,9 +55,9 @@ that the group turns on while those devices take its charge.
 
 The figures are from the CI run of the present sources (`bash .ci/run` on a clean clone with an
 empty HOME, 2026-12-26, 26 minutes of wall time and about 146 CPU minutes on 8 cores), unless a row
-names another run. `signoff run signoff/core.toml` ended SIGNOFF PASS: DRC clean, LVS matched, the planted
-layout fault caught by LVS, and the excursion on the extracted core 6.8 to 11.1 mV over the five
-corners. `signoff run signoff/rigmac.toml` ended SIGNOFF OPEN, every failing row on the pending list.
+names another run. `signoff run signoff/core.toml` ended SIGNOFF PASS: DRC clean, LVS matched, the
+planted layout fault caught by LVS, and the excursion on the extracted core 6.8 to 11.1 mV over the
+five corners. `signoff run signoff/rigmac.toml` ended SIGNOFF OPEN, every failing row on the pending list.
 Every figure is on the extracted core with the cells, bias and comparator as schematics, except where
 the view says schematic. The corners are tt (1.2 V, 27 C), ss and sf (1.08 V, -40 C), ff (1.32 V,
 105 C) and fs (1.08 V, 105 C).
@@ -77,6 +77,7 @@ the view says schematic. The corners are tt (1.2 V, 27 C), ss and sf (1.08 V, -4
 | Model INL against the transistors (`model`) | <= 0.1 LSB | not built | | | pending |
 | SAR through the kit's flow (`sar_flow`) | 0, >= 0, >= 0 | not built | | | pending |
 | Stretch: input-referred noise, estimated from .noise (`noise`) | <= 0.05 LSB | 0.035 LSB | worst corner | extracted | met |
+| Plan: the error sigma's shares, net current and comparator (`mismatch`, 40 samples) | <= 0.14, <= 0.03 LSB | 0.149, 0.197 LSB | tt | extracted | missed, pending |
 | Plan: mirror time constant at N = 16 (`mirror`, on the core) | <= 0.6 ns | 0.583 ns | fs_hot | extracted | met |
 | Plan: mirror ratio error sigma (`mirror`, 40 samples) | <= 0.6 % | 0.46 % | tt | extracted | met |
 | Plan: settling 0 to 16 at every corner (`step`) | <= 3.5 ns | 5.76 ns (4.16 at ff_hot) | fs_hot | extracted | missed, pending |
