@@ -544,6 +544,17 @@ and `mirror`: the mirror's ratio sigma moved from 0.57 to 0.46 % with the mirror
 net current's share of the error sigma from 0.117 to 0.149 LSB, past its 0.14 LSB row, with the
 comparator's at 0.197 and the whole at 0.260 LSB.
 
+The elevens at ff_hot, from the short record of the kept version (`signoff sim`, extracted core, with
+the switches' gates BS2 and BS3 saved as well). At the test T = 12 of an 11, VBN jumped 2.8 mV (9.6 mV
+before the change) and ended 1.45 mV low (2.5 mV before); MI dipped 2.8 mV (4.3 mV before); X - XR
+at LATCH read +0.6 mV, where the tests T = 13 and 14 beside it put it near -6 mV. Two things remain
+in the edge: bit 3's units still turn on 0.12 ns before its cancelling gates have inverted (G3 past
+0.1 V at 147.12 ns, NB3 below 0.05 V at 147.24 ns; 0.08 ns at tt), and bit 2's cancelling gates let
+go of their charge 0.2 ns before its group has emptied (NB2 past 0.05 V at 147.04 ns, G2 below 0.1 V
+at 147.24 ns), since the switch now opens a gate after NB rises. The cancelling gates, a quarter of
+two units, still leave VBN low after this edge. Not tried yet: a later rise for the cancelling gates
+on a turn-off that costs no more than the 9.4 uW left under the power row.
+
 ## Error sigma split into its two shares
 
 `mismatch` prints, from the same sample, `err_lsb` and its two shares. `net_lsb` is the core's own
