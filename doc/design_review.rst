@@ -152,11 +152,12 @@ is missing or unmet stays open, and its row is on the pending list.
      - binding row
      - Enlarge the larger share first; print both shares from the same samples.
      - ``mismatch`` at tt, 40 samples, with the split.
-     - With the reworked comparator (larger second-stage pair and hold capacitors), 0.261 LSB in all,
-       0.117 LSB for the net current and 0.207 LSB for the comparator (40 samples at tt, extracted
-       core, CI run; 0.217, 0.129 and 0.162 LSB on other draws, signoff sim); the estimate of the
-       best a sampled pair can do is in the design notes.
-     - open (``error_sigma``, ``cmp_sigma``)
+     - With the reworked comparator (larger second-stage pair and hold capacitors) and the DAC's
+       second inverters, 0.260 LSB in all, 0.149 LSB for the net current and 0.197 LSB for the
+       comparator (40 samples at tt, extracted core, CI run; 0.261, 0.117 and 0.207 LSB before the
+       DAC's new devices changed the draws, 0.217, 0.129 and 0.162 LSB on other draws, signoff sim);
+       the estimate of the best a sampled pair can do is in the design notes.
+     - open (``error_sigma``, ``cmp_sigma``, ``net_sigma``)
    * - R15
      - The excursion row is static, while SL moves 230 mV during a step.
      - row of the plan
