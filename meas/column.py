@@ -182,6 +182,39 @@ def capture_steps(t, node, frames, before=50e-12):
     return np.array(steps)
 
 
+def window_starts(t, rstx, vdd):
+    """The start of every integration window: RSTX's falling crossings."""
+    falls = crossings(t, rstx, vdd / 2, False)
+    if not falls.size:
+        raise MeasureError("RSTX never falls: no integration window to measure")
+    return falls
+
+
+def window_start_offset(t, x, xr, rstx, vdd):
+    """Largest |X - XR| at the start of an integration window, in V."""
+    starts = window_starts(t, rstx, vdd)
+    return float(np.max(np.abs(np.interp(starts, t, x) - np.interp(starts, t, xr))))
+
+
+def reset_residue(t, x, rstx, bits, frames, vdd, level, units=2):
+    """Largest |X - level| at the end of a reset whose net current at X lies within the given units.
+
+    The net current at X is 2N - 2b - 1 units for the count N that a frame converts and the trial
+    code b on the DAC's bit lines when the reset ends; a reset outside every conversion is left out."""
+    worst = None
+    for (start, period), (_, _, count) in zip(conversion_starts(frames), frames):
+        for end in window_starts(t, rstx, vdd):
+            if not start < end <= start + 12 * period:
+                continue
+            if abs(2 * count - 2 * code_at(t, bits, end, vdd) - 1) > units:
+                continue
+            residue = abs(float(np.interp(end, t, x)) - level)
+            worst = residue if worst is None else max(worst, residue)
+    if worst is None:
+        raise MeasureError(f"no reset with a net current within {units} units inside the record")
+    return worst
+
+
 def act_kick(t, sl, frames, level=0.25, window=2e-9):
     """SL's largest departure from level within a window after each conversion's start."""
     worst = None
@@ -197,8 +230,9 @@ def act_kick(t, sl, frames, level=0.25, window=2e-9):
     return worst
 
 
-def extras(data, t, frames, vdd, source):
-    """Figures from the optional columns clk and cmp, x, vbn and mi, rstx (with vbn), and sl."""
+def extras(data, t, frames, vdd, source, vcmp=0.25):
+    """Figures from the optional columns clk and cmp, x, vbn and mi, rstx (with vbn), sl, and x with
+    rstx, xr and the trial code's bit lines b0..b4 (X against VCMP's source, vcmp, at each reset's end)."""
     figures = {}
     if "clk" in data and "cmp" in data:
         margin = capture_margin(t, real_column(data, "clk", source), real_column(data, "cmp", source),
@@ -221,6 +255,15 @@ def extras(data, t, frames, vdd, source):
         figures["vbn_step_capture_mv"] = float(np.max(np.abs(capture_steps(t, vbn, frames)))) * 1e3
     if "sl" in data:
         figures["sl_act_kick_mv"] = act_kick(t, real_column(data, "sl", source), frames) * 1e3
+    if "rstx" in data and "x" in data:
+        x, rstx = real_column(data, "x", source), real_column(data, "rstx", source)
+        if "xr" in data:
+            offset = window_start_offset(t, x, real_column(data, "xr", source), rstx, vdd)
+            figures["x_xr_start_mv"] = offset * 1e3
+        trial = [f"b{k}" for k in range(5)]
+        if all(name in data for name in trial):
+            bits = [real_column(data, name, source) for name in trial]
+            figures["x_reset_mv"] = reset_residue(t, x, rstx, bits, frames, vdd, vcmp) * 1e3
     return figures
 
 
@@ -256,6 +299,8 @@ def main(argv=None):
     parser.add_argument("--expected", required=True,
                         help="frames file, relative to the project root: lines 't_lo_ns t_hi_ns code' "
                              "(the window holding DONE's rising edge), '#' comments")
+    parser.add_argument("--vcmp", type=float, default=0.25,
+                        help="VCMP's source in the bench, V (default: 0.25)")
     parser.add_argument("--vdd", type=float, default=None,
                         help="logic high level, V (default: $SIGNOFF_VDD, else the highest DONE level)")
     args = parse_args(parser, argv)
@@ -273,7 +318,7 @@ def main(argv=None):
     if not vdd > 0:
         raise MeasureError(f"VDD {vdd:g} V is not positive")
     lines, figures = check(t, done, bits, frames, vdd)
-    figures.update(extras(data, t, frames, vdd, path))
+    figures.update(extras(data, t, frames, vdd, path, args.vcmp))
     print("\n".join(lines))
     print_figures(figures)
     return figures
