@@ -1,4 +1,4 @@
-// Successive-approximation control of the rigmac column, one conversion every twelve clock cycles.
+// Successive-approximation control of the rigmac column, one conversion every six clock cycles.
 module rigmac_sar (
     input  logic       CLK,
     input  logic       RST_N,
@@ -10,86 +10,66 @@ module rigmac_sar (
     output logic       DONE
 );
 
-  // Two clock gates see every clock edge and no flip-flop does. The active gate passes the edges of
-  // c2 to c11, which the turn flag deals out to RSTX and LATCH; the frame gate passes those of c0 and
-  // c1. The trial register holds the rest of the count: its trailing ones mark the bit under test.
+  // Two clock gates and one gate input see every clock edge, and no flip-flop does. The test gate
+  // passes the high halves of k1 to k5 as RSTX, the clock's low half while testing is set is LATCH,
+  // and the frame gate passes the rising edge of k0. The trial register holds the rest of the
+  // count: its trailing ones mark the bit under test.
 
-  logic       turn;  // the next active edge is LATCH's
-  logic       testing;  // set at c2, cleared in c0
-  logic       busy;  // cleared in c0
-  logic       armed;  // a whole conversion has ended since reset
-  logic [1:0] sync;
+  logic [2:0] sync;
   logic       reset_n;
+  logic       armed;  // a whole conversion has ended since the release
   logic       run;
-  logic       clear_n;
-  logic       last;  // in c10 and c11, the test of bit 0
+  logic       testing;  // set by RSTX at k1, cleared at k0
+  logic       last;  // in k5, the test of bit 0
   logic       frame_open;
-  logic       active_clock, frame_clock, code_clock, sync_clock;
+  logic       frame_clock;
+  logic       load;  // B to 15, testing cleared
+  logic       done_clear;
 
   assign reset_n    = sync[1];
+  assign armed      = sync[2];
   assign run        = RST_N & reset_n;
-  assign clear_n    = reset_n & busy;
   assign last       = testing & !B[0];
-  assign frame_open = !run | !busy | (last & !turn);
+  assign frame_open = !run | last;
+  assign load       = !reset_n | frame_clock;
+  assign done_clear = !armed | RSTX;
 
   // CLOCK GATES
   // Each enable is latched in the low half of the cycle before the one it opens. The frame gate
   // also opens on every edge while reset holds, so that the synchroniser sees the clock.
-  rigmac_cg gate_active (
+  rigmac_cg gate_test (
       .CLK (CLK),
       .GATE(!frame_open),
-      .GCLK(active_clock)
+      .GCLK(RSTX)
   );
   rigmac_cg gate_frame (
       .CLK (CLK),
       .GATE(frame_open),
       .GCLK(frame_clock)
   );
-  rigmac_cg gate_code (
-      .CLK (frame_clock),
-      .GATE(armed & last),
-      .GCLK(code_clock)
-  );
-  rigmac_cg gate_sync (
-      .CLK (frame_clock),
-      .GATE(!RST_N | !reset_n | !armed),
-      .GCLK(sync_clock)
-  );
 
-  // RSTX AND LATCH
-  // The turn flag flips on every falling edge of the active clock, so it is steady while that
-  // clock is high and the AND gates below cannot glitch. Ten flips a conversion bring it back to 0
-  // for c2; busy clears it in c0 all the same.
-  always_ff @(negedge active_clock or negedge clear_n)
-    if (!clear_n) turn <= 1'b0;
-    else turn <= !turn;
-
-  assign RSTX  = active_clock & !turn;
-  assign LATCH = active_clock & turn;
+  // LATCH
+  // testing moves only in high halves (RSTX's rise at k1, the frame clock's at k0), so this gate
+  // cannot glitch. Both paths must settle within the high half, 2.08 ns at 40 MS/s.
+  assign LATCH = !CLK & testing;
 
   // RESET SYNCHRONISER AND ARMING
-  // The gate stays open until the end of the first frame after the release, which arms DONE, and
-  // then closes; RST_N clears the synchroniser and so opens it again.
-  always_ff @(posedge sync_clock or negedge RST_N)
-    if (!RST_N) sync <= 2'b00;
-    else sync <= {sync[0], 1'b1};
-
-  always_ff @(posedge sync_clock or negedge reset_n)
-    if (!reset_n) armed <= 1'b0;
-    else armed <= armed | last;
+  // The release edge is the first k0, and armed rises at the next, which ends the first frame.
+  always_ff @(posedge frame_clock or negedge RST_N)
+    if (!RST_N) sync <= 3'b000;
+    else sync <= {sync[1:0], 1'b1};
 
   // TRIAL REGISTER
   // B holds b = T - 1: the bits already decided, a zero at the bit under test and ones below it.
-  // It is clocked by RSTX, which rises at c2 and at every capture edge after it. A capture writes
-  // the decision into the tested bit and moves the zero one place down. B is set to b = 15 at c0, so
-  // that the groups of the first test switch while the sum settles and their kick on VBN has two
-  // cycles to fade before the first integration.
+  // The frame clock holds it at b = 15 through the high half of k0, so that the first test's
+  // groups switch while the sum settles. RSTX's rise at k1 only sets testing; every later rise
+  // writes the decision into the tested bit and moves the zero one place down.
   logic [4:0] tested;
 
   assign tested = ~B & {&B[3:0], &B[2:0], &B[1:0], B[0], 1'b1};
 
-  always_ff @(posedge RSTX or negedge clear_n)
-    if (!clear_n) begin
+  always_ff @(posedge RSTX or posedge load)
+    if (load) begin
       B       <= 5'b01111;
       testing <= 1'b0;
     end else begin
@@ -97,19 +77,16 @@ module rigmac_sar (
       testing <= 1'b1;
     end
 
-  // FRAME, CODE AND DONE
-  // The frame clock rises only at c0 and c1, where last tells the one from the other.
-  always_ff @(posedge frame_clock or negedge reset_n)
-    if (!reset_n) begin
-      busy <= 1'b0;
-      DONE <= 1'b0;
-    end else begin
-      busy <= !last;
-      DONE <= armed & last;
-    end
-
-  always_ff @(posedge code_clock or negedge reset_n)
-    if (!reset_n) CODE <= 5'b00000;
+  // CODE AND DONE
+  // After the release the frame clock rises only at k0. Until armed has risen, which happens just
+  // after the k0 that ends the first frame, CODE and DONE are held clear, so that frame reports
+  // nothing. RSTX clears DONE at k1.
+  always_ff @(posedge frame_clock or negedge armed)
+    if (!armed) CODE <= 5'b00000;
     else CODE <= {B[4:1], CMP};
+
+  always_ff @(posedge frame_clock or posedge done_clear)
+    if (done_clear) DONE <= 1'b0;
+    else DONE <= last;
 
 endmodule

@@ -1,9 +1,9 @@
-// Reset testbench of rigmac_sar: every output known from the first rising edge with RST_N low.
+// Reset testbench of rigmac_sar: every output known from the first rising edge with RST_N low, and no DONE in the first frame.
 `timescale 1ns / 1ps
 
 module rigmac_sar_reset_tb;
 
-  localparam realtime HALF = 1.0415;
+  localparam realtime HALF = 2.0835;
   localparam realtime STEP = 0.05;  // output sampling interval
 
   // Two copies from the X state, their clocks starting low and high.
@@ -68,6 +68,37 @@ module rigmac_sar_reset_tb;
     end
   end
 
+  // FIRST FRAME
+  // The synchroniser releases at the second rising edge after RST_N rises, which starts the first
+  // frame. That frame is not reported, so DONE may rise only at the fourteenth, which ends the
+  // second.
+  localparam int FIRST_DONE_EDGE = 14;
+
+  int failures = 0;
+  int edges_low = 0, edges_high = 0;  // rising edges since RST_N rose
+
+  always @(posedge clock_low) edges_low = RST_N === 1'b1 ? edges_low + 1 : 0;
+  always @(posedge clock_high) edges_high = RST_N === 1'b1 ? edges_high + 1 : 0;
+
+  always @(negedge RST_N) begin
+    edges_low  = 0;
+    edges_high = 0;
+  end
+
+  always @(negedge clock_low)
+    if (started_low && edges_low < FIRST_DONE_EDGE && outputs_low[12] !== 1'b0) begin
+      failures++;
+      $display("FAIL %0.0f ps: clock starting low, DONE %b %0d edges after the release",
+               $realtime * 1000, outputs_low[12], edges_low);
+    end
+
+  always @(negedge clock_high)
+    if (started_high && edges_high < FIRST_DONE_EDGE && outputs_high[12] !== 1'b0) begin
+      failures++;
+      $display("FAIL %0.0f ps: clock starting high, DONE %b %0d edges after the release",
+               $realtime * 1000, outputs_high[12], edges_high);
+    end
+
   // COMPARATOR
   // Unknown while reset holds, then a seeded random decision each half cycle.
   int unsigned seed = 32'd11;
@@ -91,8 +122,10 @@ module rigmac_sar_reset_tb;
     #(2 * 5 * HALF) RST_N = 1'b1;
 
     #(2 * 40 * HALF);
-    $display("rigmac_sar_reset_tb: %0d samples, %0d unknown output bits", samples, unknowns);
+    $display("rigmac_sar_reset_tb: %0d samples, %0d unknown output bits, %0d failures", samples,
+             unknowns, failures);
     $display("bench unknowns %0d", unknowns);
+    $display("bench failures %0d", failures);
     $finish;
   end
 

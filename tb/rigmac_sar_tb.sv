@@ -3,8 +3,8 @@
 
 module rigmac_sar_tb;
 
-  localparam realtime LOW = 1.041;
-  localparam realtime HIGH = 1.042;  // 480 MHz
+  localparam realtime LOW = 2.083;
+  localparam realtime HIGH = 2.084;  // 240 MHz
   localparam realtime DECIDE = 0.4;  // LATCH rise to CMP valid
   localparam realtime HOLD = 0.1;  // capture edge to CMP scrambled
   localparam int REPORT_LIMIT = 20;
@@ -32,11 +32,12 @@ module rigmac_sar_tb;
   endfunction
 
   // REFERENCE SAR
-  // Trial b on B in the given cycle for count n: T - 1, with T = 16 from c0.
+  // Trial b on B in the given cycle for count n: T - 1, with T = 16 from k0. Bit i is decided at
+  // the rising edge of cycle 6 - i.
   function automatic int trial_at(int n, int cycle);
     int threshold = 16;
     for (int bit_index = 4; bit_index > 0; bit_index--) begin
-      if (cycle < 2 * (6 - bit_index)) return threshold - 1;
+      if (cycle < 6 - bit_index) return threshold - 1;
       if (n < threshold) threshold -= 1 << bit_index;
       threshold += 1 << (bit_index - 1);
     end
@@ -48,7 +49,7 @@ module rigmac_sar_tb;
   int cycle_ref = -1;
   int release_edges = 0;
   bit armed_ref = 1'b0;
-  bit frame_valid = 1'b0;  // the frame began at a c0 edge
+  bit frame_valid = 1'b0;  // the frame began at a k0 edge
   bit done_ref = 1'b0;
   int code_ref = 0;
   int count_now = 0;  // N of the frame in conversion
@@ -70,7 +71,7 @@ module rigmac_sar_tb;
       release_edges++;
       if (release_edges == 2) cycle_ref = 0;
     end else begin
-      cycle_ref = (cycle_ref + 1) % 12;
+      cycle_ref = (cycle_ref + 1) % 6;
       if (cycle_ref == 0) begin
         if (armed_ref) begin
           done_ref = 1'b1;
@@ -102,48 +103,52 @@ module rigmac_sar_tb;
   end
 
   // CYCLE CHECKS
-  // Sampled in the first half (0.3 ns after the rising edge) and in the second half of every cycle.
-  bit a_cycle, b_cycle;
+  // Sampled 0.3 ns into the high half and 0.3 ns into the low half of every cycle. RSTX fills the
+  // high half and LATCH the low half of k1 to k5.
+  bit testing_ref;
 
   always @(posedge CLK) begin
     #0.3;
     if (RST_N) begin
-      a_cycle = cycle_ref >= 2 && cycle_ref % 2 == 0;
-      b_cycle = cycle_ref >= 3 && cycle_ref % 2 == 1;
-      if (RSTX !== a_cycle) fail($sformatf("RSTX %b in cycle %0d", RSTX, cycle_ref));
-      if (LATCH !== b_cycle) fail($sformatf("LATCH %b in cycle %0d", LATCH, cycle_ref));
-      if (DONE !== done_ref) fail($sformatf("DONE %b in cycle %0d", DONE, cycle_ref));
+      testing_ref = cycle_ref >= 1;
+      if (RSTX !== testing_ref) fail($sformatf("RSTX %b in the high half of k%0d", RSTX, cycle_ref));
+      if (LATCH !== 1'b0) fail($sformatf("LATCH high in the high half of k%0d", cycle_ref));
+      if (DONE !== done_ref) fail($sformatf("DONE %b in k%0d", DONE, cycle_ref));
       if (CODE !== 5'(code_ref)) fail($sformatf("CODE %0d, expected %0d", CODE, code_ref));
       if (cycle_ref < 0 && B !== 5'd15) fail($sformatf("B %0d before release", B));
       if (frame_valid && B !== 5'(trial_at(count_now, cycle_ref)))
-        fail($sformatf("B %0d in cycle %0d for N = %0d, expected %0d", B, cycle_ref, count_now,
+        fail($sformatf("B %0d in k%0d for N = %0d, expected %0d", B, cycle_ref, count_now,
                        trial_at(count_now, cycle_ref)));
     end else if (B !== 5'd15 || {RSTX, LATCH, CODE, DONE} !== '0) begin
       fail("outputs not at their reset values");
     end
-    #1.2;
+    #HIGH;
     if (RST_N) begin
-      if (RSTX !== 1'b0) fail($sformatf("RSTX high in the second half of cycle %0d", cycle_ref));
-      if (LATCH !== 1'b0) fail($sformatf("LATCH high in the second half of cycle %0d", cycle_ref));
-      if (DONE !== done_ref) fail($sformatf("DONE %b late in cycle %0d", DONE, cycle_ref));
+      if (RSTX !== 1'b0) fail($sformatf("RSTX high in the low half of k%0d", cycle_ref));
+      if (LATCH !== testing_ref)
+        fail($sformatf("LATCH %b in the low half of k%0d", LATCH, cycle_ref));
+      if (DONE !== done_ref) fail($sformatf("DONE %b late in k%0d", DONE, cycle_ref));
+      if (CODE !== 5'(code_ref)) fail($sformatf("CODE %0d late, expected %0d", CODE, code_ref));
     end
   end
 
   // EDGE CHECKS
-  // LATCH and RSTX rise with CLK and fall with it. DONE and CODE move only at a rising edge, CODE
-  // only at the edge that raises DONE, both apart from reset.
-  realtime rise_time, fall_time, done_time, code_time;
+  // RSTX rises with CLK and falls with it, LATCH the other way round. DONE and CODE move only at a
+  // rising edge, CODE only at the edge that raises DONE. A reset may cut LATCH short.
+  realtime rstx_time, latch_time, done_time, code_time;
 
-  always @(posedge LATCH or posedge RSTX) begin
-    rise_time = $realtime;
+  always @(RSTX) begin
+    rstx_time = $realtime;
     #0.001;
-    if (rise_time != last_rise) fail("LATCH or RSTX rose away from a CLK rising edge");
+    if (RST_N && rstx_time != (RSTX ? last_rise : last_fall))
+      fail($sformatf("RSTX moved to %b away from its CLK edge", RSTX));
   end
 
-  always @(negedge LATCH or negedge RSTX) begin
-    fall_time = $realtime;
+  always @(LATCH) begin
+    latch_time = $realtime;
     #0.001;
-    if (fall_time != last_fall) fail("LATCH or RSTX fell away from a CLK falling edge");
+    if (RST_N && latch_time != (LATCH ? last_fall : last_rise))
+      fail($sformatf("LATCH moved to %b away from its CLK edge", LATCH));
   end
 
   always @(DONE) begin
@@ -152,28 +157,28 @@ module rigmac_sar_tb;
     if (RST_N && done_time != last_rise) fail("DONE moved away from a CLK rising edge");
   end
 
-  // B moves with RSTX's rise, or to b = 15 at the c0 edge.
+  // B moves with RSTX's rise, or to b = 15 at the k0 edge.
   realtime trial_time;
 
   always @(B) begin
     trial_time = $realtime;
     #0.001;
     if (RST_N && !(trial_time == last_rise && (RSTX || cycle_ref == 0)))
-      fail($sformatf("B moved away from RSTX's rise in cycle %0d", cycle_ref));
+      fail($sformatf("B moved away from RSTX's rise in k%0d", cycle_ref));
   end
 
   always @(CODE) begin
     code_time = $realtime;
     #0.001;
     if (RST_N && !(code_time == last_rise && done_ref))
-      fail($sformatf("CODE moved in cycle %0d", cycle_ref));
+      fail($sformatf("CODE moved in k%0d", cycle_ref));
   end
 
   // STIMULUS
   // RST_N moves in the middle of a low half, so the reference knows its release edge.
   task automatic wait_cycles(int cycles);
     repeat (cycles) @(posedge CLK);
-    #1.5;
+    #(HIGH + LOW / 2);
   endtask
 
   int requested = 0;  // conversions whose counts were queued and not cut by a reset
@@ -182,7 +187,7 @@ module rigmac_sar_tb;
     foreach (list[i]) counts.push_back(list[i]);
     requested += list.size();
     while (counts.size() > 0) wait_cycles(1);
-    wait_cycles(24);  // the last count in conversion, then reported
+    wait_cycles(12);  // the last count in conversion, then reported
   endtask
 
   task automatic reset_for(int cycles);
@@ -205,8 +210,8 @@ module rigmac_sar_tb;
     end
 
     RST_N = 1'b0;
-    @(posedge CLK);
-    #1.5 reset_for(4);
+    wait_cycles(1);
+    reset_for(4);
     convert(ascending);
     convert(scrambled);
     convert(descending);
@@ -215,7 +220,7 @@ module rigmac_sar_tb;
     // reset in the middle of a conversion, for one cycle
     counts.push_back(9);
     counts.push_back(13);
-    wait_cycles(18);
+    wait_cycles(9);
     reset_for(1);
     counts.delete();
     convert(scrambled);
@@ -223,8 +228,8 @@ module rigmac_sar_tb;
     // reset in the last cycle of a conversion: the frame in flight must not report
     counts.push_back(5);
     counts.push_back(6);
-    wait (cycle_ref == 11);
-    #1.5 reset_for(3);
+    wait (cycle_ref == 5);
+    #(HIGH + LOW / 2) reset_for(3);
     counts.delete();
     convert(history);
 

@@ -284,6 +284,55 @@ buffer and two gates (45 uW), ten turn flips and thirty trial-register clocks at
 (68 uW), and the RSTX net with the trial register's six clock pins (part of the 19 uW). The row
 `power_logic` stays on the pending list with these attempts.
 
+### Half-rate clock with both edges used
+
+CLK now runs at six times the conversion rate (240 MHz at 40 MS/s, 360 MHz at 60 MS/s) and the
+logic uses both of its edges. A conversion is six cycles, k0 to k5. In k1 to k5 RSTX fills the high
+half of the cycle and LATCH the low half, so the clock's level tells the two apart and the turn
+flag is gone. Bit 4 is tested in k1 and bit 0 in k5, and each decision is captured at the next
+rising edge. B is set to b = 15 at k0, so the first test's groups switch while the sum settles
+through all of k0.
+
+| Clock | Edges in a conversion | Registers |
+|---|---|---|
+| RSTX (test gate, lgcp_1 on CLK) | rising edges of k1 to k5 | B, testing, and the clear of DONE |
+| LATCH (nor2 of CLK and NOT testing) | falling edges of k1 to k5 | none |
+| frame (lgcp_1 on CLK) | rising edge of k0, every edge while reset holds | CODE, DONE, synchroniser and armed |
+
+- testing is set by RSTX's rise at k1 and cleared at k0, so it moves only in high halves and the
+  nor2 that makes LATCH cannot glitch. Both paths must settle within the high half (2.08 ns at
+  40 MS/s, 1.39 ns at 60 MS/s). At tt the clear at k0 reaches B's outputs 0.59 ns after the IP's
+  clock.
+- The frame clock's high half loads B with 15 and clears testing asynchronously. The load ends half
+  a cycle before RSTX's first rise, and RSTX's rise at k1 then only sets testing.
+- The synchroniser has a third stage, armed, which holds CODE and DONE clear until just after the k0
+  that ends the first frame. As before, the first frame after the release is not reported.
+- DONE is set by the frame clock at k0 and cleared by RSTX at k1, so it is a flip-flop output for
+  exactly one cycle.
+
+Each conversion now takes twelve clock edges through the IP's buffer, two gate clock pins and one
+nor2 input, thirty trial-register clocks (B and testing on five RSTX pulses), and one frame pulse
+into nine flip-flops. The turn flag's ten flips, the second frame pulse and the AND gates of RSTX
+and LATCH are gone. No flip-flop sees the free-running clock. The synthesised netlist has 52 cells,
+15 of them flip-flops and 2 clock gates.
+
+We measured the power on a copy of the deck that `signoff sim signoff/rigmac.toml power --corner tt`
+writes (core extracted, reltol 1e-4), with the clock period set to 4.1667 ns and the new netlist put
+in. The window covers the same three whole conversions, from the third k0 after the release
+(63.5 ns to 138.5 ns, against 59.33 ns to 134.33 ns at 480 MHz).
+
+| Run at tt | power_logic_uw | power_uw |
+|---|---|---|
+| `power` as committed, 480 MHz, previous logic | 165.9 | 710.6 |
+| Copy at 240 MHz, both edges used | 107.4 | 654.8 |
+
+The logic with its clock buffer saved 58.5 uW. The analog side rose by 2.7 uW. In the copy every
+conversion read 16 with one DONE each. The committed deck's DONE windows still follow the 480 MHz
+timing, so that copy was checked against windows moved to the new k0 edges. At tt RSTX falls
+0.22 ns after the clock's falling edge and LATCH rises 0.15 ns after it, so the two overlap by
+about 75 ps. The pulse shaper that cuts RSTX down to the reset pulse ends it well before LATCH
+rises. Without it the comparator would begin to decide while X is still being reset.
+
 ## b held at 0 in c0 and c1 moves the DAC's kick onto the first test
 
 For R16 the logic now holds b = 0 from c0 until the edge that starts c2 and sets b = 15 at that edge
