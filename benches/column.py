@@ -11,7 +11,7 @@ import math
 import os
 
 ROWS = 16
-CYCLES = 12                     # clock cycles a conversion
+CYCLES = 6                      # clock cycles a conversion, both edges used
 T0 = 1e-9                       # first rising clock edge
 RESET_RISE = 6e-9               # RST_N's release, before the rising edge it is first sampled on
 EDGE = 50e-12                   # rise and fall of every stimulus
@@ -23,8 +23,8 @@ GATES_COUNTS = [16, 15, 16, 1]  # after the first frame's 0
 
 
 def first_edge(period):
-    """The c0 edge of the first conversion that reports: the synchroniser passes the release on the
-    second edge after RST_N rises, that edge is a c0, and the frame it starts gives no DONE."""
+    """The k0 edge of the first conversion that reports: the synchroniser passes the release on the
+    second edge after RST_N rises, that edge is a k0, and the frame it starts gives no DONE."""
     sampled = math.ceil((RESET_RISE + EDGE - T0) / period)
     return sampled + 1 + CYCLES
 
@@ -70,7 +70,7 @@ def deck(rate):
     slots = schedule(period)
     edge = lambda k: T0 + k * period
     start = lambda slot: edge(first_edge(period) + CYCLES * slot)
-    t_stop = start(len(slots)) + 2 * period
+    t_stop = start(len(slots)) + 1.5 * period
 
     # writes: the complement before slot 0, the pattern from slot 0, all ones from the later write slots
     writes = [(T0 + WRITE_START + row * WRITE_SLOT, row, 1 - PATTERN[row]) for row in range(ROWS)]
@@ -98,12 +98,13 @@ def deck(rate):
         "ASAR [cmp_d rst_n_d clk_d]",
         "+ [done_d code4_d code3_d code2_d code1_d code0_d latch_d rstx_d b4_d b3_d b2_d b1_d b0_d] sar_logic",
         "AOUT [done_d code4_d code3_d code2_d code1_d code0_d latch_d rstx_d b4_d b3_d b2_d b1_d b0_d]",
-        "+ [done_a code4_a code3_a code2_a code1_a code0_a latch_a rstx_a b4_a b3_a b2_a b1_a b0_a] to_analog",
+        "+ [done_a code4_a code3_a code2_a code1_a code0_a latch_a0 rstx_a0 b4_a0 b3_a0 b2_a0 b1_a0 b0_a0] to_analog",
         "XDONE done done_a vdd 0 sg13g2_buf_1",
+        *logic_delays(),
     ]
     lines += [f"XCODE{bit} code{bit} code{bit}_a vdd 0 sg13g2_buf_1" for bit in range(5)]
     lines += [
-        "* Bridge and d_cosim delays default to 1 ns; the real delay comes from the kit buffers.",
+        "* Bridge and d_cosim delays default to 1 ns; the real delay comes from the kit cells above.",
         ".model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p",
         ".model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=10p t_fall=10p",
         '.model sar_logic d_cosim simulation="$ROOT/build/cosim/rigmac_sar_cosim.so" delay=10p',
@@ -146,23 +147,55 @@ def deck(rate):
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        "save done code0 code1 code2 code3 code4 clk cmp xcol.x xcol.sl xcol.vbn xcol.xcore.mi xcol.rstx",
+        "save done code0 code1 code2 code3 code4 clk cmp xcol.x xcol.xr xcol.sl xcol.vbn xcol.xcore.mi xcol.rstx"
+        " xcol.b0 xcol.b1 xcol.b2 xcol.b3 xcol.b4",
         f"tran 0.1n {t_stop * 1e9:.3f}n",
-        "let x = v(xcol.x)",
-        "let sl = v(xcol.sl)",
-        "let vbn = v(xcol.vbn)",
-        "let mi = v(xcol.xcore.mi)",
-        "let rstx = v(xcol.rstx)",
-        "wrdata column.txt done code0 code1 code2 code3 code4 clk cmp x sl vbn mi rstx",
+        *probes(mi=True),
+        "wrdata column.txt done code0 code1 code2 code3 code4 clk cmp x xr sl vbn mi rstx b0 b1 b2 b3 b4",
         ".endc",
         ".end",
     ]
 
     frames = [f"# {rate / 1e6:g} MS/s: DONE window (ns) and the code it must carry, typed out by benches/column.py"]
     for k, (rows, code) in enumerate(slots):
-        done_edge = start(k + 1)
-        frames.append(f"{(done_edge - period / 2) * 1e9:.3f} {(done_edge + period) * 1e9:.3f} {code if code is not None else 0}")
+        frames.append(frame_line(start(k + 1), period, code if code is not None else 0))
     return "\n".join(lines) + "\n", "\n".join(frames) + "\n"
+
+
+def frame_line(done_edge, period, code):
+    """A frame line: the window that holds DONE's rise, from a quarter period before the k0 edge to
+    half a period after it, and the code DONE must carry."""
+    return f"{(done_edge - period / 4) * 1e9:.3f} {(done_edge + period / 2) * 1e9:.3f} {code}"
+
+
+def logic_delays():
+    """Kit cells between the bridges and the column, one for each cell that the synthesised netlist
+    puts between the clock and the output: RSTX from a clock gate, LATCH from a NOR of the clock (a
+    buffer here, as the bridge cannot invert), and B from a register on RSTX, whose clock-to-output a
+    delay gate and a buffer match within 20 ps at every corner."""
+    lines = [
+        "* LOGIC DELAYS",
+        "* The bridges switch 10 ps after the clock; these cells give each output the kit-cell logic's delay.",
+        "XDRSTX rstx_a rstx_a0 vdd vdd 0 sg13g2_lgcp_1",
+        "XDLATCH latch_a latch_a0 vdd 0 sg13g2_buf_1",
+    ]
+    for bit in range(5):
+        lines += [
+            f"XDB{bit}G b{bit}_g b{bit}_a0 vdd vdd 0 sg13g2_lgcp_1",
+            f"XDB{bit}D b{bit}_q b{bit}_g vdd 0 sg13g2_dlygate4sd1_1",
+            f"XDB{bit}Q b{bit}_a b{bit}_q vdd 0 sg13g2_buf_1",
+        ]
+    return lines
+
+
+def probes(mi):
+    """Vectors named for wrdata: the column's X, XR, SL, VBN, MI, RSTX and trial code."""
+    lines = ["let x = v(xcol.x)", "let xr = v(xcol.xr)", "let sl = v(xcol.sl)", "let vbn = v(xcol.vbn)"]
+    if mi:
+        lines.append("let mi = v(xcol.xcore.mi)")
+    lines.append("let rstx = v(xcol.rstx)")
+    lines += [f"let b{bit} = v(xcol.b{bit})" for bit in range(5)]
+    return lines
 
 
 def start_state(weight):
@@ -277,8 +310,7 @@ def power_deck(rate=40e6, conversions=3):
     ]
     frames = [f"# power bench: DONE window (ns) and the code it must carry, typed out by benches/column.py"]
     for k in range(1, conversions + 2):
-        done_edge = edge(first_edge(period) + CYCLES * k)
-        frames.append(f"{(done_edge - period / 2) * 1e9:.3f} {(done_edge + period) * 1e9:.3f} 16")
+        frames.append(frame_line(edge(first_edge(period) + CYCLES * k), period, 16))
     window = f"--t-start {t_start:.6e} --t-stop {t_stop:.6e}"
     return "\n".join(lines) + "\n", "\n".join(frames) + "\n", window
 
@@ -289,7 +321,7 @@ def gates_deck(rate=40e6):
     period = 1 / (rate * CYCLES)
     edge = lambda k: T0 + k * period
     start = lambda slot: edge(first_edge(period) + CYCLES * slot)
-    t_stop = start(len(GATES_COUNTS)) + 2 * period
+    t_stop = start(len(GATES_COUNTS)) + 1.5 * period
     lines = [
         f"rigmac column at {rate / 1e6:g} MS/s with the SAR logic as kit-cell transistors",
         "* Typed out by benches/column.py; edit that script, not this file.",
@@ -331,20 +363,17 @@ def gates_deck(rate=40e6):
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        "save done code0 code1 code2 code3 code4 clk cmp xcol.x xcol.sl xcol.vbn xcol.rstx",
+        "save done code0 code1 code2 code3 code4 clk cmp xcol.x xcol.xr xcol.sl xcol.vbn xcol.rstx"
+        " xcol.b0 xcol.b1 xcol.b2 xcol.b3 xcol.b4",
         f"tran 0.1n {t_stop * 1e9:.3f}n",
-        "let x = v(xcol.x)",
-        "let sl = v(xcol.sl)",
-        "let vbn = v(xcol.vbn)",
-        "let rstx = v(xcol.rstx)",
-        "wrdata gates.txt done code0 code1 code2 code3 code4 clk cmp x sl vbn rstx",
+        *probes(mi=False),
+        "wrdata gates.txt done code0 code1 code2 code3 code4 clk cmp x xr sl vbn rstx b0 b1 b2 b3 b4",
         ".endc",
         ".end",
     ]
     frames = [f"# gates bench: DONE window (ns) and the code it must carry, typed out by benches/column.py"]
     for k, count in enumerate(GATES_COUNTS):
-        done_edge = start(k + 1)
-        frames.append(f"{(done_edge - period / 2) * 1e9:.3f} {(done_edge + period) * 1e9:.3f} {count}")
+        frames.append(frame_line(start(k + 1), period, count))
     return "\n".join(lines) + "\n", "\n".join(frames) + "\n"
 
 

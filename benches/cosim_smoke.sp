@@ -1,19 +1,19 @@
 rigmac SAR logic in d_cosim: CLK-to-LATCH delay and codes for a known CMP pattern
 
-* 480 MHz clock (period 2.0833 ns) with rising edges k = 0, 1, ... starting at 1 ns + k T. RST_N rises
-* before edge 3, the synchroniser releases at edge 4, conversions start at edges 16, 28, ... and each
-* reports at the next. CMP changes in the middle of each B cycle and spells the codes 16, 21, 10, 0, 31.
+* 240 MHz clock (period 4.1667 ns) with rising edges k = 0, 1, ... at 1 ns + k T. RST_N rises
+* before edge 2, the synchroniser releases at edge 3, conversions start at edges 9, 15, ... and each
+* reports at the next. CMP changes in the middle of each LATCH half and spells the codes 16, 21, 10, 0, 31.
 
 * SUPPLY
 Vdd vdd 0 {vdd}
 
 * STIMULUS
-Vclk clk_pwl 0 PWL(0 0 1n 0 1.05n {vdd} 2.041667n {vdd} 2.091667n 0 3.083333n 0) r=1n
+Vclk clk_pwl 0 PWL(0 0 1n 0 1.05n {vdd} 3.083333n {vdd} 3.133333n 0 5.166667n 0) r=1n
 Vrst rst_pwl 0 PWL(0 0 6n 0 6.05n {vdd})
-Vcmp cmp_pwl 0 PWL(0 0 41.6250n 0 41.6750n {vdd} 45.7917n {vdd} 45.8417n 0 66.6250n 0
-+ 66.6750n {vdd} 70.7917n {vdd} 70.8417n 0 74.9583n 0 75.0083n {vdd} 79.1250n {vdd} 79.1750n 0
-+ 83.2917n 0 83.3417n {vdd} 91.6250n {vdd} 91.6750n 0 95.7917n 0 95.8417n {vdd} 99.9583n {vdd}
-+ 100.0083n 0 104.1250n 0 104.1750n {vdd} 108.2917n {vdd} 108.3417n 0 141.6250n 0 141.6750n {vdd})
+Vcmp cmp_pwl 0 PWL(0 0 45.7917n 0 45.8417n {vdd} 49.9583n {vdd} 50.0083n 0 70.7917n 0 70.8417n {vdd}
++ 74.9583n {vdd} 75.0083n 0 79.1250n 0 79.1750n {vdd} 83.2917n {vdd} 83.3417n 0 87.4583n 0 87.5083n {vdd}
++ 95.7917n {vdd} 95.8417n 0 99.9583n 0 100.0083n {vdd} 104.1250n {vdd} 104.1750n 0 108.2917n 0
++ 108.3417n {vdd} 112.4583n {vdd} 112.5083n 0 145.7917n 0 145.8417n {vdd})
 Rclk clk_pwl clk_in 100
 Rrst rst_pwl rst_in 100
 Rcmp cmp_pwl cmp_in 100
@@ -70,15 +70,15 @@ Ccode0 code0 0 5f
 
 .control
 set num_threads=1
-tran 5p 166n
+tran 5p 170n
 
 meas tran supply avg v(vdd) from=1n to=2n
 let half = supply / 2
 
-* CLK to LATCH at edge 19 and to RSTX at edge 20, a B and an A cycle of the first conversion
-meas tran b_cycle_edge when v(clk_pwl)=$&half rise=20
+* CLK to LATCH at the falling edge of k1 and to RSTX at the rising edge of k2, in the first conversion
+meas tran b_cycle_edge when v(clk_pwl)=$&half fall=11
 meas tran latch_edge when v(latch)=$&half rise=1 td=$&b_cycle_edge
-meas tran a_cycle_edge when v(clk_pwl)=$&half rise=21
+meas tran a_cycle_edge when v(clk_pwl)=$&half rise=12
 meas tran rstx_edge when v(rstx)=$&half rise=1 td=$&a_cycle_edge
 let clk_to_latch_ps = (latch_edge - b_cycle_edge) * 1e12
 let clk_to_rstx_ps = (rstx_edge - a_cycle_edge) * 1e12
@@ -96,7 +96,7 @@ let code_errors = 0
 let conversion = 1
 repeat 5
   meas tran done_edge when v(done)=$&half rise=$&conversion
-  let sample = done_edge + 1.0417e-9
+  let sample = done_edge + 2.0833e-9
   meas tran level4 find v(code4) at=$&sample
   meas tran level3 find v(code3) at=$&sample
   meas tran level2 find v(code2) at=$&sample

@@ -22,7 +22,7 @@ XSAR clk rst_n cmp b0 b1 b2 b3 b4 rstx latch code0_l code1_l code2_l code3_l cod
 + rigmac_sar_gates
 
 * CLOCK AND RESET
-VCLK clk_pwl 0 pwl(0 0 0.975000n 0 1.025000n {vdd} 2.016667n {vdd} 2.066667n 0 3.058333n 0) r=0.975000n
+VCLK clk_pwl 0 pwl(0 0 0.975000n 0 1.025000n {vdd} 3.058333n {vdd} 3.108333n 0 5.141667n 0) r=0.975000n
 VRST rst_pwl 0 pwl(0 0 6n 0 6.05n {vdd})
 RCLK clk_pwl clk_in 100
 RRST rst_pwl rst_in 100
@@ -36,37 +36,37 @@ XCODE4 code4 code4_l vdd 0 sg13g2_buf_1
 
 * ROW DRIVERS
 * Rows 0 to N - 1 active, changing at the clock edge that starts a conversion.
-VA0 ain0 0 pwl(0 {vdd} 34.3333n {vdd} 34.3833n 0)
+VA0 ain0 0 pwl(0 {vdd} 38.5000n {vdd} 38.5500n 0)
 XIA0 act0 ain0 vdd 0 sg13g2_inv_4
-VA1 ain1 0 pwl(0 {vdd} 34.3333n {vdd} 34.3833n 0 109.3333n 0 109.3833n {vdd})
+VA1 ain1 0 pwl(0 {vdd} 38.5000n {vdd} 38.5500n 0 113.5000n 0 113.5500n {vdd})
 XIA1 act1 ain1 vdd 0 sg13g2_inv_4
-VA2 ain2 0 pwl(0 {vdd} 34.3333n {vdd} 34.3833n 0 109.3333n 0 109.3833n {vdd})
+VA2 ain2 0 pwl(0 {vdd} 38.5000n {vdd} 38.5500n 0 113.5000n 0 113.5500n {vdd})
 XIA2 act2 ain2 vdd 0 sg13g2_inv_4
-VA3 ain3 0 pwl(0 {vdd} 34.3333n {vdd} 34.3833n 0 109.3333n 0 109.3833n {vdd})
+VA3 ain3 0 pwl(0 {vdd} 38.5000n {vdd} 38.5500n 0 113.5000n 0 113.5500n {vdd})
 XIA3 act3 ain3 vdd 0 sg13g2_inv_4
-VA4 ain4 0 pwl(0 {vdd} 34.3333n {vdd} 34.3833n 0 109.3333n 0 109.3833n {vdd})
+VA4 ain4 0 pwl(0 {vdd} 38.5000n {vdd} 38.5500n 0 113.5000n 0 113.5500n {vdd})
 XIA4 act4 ain4 vdd 0 sg13g2_inv_4
-VA5 ain5 0 pwl(0 {vdd} 34.3333n {vdd} 34.3833n 0 109.3333n 0 109.3833n {vdd})
+VA5 ain5 0 pwl(0 {vdd} 38.5000n {vdd} 38.5500n 0 113.5000n 0 113.5500n {vdd})
 XIA5 act5 ain5 vdd 0 sg13g2_inv_4
-VA6 ain6 0 pwl(0 {vdd} 34.3333n {vdd} 34.3833n 0 109.3333n 0 109.3833n {vdd})
+VA6 ain6 0 pwl(0 {vdd} 38.5000n {vdd} 38.5500n 0 113.5000n 0 113.5500n {vdd})
 XIA6 act6 ain6 vdd 0 sg13g2_inv_4
-VA7 ain7 0 pwl(0 {vdd} 34.3333n {vdd} 34.3833n 0 109.3333n 0 109.3833n {vdd})
+VA7 ain7 0 pwl(0 {vdd} 38.5000n {vdd} 38.5500n 0 113.5000n 0 113.5500n {vdd})
 XIA7 act7 ain7 vdd 0 sg13g2_inv_4
-VA8 ain8 0 pwl(0 {vdd} 34.3333n {vdd} 34.3833n 0 109.3333n 0 109.3833n {vdd})
+VA8 ain8 0 pwl(0 {vdd} 38.5000n {vdd} 38.5500n 0 113.5000n 0 113.5500n {vdd})
 XIA8 act8 ain8 vdd 0 sg13g2_inv_4
-VA9 ain9 0 pwl(0 {vdd} 34.3333n {vdd} 34.3833n 0 109.3333n 0 109.3833n {vdd})
+VA9 ain9 0 pwl(0 {vdd} 38.5000n {vdd} 38.5500n 0 113.5000n 0 113.5500n {vdd})
 XIA9 act9 ain9 vdd 0 sg13g2_inv_4
-VA10 ain10 0 pwl(0 {vdd} 34.3333n {vdd} 34.3833n 0 109.3333n 0 109.3833n {vdd})
+VA10 ain10 0 pwl(0 {vdd} 38.5000n {vdd} 38.5500n 0 113.5000n 0 113.5500n {vdd})
 XIA10 act10 ain10 vdd 0 sg13g2_inv_4
-VA11 ain11 0 pwl(0 {vdd} 34.3333n {vdd} 34.3833n 0 109.3333n 0 109.3833n {vdd})
+VA11 ain11 0 pwl(0 {vdd} 38.5000n {vdd} 38.5500n 0 113.5000n 0 113.5500n {vdd})
 XIA11 act11 ain11 vdd 0 sg13g2_inv_4
-VA12 ain12 0 pwl(0 {vdd} 34.3333n {vdd} 34.3833n 0 109.3333n 0 109.3833n {vdd})
+VA12 ain12 0 pwl(0 {vdd} 38.5000n {vdd} 38.5500n 0 113.5000n 0 113.5500n {vdd})
 XIA12 act12 ain12 vdd 0 sg13g2_inv_4
-VA13 ain13 0 pwl(0 {vdd} 34.3333n {vdd} 34.3833n 0 109.3333n 0 109.3833n {vdd})
+VA13 ain13 0 pwl(0 {vdd} 38.5000n {vdd} 38.5500n 0 113.5000n 0 113.5500n {vdd})
 XIA13 act13 ain13 vdd 0 sg13g2_inv_4
-VA14 ain14 0 pwl(0 {vdd} 34.3333n {vdd} 34.3833n 0 109.3333n 0 109.3833n {vdd})
+VA14 ain14 0 pwl(0 {vdd} 38.5000n {vdd} 38.5500n 0 113.5000n 0 113.5500n {vdd})
 XIA14 act14 ain14 vdd 0 sg13g2_inv_4
-VA15 ain15 0 pwl(0 {vdd} 34.3333n {vdd} 34.3833n 0 59.3333n 0 59.3833n {vdd} 84.3333n {vdd} 84.3833n 0 109.3333n 0 109.3833n {vdd})
+VA15 ain15 0 pwl(0 {vdd} 38.5000n {vdd} 38.5500n 0 63.5000n 0 63.5500n {vdd} 88.5000n {vdd} 88.5500n 0 113.5000n 0 113.5500n {vdd})
 XIA15 act15 ain15 vdd 0 sg13g2_inv_4
 
 * WORD LINES OFF, BIT LINES HIGH
@@ -116,12 +116,18 @@ XIBLB blb 0 vdd 0 sg13g2_inv_2
 .control
 set wr_singlescale
 set wr_vecnames
-save done code0 code1 code2 code3 code4 clk cmp xcol.x xcol.sl xcol.vbn xcol.rstx
-tran 0.1n 138.500n
+save done code0 code1 code2 code3 code4 clk cmp xcol.x xcol.xr xcol.sl xcol.vbn xcol.rstx xcol.b0 xcol.b1 xcol.b2 xcol.b3 xcol.b4
+tran 0.1n 144.750n
 let x = v(xcol.x)
+let xr = v(xcol.xr)
 let sl = v(xcol.sl)
 let vbn = v(xcol.vbn)
 let rstx = v(xcol.rstx)
-wrdata gates.txt done code0 code1 code2 code3 code4 clk cmp x sl vbn rstx
+let b0 = v(xcol.b0)
+let b1 = v(xcol.b1)
+let b2 = v(xcol.b2)
+let b3 = v(xcol.b3)
+let b4 = v(xcol.b4)
+wrdata gates.txt done code0 code1 code2 code3 code4 clk cmp x xr sl vbn rstx b0 b1 b2 b3 b4
 .endc
 .end

@@ -25,7 +25,7 @@ XCOL act0 act1 act2 act3 act4 act5 act6 act7 act8 act9 act10 act11 act12 act13 a
 XSAR clk rst_n cmp b0 b1 b2 b3 b4 rstx latch code0 code1 code2 code3 code4 done vddl 0 rigmac_sar_gates
 
 * CLOCK AND RESET
-VCLK clk_pwl 0 pwl(0 0 0.975000n 0 1.025000n {vdd} 2.016667n {vdd} 2.066667n 0 3.058333n 0) r=0.975000n
+VCLK clk_pwl 0 pwl(0 0 0.975000n 0 1.025000n {vdd} 3.058333n {vdd} 3.108333n 0 5.141667n 0) r=0.975000n
 VRST rst_pwl 0 pwl(0 0 6n 0 6.05n {vdd})
 RCLK clk_pwl clk_in 100
 RRST rst_pwl rst_in 100
@@ -81,7 +81,7 @@ XIBLB blb bl vddb 0 sg13g2_inv_16
 set wr_singlescale
 set wr_vecnames
 save vdd vddl vdd#branch vddl#branch done code0 code1 code2 code3 code4
-tran 0.1n 138.500n
+tran 0.1n 146.833n
 let idd = i(vdd)
 let idd_logic = i(vddl)
 let vdd_logic = v(vddl)

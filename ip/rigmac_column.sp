@@ -18,8 +18,18 @@ XDB1 B1 BI1 VDD VSS sg13g2_buf_1    ; 5 um switch
 XDB2 B2 BI2 VDD VSS sg13g2_buf_2    ; 10 um switch
 XDB3 B3 BI3 VDD VSS sg13g2_buf_2    ; 20 um switch
 XDB4 B4 BI4 VDD VSS sg13g2_buf_4    ; 40 um switch
-XDR RSTX RSTXI VDD VSS sg13g2_buf_2  ; two 6 um reset switches and the dummies' inverter
 XDL LATCH LATCHI VDD VSS sg13g2_buf_2 ; the evaluate latch's NOR inputs, a sharp start to each decision
+
+* RESET PULSE
+* The logic's RSTX lasts the whole high half. The reset ends three delay gates after it rises, so
+* that the trial register's new B has reached the DAC and X has settled at every corner; the gates
+* track the register's clock-to-output and the bit drivers over the corners. Each delay gate costs
+* about 40 fJ a pulse, so the chain is no longer than ss_cold needs.
+XRD1 RSTXD1 RSTXI VDD VSS sg13g2_dlygate4sd3_1
+XRD2 RSTXD2 RSTXD1 VDD VSS sg13g2_dlygate4sd3_1
+XRD3 RSTXD3 RSTXD2 VDD VSS sg13g2_dlygate4sd1_1
+XRP RSTXP RSTXD3 RSTXI VDD VSS sg13g2_nor2b_1 ; RSTXI and not its delayed copy
+XDR RSTX RSTXP VDD VSS sg13g2_buf_2  ; two 6 um reset switches and the dummies' inverter
 
 * CLOCK INPUT
 * The logic's own clock buffer sits on the logic supply VDDL, so that the logic's power counts the

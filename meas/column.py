@@ -99,7 +99,8 @@ def check(t, done, bits, frames, vdd):
 
 def frame_edges(frames):
     """Per frame, the capture edges of its five decisions: the last is the next conversion's c0 edge,
-    t_lo + T/2, and the four before it lie 2, 4, 6 and 8 periods earlier (T = (t_hi - t_lo) / 1.5)."""
+    t_lo + T/2, and the four before it lie 2, 4, 6 and 8 periods earlier (T = (t_hi - t_lo) / 1.5).
+    The logic acts on both of the clock's edges, so T here and below is half the clock's period."""
     edges = []
     for t_lo, t_hi, _ in frames:
         period = (t_hi - t_lo) / 1.5
@@ -190,29 +191,31 @@ def window_starts(t, rstx, vdd):
     return falls
 
 
-def window_start_offset(t, x, xr, rstx, vdd):
-    """Largest |X - XR| at the start of an integration window, in V."""
-    starts = window_starts(t, rstx, vdd)
+def near_count(t, rstx, bits, frames, vdd, units=2):
+    """The window starts (RSTX's falls) whose net current at X lies within the given units.
+
+    The net current at X is 2N - 2b - 1 units for the count N that a frame converts and the trial
+    code b on the DAC's bit lines when the reset ends; a reset outside every conversion is left out.
+    A window with a larger net current starts off balance by that current through the reset switch,
+    which only adds to its signal."""
+    starts = []
+    for (start, period), (_, _, count) in zip(conversion_starts(frames), frames):
+        for end in window_starts(t, rstx, vdd):
+            if start < end <= start + 12 * period and abs(2 * count - 2 * code_at(t, bits, end, vdd) - 1) <= units:
+                starts.append(end)
+    if not starts:
+        raise MeasureError(f"no reset with a net current within {units} units inside the record")
+    return np.array(starts)
+
+
+def window_start_offset(t, x, xr, starts):
+    """Largest |X - XR| at the given window starts, in V."""
     return float(np.max(np.abs(np.interp(starts, t, x) - np.interp(starts, t, xr))))
 
 
-def reset_residue(t, x, rstx, bits, frames, vdd, level, units=2):
-    """Largest |X - level| at the end of a reset whose net current at X lies within the given units.
-
-    The net current at X is 2N - 2b - 1 units for the count N that a frame converts and the trial
-    code b on the DAC's bit lines when the reset ends; a reset outside every conversion is left out."""
-    worst = None
-    for (start, period), (_, _, count) in zip(conversion_starts(frames), frames):
-        for end in window_starts(t, rstx, vdd):
-            if not start < end <= start + 12 * period:
-                continue
-            if abs(2 * count - 2 * code_at(t, bits, end, vdd) - 1) > units:
-                continue
-            residue = abs(float(np.interp(end, t, x)) - level)
-            worst = residue if worst is None else max(worst, residue)
-    if worst is None:
-        raise MeasureError(f"no reset with a net current within {units} units inside the record")
-    return worst
+def reset_residue(t, x, starts, level):
+    """Largest |X - level| at the given ends of resets, in V."""
+    return float(np.max(np.abs(np.interp(starts, t, x) - level)))
 
 
 def act_kick(t, sl, frames, level=0.25, window=2e-9):
@@ -255,15 +258,14 @@ def extras(data, t, frames, vdd, source, vcmp=0.25):
         figures["vbn_step_capture_mv"] = float(np.max(np.abs(capture_steps(t, vbn, frames)))) * 1e3
     if "sl" in data:
         figures["sl_act_kick_mv"] = act_kick(t, real_column(data, "sl", source), frames) * 1e3
-    if "rstx" in data and "x" in data:
+    trial = [f"b{k}" for k in range(5)]
+    if "rstx" in data and "x" in data and all(name in data for name in trial):
         x, rstx = real_column(data, "x", source), real_column(data, "rstx", source)
+        bits = [real_column(data, name, source) for name in trial]
+        starts = near_count(t, rstx, bits, frames, vdd)
+        figures["x_reset_mv"] = reset_residue(t, x, starts, vcmp) * 1e3
         if "xr" in data:
-            offset = window_start_offset(t, x, real_column(data, "xr", source), rstx, vdd)
-            figures["x_xr_start_mv"] = offset * 1e3
-        trial = [f"b{k}" for k in range(5)]
-        if all(name in data for name in trial):
-            bits = [real_column(data, name, source) for name in trial]
-            figures["x_reset_mv"] = reset_residue(t, x, rstx, bits, frames, vdd, vcmp) * 1e3
+            figures["x_xr_start_mv"] = window_start_offset(t, x, real_column(data, "xr", source), starts) * 1e3
     return figures
 
 

@@ -255,19 +255,6 @@ def resets():
     return VDD * sum((pulse(t, t + 1e-9) for t in RESETS), 0 * T)
 
 
-@pytest.mark.parametrize("first, second", [(2e-3, -5e-3), (-5e-3, 2e-3)])
-def test_window_start_offset_is_the_largest(first, second):
-    """X leads XR by one amount at the second window's start and trails by the other at the fourth."""
-    x = 0.25 + first * pulse(34.5e-9, 35.5e-9) + second * pulse(42.5e-9, 43.5e-9)
-    offset = column.window_start_offset(T, x, 0.25 + 0 * T, resets(), VDD)
-    assert offset == pytest.approx(5e-3, abs=1e-5)
-
-
-def test_window_start_needs_a_falling_rstx():
-    with pytest.raises(MeasureError, match="RSTX never falls"):
-        column.window_start_offset(T, 0 * T, 0 * T, 0 * T, VDD)
-
-
 def bit_lines(codes):
     """b0..b4 holding codes[k] from each reset's rise to the next one's."""
     edges = RESETS + [60e-9]
@@ -279,25 +266,38 @@ def bit_lines(codes):
     return lines
 
 
-def test_reset_residue_only_near_the_count():
-    """With N = 0 only b = 0 (net -1 unit) is within two units: X's 4 mV short of VCMP at the end of
-    the third reset counts, the 30 mV at the end of the first (b = 15) does not."""
-    x = 0.25 - 0.03 * pulse(30.5e-9, 31.5e-9) - 4e-3 * pulse(38.5e-9, 39.5e-9)
-    bits = bit_lines([15, 7, 0, 1, 2])
-    residue = column.reset_residue(T, x, resets(), bits, ONE_FRAME, VDD, 0.25)
-    assert residue == pytest.approx(4e-3, abs=1e-5)
+def test_near_count_keeps_the_tests_beside_the_count():
+    """With N = 0 only b = 0 (net -1 unit) lies within two units: the third and fifth resets."""
+    starts = column.near_count(T, resets(), bit_lines([15, 7, 0, 3, 0]), ONE_FRAME, VDD)
+    assert starts == pytest.approx([39e-9, 47e-9], abs=0.05e-9)
 
 
-def test_reset_residue_needs_a_reset_near_the_count():
-    bits = bit_lines([15, 7, 3, 5, 6])
+def test_near_count_needs_a_reset_near_the_count():
     with pytest.raises(MeasureError, match="within 2 units"):
-        column.reset_residue(T, 0.25 + 0 * T, resets(), bits, ONE_FRAME, VDD, 0.25)
+        column.near_count(T, resets(), bit_lines([15, 7, 3, 5, 6]), ONE_FRAME, VDD)
 
 
-def test_extras_with_xr_and_the_trial_code():
-    x = 0.25 + 3e-3 * pulse(38.5e-9, 39.5e-9)
+def test_near_count_needs_a_falling_rstx():
+    with pytest.raises(MeasureError, match="RSTX never falls"):
+        column.near_count(T, 0 * T, bit_lines([0] * 5), ONE_FRAME, VDD)
+
+
+@pytest.mark.parametrize("first, second", [(2e-3, -5e-3), (-5e-3, 2e-3)])
+def test_window_start_offset_is_the_largest(first, second):
+    """X leads XR by one amount at one window's start and trails by the other at the next."""
+    x = 0.25 + first * pulse(38.5e-9, 39.5e-9) + second * pulse(46.5e-9, 47.5e-9)
+    offset = column.window_start_offset(T, x, 0.25 + 0 * T, np.array([39e-9, 47e-9]))
+    assert offset == pytest.approx(5e-3, abs=1e-5)
+
+
+def test_extras_near_the_count_only():
+    """X ends the third reset 3 mV high, the second (b = 7, net -15 units) 40 mV low: only the
+    3 mV counts, against VCMP's source and against XR."""
+    x = 0.25 + 3e-3 * pulse(38.5e-9, 39.5e-9) - 0.04 * pulse(34.5e-9, 35.5e-9)
     data = {"x": x, "xr": 0.25 + 0 * T, "rstx": resets()}
-    data.update({f"b{k}": line for k, line in enumerate(bit_lines([15, 7, 0, 0, 0]))})
+    data.update({f"b{k}": line for k, line in enumerate(bit_lines([15, 7, 0, 1, 2]))})
     figures = column.extras(data, T, ONE_FRAME, VDD, "test")
     assert figures["x_xr_start_mv"] == pytest.approx(3, abs=0.01)
     assert figures["x_reset_mv"] == pytest.approx(3, abs=0.01)
+    figures = column.extras(data, T, ONE_FRAME, VDD, "test", vcmp=0.24)
+    assert figures["x_reset_mv"] == pytest.approx(13, abs=0.01)
