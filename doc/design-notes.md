@@ -375,6 +375,46 @@ still kicks VBN enough at ff_hot to move a decision by one code. With the DAC co
 `gates` reads 16, 16, 16 and 1 at tt (one error) and 14, 16, 14 and 2 at ff_hot (four). Both wait
 for the DAC's fix for R16; the row `gates_code_errors` stays on the pending list.
 
+## Wrong decisions in `gates` at ff_hot came from the solver's step
+
+`gates` at ff_hot read 22, 18, 14 and 4 for 16, 15, 16 and 1, and in two tests of the 15 the
+comparator said X > XR with its held gates 24 and 36 mV the other way. We reran a copy of that
+deck by hand with the comparator's inner nodes saved (schematic comparator, extracted
+core). Its `.option reltol=1e-3`, trapezoidal integration and 0.1 ns step ceiling let the solver
+cross each decision in steps of 50 to 100 ps, while the decision itself takes about 100 ps. N1 and
+N2 went from 1.15 V to 0.08 V in two steps, and the latch resolved on that step's error. Eight of
+the 25 decisions went against the held gates, seven of them by 19 to 36 mV.
+
+The same copy with `.option reltol=1e-4`, and nothing else changed, crossed each decision in steps
+of 11 to 34 ps (median 20) and read every code right (code_errors = 0). All 25 decisions followed
+the held gates, the smallest by 1.1 mV. When the mean of N1 and N2 fell through 0.3 V, the latch had
+already split 230 to 250 mV the right way for held differences of 24 to 26 mV. That run took 4.3
+minutes against 7.0 for reltol 1e-3, one process each on the shared machine.
+
+`cmp` did not show the fault because it integrates with gear at reltol 1e-4 under a 10 ps step
+ceiling. The other differences between the two benches are not the cause. `cmp_held` gives the
+comparator the kit-cell SAR's RSTX and LATCH (its clock gate, turn flag, NORs and the column's
+buf_2 drivers, with the trial register's flip-flops on RSTX), 0.6 pF on X, VCMP at 0.25, 0.22 and
+0.19 V behind 1 kOhm, and held gates 15 to 39 mV apart with a common mode of 0.16 to 0.28 V. It
+captures CMP on RSTX's rise, as the trial register does, and prints the latch's split, signed by the
+expected decision, when the mean of N1 and N2 falls through 0.25 V (`signoff sim`, schematic):
+
+| Corner | Errors of 21 | Held difference | Common mode | Split at 0.25 V | LATCH to CMP |
+|---|---|---|---|---|---|
+| tt | 0 | 19.8 to 36.4 mV | 0.168 to 0.281 V | 141 mV | 776 ps |
+| ss_cold | 0 | 15.2 to 36.4 mV | 0.156 to 0.274 V | 128 mV | 1165 ps |
+| ff_hot | 0 | 18.3 to 38.3 mV | 0.179 to 0.282 V | 100 mV | 586 ps |
+| sf_cold | 0 | 17.9 to 33.7 mV | 0.160 to 0.274 V | 98 mV | 904 ps |
+| fs_hot | 0 | 21.7 to 39.0 mV | 0.163 to 0.283 V | 130 mV | 1015 ps |
+
+The latch takes the difference well before its sources reach ground at every corner, so we kept the
+second stage as it is. A copy of `cmp_held` run with the column decks' settings (reltol 1e-3,
+trapezoidal, 0.1 ns ceiling) also read no error at ff_hot: a step's error depends on the whole
+circuit's history, so a bench of the comparator alone cannot stand in for the column deck. The
+column decks (`column`, `column60` and `gates`) need reltol 1e-4 before their decisions can be
+trusted. `column`'s elevens read as twelve at ff_hot ran on the same settings, and whether the
+solver caused those too has not been run.
+
 ## Eight read as seven, and the CI run's length
 
 The CI run of the previous state (`signoff run signoff/rigmac.toml` on a clean clone, extracted core)
