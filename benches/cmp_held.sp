@@ -1,7 +1,7 @@
 rigmac_cmp bench: held gates 15 to 40 mV apart, kit-cell RSTX and LATCH, VCMP 0.19 to 0.25 V
 
-.param tp=2.0833n edge=50p ts=4n iu=5u
-.param tq={2*tp} nt=24 nl=8
+.param tq=4.1667n edge=50p ts=4n iu=4u
+.param tp={tq/2} nt=24 nl=8
 .param tstop={ts+(nt+1)*tq+0.5n}
 .csparam tp={tp}
 .csparam tq={tq}
@@ -22,20 +22,17 @@ VCM vcm_src 0 PWL(0 0.25 {ts+nl*tq} 0.25 {ts+nl*tq+edge} 0.22 {ts+2*nl*tq} 0.22 
 RCM vcm_src vcmp 1k
 
 * CLOCK
+* 240 MHz, one test a cycle as the SAR runs them: reset in the high half, decision in the low half.
 * The clock enters through the column's buf_1 and reaches RSTX and LATCH through the SAR's own cells:
-* a clock gate held open, a turn flag that flips on each falling edge, and one NOR for each.
-VCLK clk_pwl 0 PWL(0 0 {ts} 0 {ts+edge} {vdd} {ts+tp/2} {vdd} {ts+tp/2+edge} 0 {ts+tp} 0) r={ts}
+* the test clock gate held open, and LATCH as the NOR of the clock and the SAR's not-testing flag.
+VCLK clk_pwl 0 PWL(0 0 {ts} 0 {ts+edge} {vdd} {ts+tp} {vdd} {ts+tp+edge} 0 {ts+tq} 0) r={ts}
 RCLK clk_pwl clk_in 100
 XCLK clk clk_in vdd 0 sg13g2_buf_1
 VRB rb_pwl 0 PWL(0 0 1n 0 1.05n {vdd})
 RRB rb_pwl rb_in 100
 XRB rb rb_in vdd 0 sg13g2_buf_1
-XGATE active clk vdd vdd 0 sg13g2_lgcp_1
-XINA active_b active vdd 0 sg13g2_inv_1
-XTURN turn active_b turn_b rb vdd 0 sg13g2_dfrbpq_1
-XINT turn_b turn vdd 0 sg13g2_inv_1
-XNR rstx_l active_b turn vdd 0 sg13g2_nor2_1
-XNL latch_l active_b turn_b vdd 0 sg13g2_nor2_1
+XGATE rstx_l clk vdd vdd 0 sg13g2_lgcp_1
+XNL latch_l clk 0 vdd 0 sg13g2_nor2_1
 
 * RSTX clocks the trial register's six flip-flops, one of which is the capture below.
 XLR1 lr1 rstx_l 0 rb vdd 0 sg13g2_dfrbpq_1
@@ -44,8 +41,13 @@ XLR3 lr3 rstx_l 0 rb vdd 0 sg13g2_dfrbpq_1
 XLR4 lr4 rstx_l 0 rb vdd 0 sg13g2_dfrbpq_1
 XLR5 lr5 rstx_l 0 rb vdd 0 sg13g2_dfrbpq_1
 
-* COLUMN'S DRIVERS AND WIRES
-XDR rstx rstx_l vdd 0 sg13g2_buf_2
+* COLUMN'S RESET SHAPER, DRIVERS AND WIRES
+* As rigmac_column has them: the reset ends three delay gates after the logic's RSTX rises.
+XRD1 rd1 rstx_l vdd 0 sg13g2_dlygate4sd3_1
+XRD2 rd2 rd1 vdd 0 sg13g2_dlygate4sd3_1
+XRD3 rd3 rd2 vdd 0 sg13g2_dlygate4sd1_1
+XRP rstx_p rd3 rstx_l vdd 0 sg13g2_nor2b_1
+XDR rstx rstx_p vdd 0 sg13g2_buf_2
 XDL latch latch_l vdd 0 sg13g2_buf_2
 cw_rstx rstx 0 5f
 cw_latch latch 0 5f
@@ -58,7 +60,7 @@ cw_xr xr 0 10f
 XCX x 0 cap_cmim w=18.9u l=18.9u
 
 * CMP INTO THE SAR'S GATES
-* The decision is captured on RSTX's rise, as the trial register takes it.
+* The decision is captured on the logic's RSTX rise, as the trial register takes it.
 XCAP decided rstx_l cmp rb vdd 0 sg13g2_dfrbpq_1
 XLC1 lc1 vdd cmp vdd 0 sg13g2_nand2b_1
 XLC2 lc2 cmp vdd vdd vdd 0 sg13g2_and3_1
@@ -66,16 +68,16 @@ XLC3 lc3 cmp vdd vdd 0 sg13g2_and2_1
 XLC4 lc4 0 cmp vdd 0 sg13g2_nor2b_1
 
 * TEST CURRENT INTO X
-* pat in units of 5 uA, set during each reset. One level's eight tests: an unjudged first, then both
+* pat in units of 4 uA, set during each reset. One level's eight tests: an unjudged first, then both
 * signs after each sign. pat is 0 until the first reset, so that X starts from VCMP.
-VPAT pat 0 PWL(0 0 {0.3n} 0 {0.3n+edge} 3 {1*tq+0.3n} 3 {1*tq+0.3n+edge} -4
-+ {2*tq+0.3n} -4 {2*tq+0.3n+edge} -3 {3*tq+0.3n} -3 {3*tq+0.3n+edge} 5 {4*tq+0.3n} 5 {4*tq+0.3n+edge} 3
-+ {5*tq+0.3n} 3 {5*tq+0.3n+edge} -5 {6*tq+0.3n} -5 {6*tq+0.3n+edge} -4 {7*tq+0.3n} -4
-+ {7*tq+0.3n+edge} 3 {8*tq+0.3n} 3) r={0.3n} td={ts}
+VPAT pat 0 PWL(0 0 {0.6n} 0 {0.6n+edge} 3 {1*tq+0.6n} 3 {1*tq+0.6n+edge} -4
++ {2*tq+0.6n} -4 {2*tq+0.6n+edge} -3 {3*tq+0.6n} -3 {3*tq+0.6n+edge} 5 {4*tq+0.6n} 5 {4*tq+0.6n+edge} 3
++ {5*tq+0.6n} 3 {5*tq+0.6n+edge} -5 {6*tq+0.6n} -5 {6*tq+0.6n+edge} -4 {7*tq+0.6n} -4
++ {7*tq+0.6n+edge} 3 {8*tq+0.6n} 3) r={0.6n} td={ts}
 GX 0 x pat 0 {iu}
 
 XDUT x xr vcmp rstx latch cmp vddc 0 rigmac_cmp
-.ic v(x)=0.25 v(xr)=0.25 v(xdut.eval)=0 v(xdut.evalb)=1 v(cmp)=0 v(xdut.cmpb)=1 v(turn)=0 v(decided)=0
+.ic v(x)=0.25 v(xr)=0.25 v(xdut.eval)=0 v(xdut.evalb)=1 v(cmp)=0 v(xdut.cmpb)=1 v(decided)=0
 
 .control
 set num_threads=1

@@ -156,9 +156,9 @@ XIBLB blb blbin vdd 0 sg13g2_inv_2
 .ic v(xcol.xarray.xc15.q)=0 v(xcol.xarray.xc15.qb)=0.9
 .ic v(xcol.xcmp.eval)=0 v(xcol.xcmp.evalb)=0.9 v(cmp)=0 v(xcol.xcmp.cmpb)=0.9
 
-* The default relative tolerance halves the run time of this long record; a decision rests on
-* some 20 mV at X, far above what it changes.
-.option reltol=1e-3
+* reltol 1e-4: at 1e-3 the solver crossed each decision in 50 to 100 ps steps, as long as the
+* decision itself, and the latch resolved on a step's error (design notes, the solver's step).
+.option reltol=1e-4
 
 .control
 set wr_singlescale
