@@ -333,6 +333,17 @@ timing, so that copy was checked against windows moved to the new k0 edges. At t
 about 75 ps. The pulse shaper that cuts RSTX down to the reset pulse ends it well before LATCH
 rises. Without it the comparator would begin to decide while X is still being reset.
 
+### Five cycles a conversion, not kept
+
+We also built a SAR that tests in every cycle, five cycles of 5 ns a conversion at 200 MHz, to give
+the reset and the integration window 2.5 ns a half instead of 2.08 ns. It read 117 conversions with
+0 failures in `make sar_rtl` and `make sar_gates`, and synthesised to 42 cells and 990.6 um2 against
+52 cells and 1070.5 um2. We did not keep it. ACT changes at the clock edge that starts a conversion,
+and with no k0 the first test's window would end 2.5 ns after that edge. The extracted core settles
+a 0-to-16 step in 2.90 ns at ss_cold and 5.76 ns at fs_hot (`step`, CI run), against the 6.25 ns
+that k0 and k1 leave the first test now. The first 16 after a 0 would be decided on a sum still
+settling. The column was not run with it.
+
 ## b held at 0 in c0 and c1 moves the DAC's kick onto the first test
 
 For R16 the logic now holds b = 0 from c0 until the edge that starts c2 and sets b = 15 at that edge
