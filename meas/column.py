@@ -14,6 +14,7 @@ CODE = re.compile(r"^code(\d+)$")
 MIN_HIGH = 0.3
 CYCLES = 6                  # clock cycles a conversion, both edges used
 SWITCHES_OPEN = 100e-12     # from RSTX's fall to the reset switches and their dummies settled
+SWITCHES_CLOSED = 0.9       # RSTX's level, of VDD, at which a reset's end is read
 
 
 def read_frames(path):
@@ -217,9 +218,22 @@ def window_start_offset(t, x, xr, starts, after=SWITCHES_OPEN):
     return float(np.max(np.abs(np.interp(starts, t, x) - np.interp(starts, t, xr))))
 
 
-def reset_residue(t, x, starts, level):
+def switches_closed(t, rstx, falls, vdd, level=SWITCHES_CLOSED):
+    """For each of RSTX's falls given, the last time before it with RSTX at the given fraction of
+    VDD, when the reset switches still conduct fully and their channel charge has not moved X."""
+    tops = crossings(t, rstx, level * vdd, False)
+    ends = []
+    for fall in falls:
+        earlier = tops[tops <= fall]
+        if not earlier.size:
+            raise MeasureError(f"RSTX falls at {fall * 1e9:.3f} ns without having reached {level:g} VDD")
+        ends.append(earlier[-1])
+    return np.array(ends)
+
+
+def reset_residue(t, x, ends, level):
     """Largest |X - level| at the given ends of resets, in V."""
-    return float(np.max(np.abs(np.interp(starts, t, x) - level)))
+    return float(np.max(np.abs(np.interp(ends, t, x) - level)))
 
 
 def act_kick(t, sl, frames, level=0.25, window=2e-9, cycles=CYCLES):
@@ -267,7 +281,7 @@ def extras(data, t, frames, vdd, source, vcmp=0.25, cycles=CYCLES):
         x, rstx = real_column(data, "x", source), real_column(data, "rstx", source)
         bits = [real_column(data, name, source) for name in trial]
         starts = near_count(t, rstx, bits, frames, vdd, cycles=cycles)
-        figures["x_reset_mv"] = reset_residue(t, x, starts, vcmp) * 1e3
+        figures["x_reset_mv"] = reset_residue(t, x, switches_closed(t, rstx, starts, vdd), vcmp) * 1e3
         if "xr" in data:
             figures["x_xr_start_mv"] = window_start_offset(t, x, real_column(data, "xr", source), starts) * 1e3
     return figures

@@ -301,3 +301,19 @@ def test_extras_near_the_count_only():
     assert figures["x_reset_mv"] == pytest.approx(3, abs=0.01)
     figures = column.extras(data, T, ONE_FRAME, VDD, "test", vcmp=0.24)
     assert figures["x_reset_mv"] == pytest.approx(13, abs=0.01)
+
+
+def test_reset_end_read_while_the_switches_conduct():
+    """RSTX falls from VDD over 0.2 ns from 39 ns; X steps 5 mV as it crosses 0.6 VDD, after the
+    0.9 VDD crossing at which the reset's end is read."""
+    rstx = VDD * np.clip((39.2e-9 - T) / 0.2e-9, 0, 1) * (T > 38e-9)
+    x = 0.25 - 5e-3 * (T > 39.08e-9)
+    ends = column.switches_closed(T, rstx, column.window_starts(T, rstx, VDD), VDD)
+    assert ends == pytest.approx([39.02e-9], abs=2e-12)
+    assert column.reset_residue(T, x, ends, 0.25) == pytest.approx(0, abs=1e-6)
+
+
+def test_reset_end_needs_rstx_high():
+    rstx = 0.5 * VDD * np.clip((39.2e-9 - T) / 0.2e-9, 0, 1) * (T > 38e-9) + 0.3 * VDD * (T < 38e-9)
+    with pytest.raises(MeasureError, match="without having reached"):
+        column.switches_closed(T, rstx, np.array([39.1e-9]), VDD)

@@ -876,3 +876,63 @@ the added devices move the draws: 0.261 LSB in all (mean +0.040), 0.117 LSB for 
 (+0.035) and 0.207 LSB for the comparator (+0.005). Over 40 samples a sigma is known to about
 11 %, so the two runs' comparator shares, 0.162 and 0.207 LSB, differ by about twice that. Both
 miss. `error_sigma` and `cmp_sigma` stay on the pending list.
+
+## The column decks' solver
+
+The column decks ran at reltol 1e-4 on ngspice's default sparse solver, and `gates` took about 22
+minutes at ss_cold against 4 at ff_hot on the same number of time points. A copy of `gates` cut to
+40 ns with `rusage` (schematic comparator, extracted core) showed why: 6608 Newton iterations on
+1600 time points at ss_cold and 6928 on 1790 at ff_hot, but 207 s of matrix factorisation at
+ss_cold against 10 s at ff_hot. The same ss_cold copy with `.option klu` took 6609 iterations on
+the same 1600 points, 2.2 s of factorisation and 72 s in all against 363 s, and X, XR, CMP, VBN and
+SL stayed within 11 uV of the sparse run. The column decks (`column`, `column60`, `gates`) and
+`power` now select KLU. `column` at tt on the sparse solver took 42 minutes of wall time on the
+shared machine and read every code (code_errors 0, cmp_margin_ns 1.143, x_reset_mv 64.2 with the
+reset's end read at RSTX's half-supply crossing).
+
+## The integrating node under the kit-cell logic
+
+`gates` with the six-cycle logic (`signoff sim` at each corner, extracted core, reltol 1e-4) read
+every code at tt and sf_cold, 17 for both 16s at ff_hot, and 14 for the 15 at ss_cold and fs_hot.
+We read X, XR, the trial bits and RSTX through each window:
+
+- The bench's VCMP node (2 pF behind 1 kOhm) swings with each reset. At ff_hot it fell from 0.254
+  to 0.201 V in the reset that started b = 23 against N = 16, and at ss_cold X's return from its
+  upper bound lifted it by about 30 mV. XR follows VCMP faster than X does (C_XR about 0.27 pF
+  against 0.48 to 0.60 pF), so a moving VCMP leaves X and XR apart when the switches open.
+- With X and XR some 35 mV below 0.25 V at ff_hot the bounds' leakage lifted XR by about 9 mV/ns
+  and X by half that, and the DAC's drains sat below the cells'. The b = 16 window of a 16 moved
+  X - XR by -0.4 mV where one unit moves it by about 2.3 mV.
+- At ss_cold the trial register's new B reached the DAC 0.3 ns after the reset began and the bit-3
+  group took its charge from X 0.33 ns before the reset ended, so X was still 10 to 16 mV from its
+  settled level as the window opened, and the window itself lasted 0.46 ns to the clock's fall.
+
+Experiments on copies of the `gates` deck, none kept as such:
+
+| Copy | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| as committed | 0 | 1 (15 as 14) | 2 (16 as 17) | 0 | 1 (15 as 14) |
+| bench's VCMP source at 1 mOhm (not a design) | | 1, x_reset 16 mV | 0 (earlier run) | | 0, x_reset 12 mV |
+| XR's MIM 275 fF instead of 200 | | 1 (15 as 13) | 0 | 1 (15 as 14) | 1 |
+| reset shaper without its third delay gate | | 1 (15 as 11) | | | |
+
+A stiff VCMP mends the hot corners but not ss_cold, where the reset ends before X has settled on
+the new B. Ending the reset earlier makes ss_cold worse, so the window can only grow if B reaches
+the DAC earlier.
+
+## A local VCMP line, not kept
+
+A line of the comparator's own (`rigmac_vcmp`, built on a branch and not merged) fed the reset
+switches from a pMOS-input error amplifier with a cascoded mirror, a lag network of 390 kOhm and
+860 fF, an nMOS pass device into a pMOS diode mirrored ten times into a 20/0.25 um pMOS from VDD, a
+3 uA sink and 49 pF of pMOS gates to VDD. It was stable at every corner (crossover 0.4 to 4.5 MHz,
+phase margin 35 to 64 degrees with the loop broken in a scratch copy), but a 10 uA step moved its
+output 9 to 67 mV and took 870 to 950 ns to settle within 1 mV, so the line followed the average
+of the last few hundred ns and not the conversion in hand. In its own bench (the real comparator,
+the column's shaper, the ideal SAR's net currents) X ended the near-count resets 20 to 44 mV from
+VCMP's source with the switches still closed. In the column `gates` read 3 codes wrong at ff_hot
+(16 as 17 twice, 15 as 16) and every code at tt, and `power` at tt read 702.9 uW against 679.0,
+about 7 uW of it the line's bias and the rest the resets' average, which the bench's source had
+supplied. A line that meets 3 mV against a load that changes with every conversion needs a
+crossover near 10 MHz, some ten times the amplifier's current, which the power row cannot take.
+The earlier follower line (also on a branch) could only sink, and XR drifted from 0.232 to 0.206 V.
