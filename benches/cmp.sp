@@ -37,7 +37,7 @@ GX 0 x pat 0 {iu}
 XCX x 0 cap_cmim w=11.5u l=11.5u
 XBCM cmp_out cmp vdd 0 sg13g2_buf_1
 
-XDUT x xr vcmp rstx latch cmp dec vddc 0 rigmac_cmp
+XDUT x xr vcmp rstx latch cmp vddc 0 rigmac_cmp
 .nodeset v(cmp)=0
 
 .control

@@ -76,7 +76,7 @@ VPAT pat 0 PWL(0 0 {0.6n} 0 {0.6n+edge} 3 {1*tq+0.6n} 3 {1*tq+0.6n+edge} -4
 + {7*tq+0.6n+edge} 3 {8*tq+0.6n} 3) r={0.6n} td={ts}
 GX 0 x pat 0 {iu}
 
-XDUT x xr vcmp rstx latch cmp dec vddc 0 rigmac_cmp
+XDUT x xr vcmp rstx latch cmp vddc 0 rigmac_cmp
 .ic v(x)=0.25 v(xr)=0.25 v(xdut.eval)=0 v(xdut.evalb)=1 v(cmp)=0 v(xdut.cmpb)=1 v(decided)=0
 
 .control

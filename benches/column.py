@@ -91,12 +91,11 @@ def deck(rate):
         "",
         *clock_and_reset(period, "vdd"),
         "XCMPBUF cmp_l cmp vdd 0 sg13g2_buf_1",
-        "XDECBUF dec_l dec vdd 0 sg13g2_buf_1",
         "",
         "* SAR LOGIC",
-        "* din = {DEC, CMP, RST_N, CLK}, dout = {DONE, CODE[4:0], LATCH, RSTX, B[4:0]}, MSB first.",
-        "AIN [dec_l cmp_l rst_n clk] [dec_d cmp_d rst_n_d clk_d] to_digital",
-        "ASAR [dec_d cmp_d rst_n_d clk_d]",
+        "* din = {CMP, RST_N, CLK}, dout = {DONE, CODE[4:0], LATCH, RSTX, B[4:0]}, MSB first.",
+        "AIN [cmp_l rst_n clk] [cmp_d rst_n_d clk_d] to_digital",
+        "ASAR [cmp_d rst_n_d clk_d]",
         "+ [done_d code4_d code3_d code2_d code1_d code0_d latch_d rstx_d b4_d b3_d b2_d b1_d b0_d] sar_logic",
         "AOUT [done_d code4_d code3_d code2_d code1_d code0_d latch_d rstx_d b4_d b3_d b2_d b1_d b0_d]",
         "+ [done_a code4_a code3_a code2_a code1_a code0_a latch_a0 rstx_a0 b4_a0 b3_a0 b2_a0 b1_a0 b0_a0] to_analog",
@@ -173,9 +172,9 @@ def frame_line(done_edge, period, code):
 
 def logic_delays():
     """Kit cells between the bridges and the column, one for each cell that the synthesised netlist
-    puts between its input and the output: RSTX from a clock gate, LATCH from a NOR of the clock (a
-    buffer here, as the bridge cannot invert), and B from a register clocked by DEC, whose
-    clock-to-output a delay gate and a buffer stand for."""
+    puts between the clock and the output: RSTX from a clock gate, LATCH from a NOR of the clock (a
+    buffer here, as the bridge cannot invert), and B from a register on RSTX, whose clock-to-output a
+    delay gate and a buffer match within 20 ps at every corner."""
     lines = [
         "* LOGIC DELAYS",
         "* The bridges switch 10 ps after the clock; these cells give each output the kit-cell logic's delay.",
@@ -184,7 +183,8 @@ def logic_delays():
     ]
     for bit in range(5):
         lines += [
-            f"XDB{bit}D b{bit}_q b{bit}_a0 vdd 0 sg13g2_dlygate4sd1_1",
+            f"XDB{bit}G b{bit}_g b{bit}_a0 vdd vdd 0 sg13g2_lgcp_1",
+            f"XDB{bit}D b{bit}_q b{bit}_g vdd 0 sg13g2_dlygate4sd1_1",
             f"XDB{bit}Q b{bit}_a b{bit}_q vdd 0 sg13g2_buf_1",
         ]
     return lines
@@ -209,7 +209,7 @@ def start_state(weight):
         "* Cells and the comparator's latches start from a defined state, not the solver's balance point.",
     ]
     lines += [f".ic v(xcol.xarray.xc{row}.q)={high} v(xcol.xarray.xc{row}.qb)={low}" for row in range(ROWS)]
-    lines += [".ic v(xcol.xcmp.eval)=0 v(xcol.xcmp.evalb)=0.9 v(cmp)=0 v(xcol.xcmp.cmpb)=0.9 v(xcol.cmpc)=0"]
+    lines += [".ic v(xcol.xcmp.eval)=0 v(xcol.xcmp.evalb)=0.9 v(cmp)=0 v(xcol.xcmp.cmpb)=0.9"]
     return lines
 
 
@@ -240,7 +240,7 @@ def column_instance(suffix, logic_supply):
         "* COLUMN",
         "XCOL " + " ".join(f"act{i}" for i in range(ROWS)),
         "+ " + " ".join(f"wl{i}" for i in range(ROWS)) + " bl blb",
-        f"+ iref vclamp vcmp {logic} cmp dec clk_in clk vdd {logic_supply} 0 rigmac_column",
+        f"+ iref vclamp vcmp {logic} cmp clk_in clk vdd {logic_supply} 0 rigmac_column",
     ]
 
 
@@ -280,8 +280,7 @@ def power_deck(rate=40e6, conversions=3):
         *column_instance("", "vddl"),
         "",
         "* SAR LOGIC",
-        "XSAR clk rst_n cmp dec b0 b1 b2 b3 b4 rstx latch code0 code1 code2 code3 code4 done vddl 0",
-        "+ rigmac_sar_gates",
+        "XSAR clk rst_n cmp b0 b1 b2 b3 b4 rstx latch code0 code1 code2 code3 code4 done vddl 0 rigmac_sar_gates",
         "",
         *clock_and_reset(period, "vddb"),
         "XDONE done_l done vddb 0 sg13g2_buf_1",
@@ -296,7 +295,7 @@ def power_deck(rate=40e6, conversions=3):
         "XIBLB blb bl vddb 0 sg13g2_inv_16",
         "",
         "* The comparator's two SR latches start in their reset state, as in the column benches.",
-        ".ic v(xcol.xcmp.eval)=0 v(xcol.xcmp.evalb)=0.9 v(cmp)=0 v(xcol.xcmp.cmpb)=0.9 v(xcol.cmpc)=0",
+        ".ic v(xcol.xcmp.eval)=0 v(xcol.xcmp.evalb)=0.9 v(cmp)=0 v(xcol.xcmp.cmpb)=0.9",
         "",
         "* KLU, as in the column decks",
         ".option klu",
@@ -341,7 +340,7 @@ def gates_deck(rate=40e6):
         *column_instance("", "vdd"),
         "",
         "* SAR LOGIC",
-        "XSAR clk rst_n cmp dec b0 b1 b2 b3 b4 rstx latch code0_l code1_l code2_l code3_l code4_l done_l vdd 0",
+        "XSAR clk rst_n cmp b0 b1 b2 b3 b4 rstx latch code0_l code1_l code2_l code3_l code4_l done_l vdd 0",
         "+ rigmac_sar_gates",
         "",
         *clock_and_reset(period, "vdd"),

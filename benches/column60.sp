@@ -14,7 +14,7 @@ RCM vcm_src vcmp 1k
 * COLUMN
 XCOL act0 act1 act2 act3 act4 act5 act6 act7 act8 act9 act10 act11 act12 act13 act14 act15
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 bl blb
-+ iref vclamp vcmp b0_a b1_a b2_a b3_a b4_a rstx_a latch_a cmp dec clk_in clk vdd vdd 0 rigmac_column
++ iref vclamp vcmp b0_a b1_a b2_a b3_a b4_a rstx_a latch_a cmp clk_in clk vdd vdd 0 rigmac_column
 
 * CLOCK AND RESET
 VCLK clk_pwl 0 pwl(0 0 0.975000n 0 1.025000n {vdd} 2.363889n {vdd} 2.413889n 0 3.752778n 0) r=0.975000n
@@ -23,12 +23,11 @@ RCLK clk_pwl clk_in 100
 RRST rst_pwl rst_in 100
 XRSTBUF rst_n rst_in vdd 0 sg13g2_buf_1
 XCMPBUF cmp_l cmp vdd 0 sg13g2_buf_1
-XDECBUF dec_l dec vdd 0 sg13g2_buf_1
 
 * SAR LOGIC
-* din = {DEC, CMP, RST_N, CLK}, dout = {DONE, CODE[4:0], LATCH, RSTX, B[4:0]}, MSB first.
-AIN [dec_l cmp_l rst_n clk] [dec_d cmp_d rst_n_d clk_d] to_digital
-ASAR [dec_d cmp_d rst_n_d clk_d]
+* din = {CMP, RST_N, CLK}, dout = {DONE, CODE[4:0], LATCH, RSTX, B[4:0]}, MSB first.
+AIN [cmp_l rst_n clk] [cmp_d rst_n_d clk_d] to_digital
+ASAR [cmp_d rst_n_d clk_d]
 + [done_d code4_d code3_d code2_d code1_d code0_d latch_d rstx_d b4_d b3_d b2_d b1_d b0_d] sar_logic
 AOUT [done_d code4_d code3_d code2_d code1_d code0_d latch_d rstx_d b4_d b3_d b2_d b1_d b0_d]
 + [done_a code4_a code3_a code2_a code1_a code0_a latch_a0 rstx_a0 b4_a0 b3_a0 b2_a0 b1_a0 b0_a0] to_analog
@@ -37,15 +36,20 @@ XDONE done done_a vdd 0 sg13g2_buf_1
 * The bridges switch 10 ps after the clock; these cells give each output the kit-cell logic's delay.
 XDRSTX rstx_a rstx_a0 vdd vdd 0 sg13g2_lgcp_1
 XDLATCH latch_a latch_a0 vdd 0 sg13g2_buf_1
-XDB0D b0_q b0_a0 vdd 0 sg13g2_dlygate4sd1_1
+XDB0G b0_g b0_a0 vdd vdd 0 sg13g2_lgcp_1
+XDB0D b0_q b0_g vdd 0 sg13g2_dlygate4sd1_1
 XDB0Q b0_a b0_q vdd 0 sg13g2_buf_1
-XDB1D b1_q b1_a0 vdd 0 sg13g2_dlygate4sd1_1
+XDB1G b1_g b1_a0 vdd vdd 0 sg13g2_lgcp_1
+XDB1D b1_q b1_g vdd 0 sg13g2_dlygate4sd1_1
 XDB1Q b1_a b1_q vdd 0 sg13g2_buf_1
-XDB2D b2_q b2_a0 vdd 0 sg13g2_dlygate4sd1_1
+XDB2G b2_g b2_a0 vdd vdd 0 sg13g2_lgcp_1
+XDB2D b2_q b2_g vdd 0 sg13g2_dlygate4sd1_1
 XDB2Q b2_a b2_q vdd 0 sg13g2_buf_1
-XDB3D b3_q b3_a0 vdd 0 sg13g2_dlygate4sd1_1
+XDB3G b3_g b3_a0 vdd vdd 0 sg13g2_lgcp_1
+XDB3D b3_q b3_g vdd 0 sg13g2_dlygate4sd1_1
 XDB3Q b3_a b3_q vdd 0 sg13g2_buf_1
-XDB4D b4_q b4_a0 vdd 0 sg13g2_dlygate4sd1_1
+XDB4G b4_g b4_a0 vdd vdd 0 sg13g2_lgcp_1
+XDB4D b4_q b4_g vdd 0 sg13g2_dlygate4sd1_1
 XDB4Q b4_a b4_q vdd 0 sg13g2_buf_1
 XCODE0 code0 code0_a vdd 0 sg13g2_buf_1
 XCODE1 code1 code1_a vdd 0 sg13g2_buf_1
@@ -150,7 +154,7 @@ XIBLB blb blbin vdd 0 sg13g2_inv_2
 .ic v(xcol.xarray.xc13.q)=0 v(xcol.xarray.xc13.qb)=0.9
 .ic v(xcol.xarray.xc14.q)=0 v(xcol.xarray.xc14.qb)=0.9
 .ic v(xcol.xarray.xc15.q)=0 v(xcol.xarray.xc15.qb)=0.9
-.ic v(xcol.xcmp.eval)=0 v(xcol.xcmp.evalb)=0.9 v(cmp)=0 v(xcol.xcmp.cmpb)=0.9 v(xcol.cmpc)=0
+.ic v(xcol.xcmp.eval)=0 v(xcol.xcmp.evalb)=0.9 v(cmp)=0 v(xcol.xcmp.cmpb)=0.9
 
 * reltol 1e-4: at 1e-3 the solver crossed each decision in 50 to 100 ps steps, as long as the
 * decision itself, and the latch resolved on a step's error (design notes, the solver's step).

@@ -3,8 +3,6 @@ rigmac SAR logic in d_cosim: CLK-to-LATCH delay and codes for a known CMP patter
 * 240 MHz clock (period 4.1667 ns) with rising edges k = 0, 1, ... at 1 ns + k T. RST_N rises
 * before edge 2, the synchroniser releases at edge 3, conversions start at edges 9, 15, ... and each
 * reports at the next. CMP changes in the middle of each LATCH half and spells the codes 16, 21, 10, 0, 31.
-* DEC rises 0.9 T after the rising edge of each test cycle (none in k0), once CMP has settled, and
-* falls just after the next edge.
 
 * SUPPLY
 Vdd vdd 0 {vdd}
@@ -16,51 +14,19 @@ Vcmp cmp_pwl 0 PWL(0 0 45.7917n 0 45.8417n {vdd} 49.9583n {vdd} 50.0083n 0 70.79
 + 74.9583n {vdd} 75.0083n 0 79.1250n 0 79.1750n {vdd} 83.2917n {vdd} 83.3417n 0 87.4583n 0 87.5083n {vdd}
 + 95.7917n {vdd} 95.8417n 0 99.9583n 0 100.0083n {vdd} 104.1250n {vdd} 104.1750n 0 108.2917n 0
 + 108.3417n {vdd} 112.4583n {vdd} 112.5083n 0 145.7917n 0 145.8417n {vdd})
-Vdec dec_pwl 0 PWL(0 0 21.4167n 0 21.4667n {vdd} 21.8833n {vdd} 21.9333n 0
-+ 25.5833n 0 25.6333n {vdd} 26.0500n {vdd} 26.1000n 0
-+ 29.7500n 0 29.8000n {vdd} 30.2167n {vdd} 30.2667n 0
-+ 33.9167n 0 33.9667n {vdd} 34.3833n {vdd} 34.4333n 0
-+ 38.0833n 0 38.1333n {vdd} 38.5500n {vdd} 38.6000n 0
-+ 46.4167n 0 46.4667n {vdd} 46.8833n {vdd} 46.9333n 0
-+ 50.5833n 0 50.6333n {vdd} 51.0500n {vdd} 51.1000n 0
-+ 54.7500n 0 54.8000n {vdd} 55.2167n {vdd} 55.2667n 0
-+ 58.9167n 0 58.9667n {vdd} 59.3833n {vdd} 59.4333n 0
-+ 63.0833n 0 63.1333n {vdd} 63.5500n {vdd} 63.6000n 0
-+ 71.4167n 0 71.4667n {vdd} 71.8833n {vdd} 71.9333n 0
-+ 75.5833n 0 75.6333n {vdd} 76.0500n {vdd} 76.1000n 0
-+ 79.7500n 0 79.8000n {vdd} 80.2167n {vdd} 80.2667n 0
-+ 83.9167n 0 83.9667n {vdd} 84.3833n {vdd} 84.4333n 0
-+ 88.0833n 0 88.1333n {vdd} 88.5500n {vdd} 88.6000n 0
-+ 96.4167n 0 96.4667n {vdd} 96.8833n {vdd} 96.9333n 0
-+ 100.5833n 0 100.6333n {vdd} 101.0500n {vdd} 101.1000n 0
-+ 104.7500n 0 104.8000n {vdd} 105.2167n {vdd} 105.2667n 0
-+ 108.9167n 0 108.9667n {vdd} 109.3833n {vdd} 109.4333n 0
-+ 113.0833n 0 113.1333n {vdd} 113.5500n {vdd} 113.6000n 0
-+ 121.4167n 0 121.4667n {vdd} 121.8833n {vdd} 121.9333n 0
-+ 125.5833n 0 125.6333n {vdd} 126.0500n {vdd} 126.1000n 0
-+ 129.7500n 0 129.8000n {vdd} 130.2167n {vdd} 130.2667n 0
-+ 133.9167n 0 133.9667n {vdd} 134.3833n {vdd} 134.4333n 0
-+ 138.0833n 0 138.1333n {vdd} 138.5500n {vdd} 138.6000n 0
-+ 146.4167n 0 146.4667n {vdd} 146.8833n {vdd} 146.9333n 0
-+ 150.5833n 0 150.6333n {vdd} 151.0500n {vdd} 151.1000n 0
-+ 154.7500n 0 154.8000n {vdd} 155.2167n {vdd} 155.2667n 0
-+ 158.9167n 0 158.9667n {vdd} 159.3833n {vdd} 159.4333n 0
-+ 163.0833n 0 163.1333n {vdd} 163.5500n {vdd} 163.6000n 0)
 Rclk clk_pwl clk_in 100
 Rrst rst_pwl rst_in 100
 Rcmp cmp_pwl cmp_in 100
-Rdec dec_pwl dec_in 100
 
 * INPUT BUFFERS AND BRIDGES
 Xclk_buffer clk clk_in vdd 0 sg13g2_buf_1
 Xrst_buffer rst_n rst_in vdd 0 sg13g2_buf_1
 Xcmp_buffer cmp cmp_in vdd 0 sg13g2_buf_1
-Xdec_buffer dec dec_in vdd 0 sg13g2_buf_1
-Ainputs [dec cmp rst_n clk] [dec_d cmp_d rst_n_d clk_d] to_digital
+Ainputs [cmp rst_n clk] [cmp_d rst_n_d clk_d] to_digital
 
 * SAR LOGIC
-* Vectors are listed MSB first: din = {DEC, CMP, RST_N, CLK}, dout = {DONE, CODE[4:0], LATCH, RSTX, B[4:0]}.
-Asar [dec_d cmp_d rst_n_d clk_d]
+* Vectors are listed MSB first: din = {CMP, RST_N, CLK}, dout = {DONE, CODE[4:0], LATCH, RSTX, B[4:0]}.
+Asar [cmp_d rst_n_d clk_d]
 + [done_d code4_d code3_d code2_d code1_d code0_d latch_d rstx_d b4_d b3_d b2_d b1_d b0_d] sar_logic
 
 * OUTPUT BRIDGES AND DRIVERS

@@ -15,10 +15,10 @@ RCM vcm_src vcmp 1k
 * COLUMN
 XCOL act0 act1 act2 act3 act4 act5 act6 act7 act8 act9 act10 act11 act12 act13 act14 act15
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 bl blb
-+ iref vclamp vcmp b0 b1 b2 b3 b4 rstx latch cmp dec clk_in clk vdd vdd 0 rigmac_column
++ iref vclamp vcmp b0 b1 b2 b3 b4 rstx latch cmp clk_in clk vdd vdd 0 rigmac_column
 
 * SAR LOGIC
-XSAR clk rst_n cmp dec b0 b1 b2 b3 b4 rstx latch code0_l code1_l code2_l code3_l code4_l done_l vdd 0
+XSAR clk rst_n cmp b0 b1 b2 b3 b4 rstx latch code0_l code1_l code2_l code3_l code4_l done_l vdd 0
 + rigmac_sar_gates
 
 * CLOCK AND RESET
@@ -107,7 +107,7 @@ XIBLB blb 0 vdd 0 sg13g2_inv_2
 .ic v(xcol.xarray.xc13.q)=0.9 v(xcol.xarray.xc13.qb)=0
 .ic v(xcol.xarray.xc14.q)=0.9 v(xcol.xarray.xc14.qb)=0
 .ic v(xcol.xarray.xc15.q)=0.9 v(xcol.xarray.xc15.qb)=0
-.ic v(xcol.xcmp.eval)=0 v(xcol.xcmp.evalb)=0.9 v(cmp)=0 v(xcol.xcmp.cmpb)=0.9 v(xcol.cmpc)=0
+.ic v(xcol.xcmp.eval)=0 v(xcol.xcmp.evalb)=0.9 v(cmp)=0 v(xcol.xcmp.cmpb)=0.9
 
 * reltol 1e-4: at 1e-3 the solver crossed each decision in 50 to 100 ps steps, as long as the
 * decision itself, and the latch resolved on a step's error (design notes, the solver's step).

@@ -14,7 +14,7 @@ rigmac mismatch: input-referred error at threshold 16.5 (N = 16, code 16), one s
 XBIAS iref vclamp vbn vcp vbp vkp vdd 0 rigmac_bias
 XCORE sl vclamp xcore vbn vcp vbp b0 b1 b2 b3 b4 vg vg ff vdd 0 rigmac_core
 VCORE xcore x 0
-XCMP x xr vcmp rstx latch cmp dec vdd 0 rigmac_cmp
+XCMP x xr vcmp rstx latch cmp vdd 0 rigmac_cmp
 XCMPBUF cmp_l cmp vdd 0 sg13g2_buf_1
 cw_sl sl 0 20f
 cw_x x 0 5f

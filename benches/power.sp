@@ -19,11 +19,10 @@ RCM vcm_src vcmp 1k
 * COLUMN
 XCOL act0 act1 act2 act3 act4 act5 act6 act7 act8 act9 act10 act11 act12 act13 act14 act15
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 bl blb
-+ iref vclamp vcmp b0 b1 b2 b3 b4 rstx latch cmp dec clk_in clk vdd vddl 0 rigmac_column
++ iref vclamp vcmp b0 b1 b2 b3 b4 rstx latch cmp clk_in clk vdd vddl 0 rigmac_column
 
 * SAR LOGIC
-XSAR clk rst_n cmp dec b0 b1 b2 b3 b4 rstx latch code0 code1 code2 code3 code4 done vddl 0
-+ rigmac_sar_gates
+XSAR clk rst_n cmp b0 b1 b2 b3 b4 rstx latch code0 code1 code2 code3 code4 done vddl 0 rigmac_sar_gates
 
 * CLOCK AND RESET
 VCLK clk_pwl 0 pwl(0 0 0.975000n 0 1.025000n {vdd} 3.058333n {vdd} 3.108333n 0 5.141667n 0) r=0.975000n
@@ -76,7 +75,7 @@ XIBL bl 0 vddb 0 sg13g2_inv_16
 XIBLB blb bl vddb 0 sg13g2_inv_16
 
 * The comparator's two SR latches start in their reset state, as in the column benches.
-.ic v(xcol.xcmp.eval)=0 v(xcol.xcmp.evalb)=0.9 v(cmp)=0 v(xcol.xcmp.cmpb)=0.9 v(xcol.cmpc)=0
+.ic v(xcol.xcmp.eval)=0 v(xcol.xcmp.evalb)=0.9 v(cmp)=0 v(xcol.xcmp.cmpb)=0.9
 
 * KLU, as in the column decks
 .option klu

@@ -17,7 +17,7 @@ RCM vcm_src vcmp 1k
 * COLUMN, ROWS IDLE, LOGIC INPUTS LOW
 XCOL act0 act1 act2 act3 act4 act5 act6 act7 act8 act9 act10 act11 act12 act13 act14 act15
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 bl blb
-+ iref vclamp vcmp 0 0 0 0 0 0 0 cmp dec 0 clk vdd vdd 0 rigmac_column
++ iref vclamp vcmp 0 0 0 0 0 0 0 cmp 0 clk vdd vdd 0 rigmac_column
 XBUF cmpo cmp vdd 0 sg13g2_buf_1
 XIA0 act0 vdd vdd 0 sg13g2_inv_4
 XIA1 act1 vdd vdd 0 sg13g2_inv_4

@@ -179,3 +179,65 @@ is missing or unmet stays open, and its row is on the pending list.
        ``vbn`` 0.34 to 0.62 LSB (signoff run, extracted core; design notes, eight read as seven and
        eleven read as twelve).
      - open (``vbn_memory``, ``conversion_40ms``)
+   * - R17
+     - The error sigma, met at the first landing, reads 0.260 LSB; the comparator's share in the column
+       exceeds the comparator alone.
+     - row once met
+     - Comparator share <= 0.07 LSB (offset stored during the reset, or a first stage with gain of 8
+       or more); the excess found group by group inside the column's deck.
+     - ``mismatch`` at tt, 40 samples, with the split; the group-by-group table.
+     - Not yet worked on.
+     - open (``error_sigma``, ``cmp_sigma``)
+   * - R18
+     - VCMP's node sags with each reset, so X ends its resets short of VCMP's source and the DAC's
+       drains sit below the cells'.
+     - code error
+     - A local low-impedance VCMP line; X within 3 mV of VCMP's source at the end of every reset whose
+       net current is within two units.
+     - ``column`` prints ``x_reset_mv`` at every corner, ``gates`` too; the line's own benches.
+     - A sourcing line (amplifier, mirrored pass device, 49 pF of pMOS gates) was stable but settled in
+       some 900 ns, read 3 codes wrong in ``gates`` at ff_hot and took ``power`` to 702.9 uW
+       (signoff sim, not kept). ``x_reset_mv`` 58.3 at tt in ``column``, 25 to 39 over the corners in
+       ``gates``; ``gates`` reads both 16s as 17 at ff_hot. The bench's VCMP at 1 mOhm, an experiment,
+       mended ff_hot and fs_hot but not ss_cold (signoff sim, extracted core; design notes, the
+       integrating node under the kit-cell logic).
+     - open (``x_reset``, ``gates_code_errors``)
+   * - R19
+     - Every change of B steps VBN by 6.6 to 9.8 mV at each reset and capture, and VCP and VBP drift
+       after it.
+     - code error
+     - The cancelling charge timed with the group's own; VBN's step <= 2 mV; VCP and VBP shielded.
+     - ``column`` prints VBN's steps at every corner, as rows of the project's own; ``vbn``.
+     - Not mended: 7.55 mV at each reset and 7.90 mV at each capture at tt in ``column``, 4.1 to 16.9 mV
+       over the corners in ``gates`` (signoff sim, extracted core).
+     - open (``vbn_step_reset``, ``vbn_step_capture``, ``vbn_memory``)
+   * - R20
+     - Power 710.6 uW of 720 with the logic unrouted, and the fixes of R17 and R18 need up to 40 uW.
+     - binding row
+     - The cut measured first; <= 680 uW at tt with the VCMP line, <= 700 uW with the comparator's
+       change.
+     - ``power`` at tt, extracted core.
+     - The clock at six times the conversion rate with both edges used: 679.0 uW, 107.8 uW of it the
+       logic, against 710.6 and 165.9 (signoff sim at tt). The VCMP line would have added 24 uW and the
+       decision-clocked register 27 uW; neither was kept.
+     - power row and the amended 680 uW met without the VCMP line; the plan's 650 uW open
+   * - R21
+     - Withdrawn amendment: per-bit cascodes in place of the DAC's switches with VCMP at 0.45 V.
+     - none
+     - Not built.
+     - None.
+     - Recorded so that the case is not tried again without answers to its four points.
+     - closed, not built
+   * - R22
+     - With the kit-cell SAR the resets end before the new B has reached the DAC and X has settled, and
+       at ff_hot decisions went against the held gates.
+     - code error
+     - The d_cosim decks carry the kit-cell logic's delays; the reset is shaped in the column and lasts
+       until B has reached the DAC; the column decks at reltol 1e-4; ``cmp_held`` in CI.
+     - ``gates`` at every corner; ``cmp_held`` at every corner; ``column`` with the logic's delays.
+     - ``gates`` reads every code at tt and sf_cold, 15 as 14 at ss_cold and fs_hot, and both 16s as 17
+       at ff_hot (R18); X against XR 4.9 to 7.9 mV at the windows' start (signoff sim, extracted
+       core). ``cmp_held`` decides 21 of 21 right at every corner. A trial register clocked by the
+       comparator's decision read every ``gates`` code but ff_hot's and broke ``column`` at tt (design
+       notes, not kept). The wrong decisions at ff_hot came from the solver's step at reltol 1e-3.
+     - open (``gates_code_errors``, ``x_xr_start``)

@@ -1,4 +1,4 @@
-.subckt rigmac_cmp X XR VCMP RSTX LATCH CMP DEC VDD VSS
+.subckt rigmac_cmp X XR VCMP RSTX LATCH CMP VDD VSS
 * RESET TO VCMP
 * The dummies are driven one gate after the switches open, so they take back the switches' channel charge.
 XMRX X RSTX VCMP VSS sg13_lv_nmos w=6u l=0.13u ng=3 $ 190-350 Ohm, X from a bound in one reset
@@ -83,18 +83,4 @@ XMNB1 CMPB O1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ set by O1
 XMNB2 CMPB CMP VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ hold
 XMPB1 NB O1 VDD VDD sg13_lv_pmos w=2u l=0.13u $ matches CMP side
 XMPB2 CMPB CMP NB VDD sg13_lv_pmos w=2u l=0.13u $ matches CMP side
-
-* DECISION DONE
-* DEC rises once the SR latch holds the decision that O1 or O2 reports: an AOI of each output with
-* its latch side, then an inverter. Both latch sides and both outputs see one gate pair each.
-XMKN1 DECB O1 NK1 VSS sg13_lv_nmos w=0.5u l=0.13u $ O1 and CMP
-XMKN2 NK1 CMP VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ O1 and CMP
-XMKN3 DECB O2 NK2 VSS sg13_lv_nmos w=0.5u l=0.13u $ O2 and CMPB
-XMKN4 NK2 CMPB VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ O2 and CMPB
-XMKP1 PK O1 VDD VDD sg13_lv_pmos w=1u l=0.13u $ pull-up, O1 or CMP
-XMKP2 PK CMP VDD VDD sg13_lv_pmos w=1u l=0.13u $ pull-up, O1 or CMP
-XMKP3 DECB O2 PK VDD sg13_lv_pmos w=1u l=0.13u $ pull-up, O2 or CMPB
-XMKP4 DECB CMPB PK VDD sg13_lv_pmos w=1u l=0.13u $ pull-up, O2 or CMPB
-XMKIN DEC DECB VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ drives the delay gate
-XMKIP DEC DECB VDD VDD sg13_lv_pmos w=1u l=0.13u $ drives the delay gate
 .ends

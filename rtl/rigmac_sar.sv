@@ -3,7 +3,6 @@ module rigmac_sar (
     input  logic       CLK,
     input  logic       RST_N,
     input  logic       CMP,
-    input  logic       DEC,
     output logic [4:0] B,
     output logic       RSTX,
     output logic       LATCH,
@@ -14,16 +13,14 @@ module rigmac_sar (
   // Two clock gates and one gate input see every clock edge, and no flip-flop does. The test gate
   // passes the high halves of k1 to k5 as RSTX, the clock's low half while testing is set is LATCH,
   // and the frame gate passes the rising edge of k0. The trial register holds the rest of the
-  // count: its trailing ones mark the bit under test. It takes each decision when the comparator
-  // raises DEC, so that the next trial reaches the DAC before the next reset begins.
+  // count: its trailing ones mark the bit under test.
 
   logic [2:0] sync;
   logic       reset_n;
   logic       armed;  // a whole conversion has ended since the release
   logic       run;
-  logic [4:0] steps;  // one more set by each RSTX from k1, cleared at k0
-  logic       testing;  // k1 to k5
-  logic       last;  // k5, the test of bit 0
+  logic       testing;  // set by RSTX at k1, cleared at k0
+  logic       last;  // in k5, the test of bit 0
   logic       frame_open;
   logic       frame_clock;
   logic       load;  // B to 15, testing cleared
@@ -32,8 +29,7 @@ module rigmac_sar (
   assign reset_n    = sync[1];
   assign armed      = sync[2];
   assign run        = RST_N & reset_n;
-  assign testing    = steps[0];
-  assign last       = steps[4];
+  assign last       = testing & !B[0];
   assign frame_open = !run | last;
   assign load       = !reset_n | frame_clock;
   assign done_clear = !armed | RSTX;
@@ -63,27 +59,23 @@ module rigmac_sar (
     if (!RST_N) sync <= 3'b000;
     else sync <= {sync[1:0], 1'b1};
 
-  // TEST STEPS
-  // The steps count RSTX's rises and not B's marker, since a slow decision may write B after the
-  // next RSTX. They move only in high halves, so the frame gate's enable and LATCH's gate are
-  // steady through every low half.
-  always_ff @(posedge RSTX or posedge load)
-    if (load) steps <= 5'b00000;
-    else steps <= {steps[3:0], 1'b1};
-
   // TRIAL REGISTER
   // B holds b = T - 1: the bits already decided, a zero at the bit under test and ones below it.
   // The frame clock holds it at b = 15 through the high half of k0, so that the first test's
-  // groups switch while the sum settles. DEC rises once in the low half of k1 to k5, a gate delay
-  // after CMP has settled, and writes the decision into the tested bit and moves the zero one
-  // place down; after k5 B holds the whole code.
+  // groups switch while the sum settles. RSTX's rise at k1 only sets testing; every later rise
+  // writes the decision into the tested bit and moves the zero one place down.
   logic [4:0] tested;
 
   assign tested = ~B & {&B[3:0], &B[2:0], &B[1:0], B[0], 1'b1};
 
-  always_ff @(posedge DEC or posedge load)
-    if (load) B <= 5'b01111;
-    else B <= (B & ~(tested | tested >> 1)) | (tested & {5{CMP}});
+  always_ff @(posedge RSTX or posedge load)
+    if (load) begin
+      B       <= 5'b01111;
+      testing <= 1'b0;
+    end else begin
+      B       <= testing ? (B & ~(tested | tested >> 1)) | (tested & {5{CMP}}) : 5'b01111;
+      testing <= 1'b1;
+    end
 
   // CODE AND DONE
   // After the release the frame clock rises only at k0. Until armed has risen, which happens just
@@ -91,7 +83,7 @@ module rigmac_sar (
   // nothing. RSTX clears DONE at k1.
   always_ff @(posedge frame_clock or negedge armed)
     if (!armed) CODE <= 5'b00000;
-    else CODE <= B;
+    else CODE <= {B[4:1], CMP};
 
   always_ff @(posedge frame_clock or posedge done_clear)
     if (done_clear) DONE <= 1'b0;

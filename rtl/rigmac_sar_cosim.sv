@@ -1,6 +1,6 @@
 // rigmac_sar with one input and one output vector, for d_cosim under Verilator.
 module rigmac_sar_cosim (
-    input  logic [ 3:0] din,  // {DEC, CMP, RST_N, CLK}
+    input  logic [ 2:0] din,  // {CMP, RST_N, CLK}
     output logic [12:0] dout  // {DONE, CODE[4:0], LATCH, RSTX, B[4:0]}
 );
 
@@ -8,7 +8,6 @@ module rigmac_sar_cosim (
       .CLK  (din[0]),
       .RST_N(din[1]),
       .CMP  (din[2]),
-      .DEC  (din[3]),
       .B    (dout[4:0]),
       .RSTX (dout[5]),
       .LATCH(dout[6]),

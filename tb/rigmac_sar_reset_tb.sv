@@ -10,14 +10,12 @@ module rigmac_sar_reset_tb;
   logic clock_low = 1'b0, clock_high = 1'b1;
   logic RST_N = 1'b0;  // low before any process runs, so no negedge at time 0
   logic CMP;
-  logic decided_low = 1'b1, decided_high = 1'b0;  // each copy's DEC, from either power-up level
   logic [12:0] outputs_low, outputs_high;
 
   rigmac_sar dut_low (
       .CLK  (clock_low),
       .RST_N(RST_N),
       .CMP  (CMP),
-      .DEC  (decided_low),
       .B    (outputs_low[4:0]),
       .RSTX (outputs_low[5]),
       .LATCH(outputs_low[6]),
@@ -29,7 +27,6 @@ module rigmac_sar_reset_tb;
       .CLK  (clock_high),
       .RST_N(RST_N),
       .CMP  (CMP),
-      .DEC  (decided_high),
       .B    (outputs_high[4:0]),
       .RSTX (outputs_high[5]),
       .LATCH(outputs_high[6]),
@@ -103,18 +100,12 @@ module rigmac_sar_reset_tb;
     end
 
   // COMPARATOR
-  // CMP unknown while reset holds, then a seeded random decision each half cycle.
+  // Unknown while reset holds, then a seeded random decision each half cycle.
   int unsigned seed = 32'd11;
 
   always @(negedge clock_low)
     if (RST_N === 1'b1) CMP = $urandom(seed) & 1;
     else CMP = 1'bx;
-
-  // Each copy's DEC rises 0.5 ns after its LATCH and falls with its RSTX.
-  always @(posedge outputs_low[6]) #0.5 decided_low = 1'b1;
-  always @(posedge outputs_low[5]) decided_low = 1'b0;
-  always @(posedge outputs_high[6]) #0.5 decided_high = 1'b1;
-  always @(posedge outputs_high[5]) decided_high = 1'b0;
 
   // STIMULUS
   initial begin

@@ -6,13 +6,12 @@ module rigmac_sar_tb;
   localparam realtime LOW = 2.083;
   localparam realtime HIGH = 2.084;  // 240 MHz
   localparam realtime DECIDE = 0.4;  // LATCH rise to CMP valid
-  localparam realtime SETTLE = 0.2;  // CMP valid to DEC's rise
   localparam realtime HOLD = 0.1;  // capture edge to CMP scrambled
   localparam int REPORT_LIMIT = 20;
 
   logic CLK = 1'b0;
   logic RST_N;
-  logic CMP, DEC;
+  logic CMP;
   logic [4:0] B, CODE;
   logic RSTX, LATCH, DONE;
 
@@ -87,24 +86,18 @@ module rigmac_sar_tb;
   end
 
   // BEHAVIOURAL COLUMN
-  // CMP = 1 when N >= b + 1, decided while LATCH is high, and DEC rises once it has settled. The
-  // comparator's next reset, RSTX's rise, clears DEC. The real latch holds CMP until the next
-  // decision; here it is scrambled just after DEC falls so that a capture at any other time fails.
+  // CMP = 1 when N >= b + 1, decided while LATCH is high. The real latch holds CMP until the next
+  // decision; here it is scrambled just after the capture edge so that a capture at any other edge fails.
   int unsigned scramble_seed = 32'd7;
 
-  initial begin
-    CMP = 1'b0;
-    DEC = 1'b0;
-  end
+  initial CMP = 1'b0;
 
   bit decision;
 
   always @(posedge LATCH) begin
     decision = count_now >= int'(B) + 1;
     #DECIDE CMP = decision;
-    #SETTLE DEC = 1'b1;
-    @(posedge RSTX);
-    DEC = 1'b0;
+    @(posedge CLK);
     #HOLD CMP = $urandom(scramble_seed) & 1;
     scramble_seed = scramble_seed * 1103515245 + 12345;
   end
@@ -164,16 +157,14 @@ module rigmac_sar_tb;
     if (RST_N && done_time != last_rise) fail("DONE moved away from a CLK rising edge");
   end
 
-  // B moves with DEC's rise, or to b = 15 at the k0 edge.
-  realtime trial_time, decided_time;
-
-  always @(posedge DEC) decided_time = $realtime;
+  // B moves with RSTX's rise, or to b = 15 at the k0 edge.
+  realtime trial_time;
 
   always @(B) begin
     trial_time = $realtime;
     #0.001;
-    if (RST_N && !(trial_time == decided_time || (trial_time == last_rise && cycle_ref == 0)))
-      fail($sformatf("B moved away from DEC's rise in k%0d", cycle_ref));
+    if (RST_N && !(trial_time == last_rise && (RSTX || cycle_ref == 0)))
+      fail($sformatf("B moved away from RSTX's rise in k%0d", cycle_ref));
   end
 
   always @(CODE) begin

@@ -26,9 +26,11 @@ Each cell counted sinks one unit from SL, and the clamp carries three standing u
 mirror sources 2(N + 3) units into X. The DAC sinks 2b + 7 units (its switched weights, one fixed
 unit and six that cancel the standing ones), so CMP = 1 exactly when N >= b + 1 and every threshold
 lies half an LSB from the counts on either side. The logic tests T = 16 first and keeps each bit
-whose test says N >= T. A conversion takes twelve clock cycles (480 MHz at 40 MS/s): two and a half
-for the sum to settle, then an A cycle (reset X, integrate) and a B cycle (latch) for each bit. DONE
-pulses for one cycle with each new code.
+whose test says N >= T. A conversion takes six clock cycles (240 MHz at 40 MS/s) and uses both
+edges: in k0 the sum settles with b = 15, and in k1 to k5 X is reset in the clock's high half and the
+comparator decides in its low half. Each decision is written into the trial register at the next
+rising edge, and the reset in the column lasts until the new trial has reached the DAC. DONE pulses
+for one cycle with each new code.
 
 The clamp's booster is a symmetrical OTA with an adaptive tail (class AB). Each cell's keeper parks
 its read port at SL's potential while the cell is not counted, and the keeper's drain node, which
@@ -47,7 +49,7 @@ that the group turns on while those devices take its charge.
 | IREF | in | 5 uA reference current |
 | VCLAMP | in | 0.25 V clamp reference |
 | VCMP | in | 0.25 V comparator reset level |
-| CLKI, RST_N | in | 480 MHz clock into the IP's own clock buffer, asynchronous reset (synchronised inside) |
+| CLKI, RST_N | in | 240 MHz clock (six times the conversion rate) into the IP's own clock buffer, asynchronous reset (synchronised inside) |
 | CODE[4:0], DONE | out | result and its one-cycle strobe |
 | VDD, VSS | supply | 1.2 V (1.08 to 1.32 V), -40 to 105 C |
 

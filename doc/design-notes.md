@@ -936,3 +936,48 @@ about 7 uW of it the line's bias and the rest the resets' average, which the ben
 supplied. A line that meets 3 mV against a load that changes with every conversion needs a
 crossover near 10 MHz, some ten times the amplifier's current, which the power row cannot take.
 The earlier follower line (also on a branch) could only sink, and XR drifted from 0.232 to 0.206 V.
+
+## The decision clocking the trial register, not kept
+
+The reset can only end once the new B has reached the DAC and X has settled, and with B written at
+RSTX's rise that was 1.6 ns after the clock at ss_cold, leaving 0.46 ns to the clock's fall. The
+comparator has decided long before: LATCH to CMP takes 0.59 to 1.18 ns over the corners
+(`cmp_held`), and at ss_cold CMP settled 0.58 ns before the capture edge. We built a form in which
+the trial register takes each decision when the comparator reports it.
+
+- `rigmac_cmp` gained an output DEC: an AOI of O1 with CMP and of O2 with CMPB, then an inverter,
+  so DEC rose only once the SR latch held the decision. It fell when the next RSTX reset the
+  comparator.
+- `rigmac_column` buffered CMP (buf_2, the register's five inputs) and passed DEC through a
+  dlygate4sd2_1, which covered CMP's three gates to the register's inputs and their setup.
+- In `rigmac_sar` B was clocked by DEC. testing and last came from a Johnson count of RSTX's rises,
+  not from B's marker, since a slow decision may write B after the next RSTX. CODE kept bit 0 from
+  CMP itself, since k5's DEC may come as late as k0's edge (with CODE taking B, the 1 read 0 at
+  ss_cold in `gates`).
+- `make sar_rtl` and `make sar_gates` read 116 conversions with 0 failures and 18020 samples with no
+  unknown output bit.
+
+Two earlier forms of DEC failed in `gates` (`signoff sim`, extracted core). With DEC an inverter on
+UND behind a dlygate4sd1 it reached the pins 90 ps after CMP at tt and every capture took the
+previous decision (4 codes wrong at every corner). Behind a dlygate4sd3 it came after the next RSTX
+at ss_cold, so last, then read from B's marker, missed k5 and no DONE came.
+
+With DEC from the SR latch and the outputs, `gates` read every code at tt, ss_cold, sf_cold and
+fs_hot and 16 as 17 twice at ff_hot, with x_xr_start_mv 5.8 to 10.4 and x_reset_mv 14.3 to 28.8 over
+the corners. `column` (signoff sim, the register on DEC and last from a thermometer of RSTX's rises)
+undid it:
+
+| Corner | Codes wrong of 30 |
+|---|---|
+| tt | 2: both 11s read 12 |
+| ss_cold | 4: every 8 read 7 |
+| ff_hot | 8: four 16s read 17, both 11s read 12, 13 read 14, 14 read 15 |
+| fs_hot | 2: both 11s read 12 |
+| sf_cold | not finished |
+
+`function_tt` was met before, so we went back to the register on RSTX. `power` at tt also read 718.9
+uW with the thermometer (logic 129.7 uW) and 706.4 uW with the Johnson count (logic 117.2 uW), against
+679.0 uW without DEC: the delay gate and DEC's five clock pins cost about 18 uW on the column's
+supply. Why the 11s read 12 with B written early has not been found. One difference that no run has
+isolated: at tt B reached the DAC up to 0.6 ns before the reset, so bit 3's group switched while X
+floated in the latch half, where before it switched inside the reset.
