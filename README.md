@@ -56,8 +56,8 @@ that the group turns on while those devices take its charge.
 ## Results
 
 The figures are from the CI run of the present sources (`bash .ci/run` on a clean clone with an
-empty HOME, 2026-12-26, 26 minutes of wall time and about 146 CPU minutes on 8 cores), unless a row
-names another run. `signoff run signoff/core.toml` ended SIGNOFF PASS: DRC clean, LVS matched, the
+empty HOME, 2026-12-26, 48.8 minutes of wall time and 296 CPU minutes on 8 cores, over CI's 45 minutes
+and 180 CPU minutes; see `ci-time` on the pending list), unless a row names another run. `signoff run signoff/core.toml` ended SIGNOFF PASS: DRC clean, LVS matched, the
 planted layout fault caught by LVS, and the excursion on the extracted core 6.8 to 11.1 mV over the
 five corners. `signoff run signoff/rigmac.toml` ended SIGNOFF OPEN, every failing row on the pending list.
 Every figure is on the extracted core with the cells, bias and comparator as schematics, except where
@@ -71,14 +71,15 @@ the view says schematic. The corners are tt (1.2 V, 27 C), ss and sf (1.08 V, -4
 | Settling to 0.25 LSB after 0 to 16 (`step`) | <= 4 ns | 2.89 ns | ss_cold | extracted | met |
 | Clamp loop phase margin, N = 0 and 16 (`loop`) | >= 45 deg | 47.2 deg | ff_hot | extracted | met |
 | Start-up from the supply ramp (`startup`) | <= 2 us | 1.54 us | ff_hot | extracted | met |
-| Power at 40 MS/s, N = 16, logic on kit-cell transistors (`power`) | <= 720 uW | 710.6 uW, 165.9 uW of it logic | tt | extracted | met |
+| Power at 40 MS/s, N = 16, logic on kit-cell transistors (`power`) | <= 720 uW | 679.0 uW, 107.8 uW of it logic | tt | extracted | met |
 | Error sigma at threshold 16.5 (`mismatch`, 40 samples) | <= 0.2 LSB | 0.260 LSB (net current 0.149, comparator 0.197) | tt | extracted | missed, pending |
 | Whole column at typical: wrong codes (`column`) | 0 | 0 of 30 | tt | extracted | met |
-| Code errors at 40 MS/s (`column`) | 0 | 0 of 30 at tt, ss_cold, sf_cold and fs_hot, 2 at ff_hot (both 11s read as 12) | every corner | extracted | missed, pending |
+| Code errors at 40 MS/s (`column`, the kit-cell logic's delays in the deck) | 0 | 0 of 30 at tt and ff_hot, 3 at fs_hot, 4 at sf_cold, 9 at ss_cold (every 8 read as 7 at the cold corners) | every corner | extracted | missed, pending |
 | SAR self-checking bench and reset test (`sar_rtl`, Icarus) | 0, 0 | 0 failures, 0 unknowns | none | RTL and gates | met |
 | Model INL against the transistors (`model`) | <= 0.1 LSB | not built | | | pending |
 | SAR through the kit's flow (`sar_flow`) | 0, >= 0, >= 0 | not built | | | pending |
 | Stretch: input-referred noise, estimated from .noise (`noise`) | <= 0.05 LSB | 0.035 LSB | worst corner | extracted | met |
+| Stretch: code errors at 60 MS/s (`column60`) | 0 | 8 of 32 | tt | extracted | missed, pending |
 | Plan: the error sigma's shares, net current and comparator (`mismatch`, 40 samples) | <= 0.14, <= 0.03 LSB | 0.149, 0.197 LSB | tt | extracted | missed, pending |
 | Plan: mirror time constant at N = 16 (`mirror`, on the core) | <= 0.6 ns | 0.583 ns | fs_hot | extracted | met |
 | Plan: mirror ratio error sigma (`mirror`, 40 samples) | <= 0.6 % | 0.46 % | tt | extracted | met |
@@ -88,8 +89,13 @@ the view says schematic. The corners are tt (1.2 V, 27 C), ss and sf (1.08 V, -4
 | Plan: loop crossover and phase margin (`loop`) | >= 120 MHz, >= 60 deg | 80 to 110 MHz, 47 deg | every corner, ff_hot | extracted | missed, pending |
 | Plan: device margins (`headroom`) | >= 30 mV | -220 mV (the mirror's input cascode, N = 0) | ff_hot | schematic | missed, pending |
 | Plan: gain error (`transfer`) | within 0.5 % | 0.93 % | ff_hot | extracted | missed, pending |
-| Plan: logic power and total power (`power`) | <= 160, <= 650 uW | 165.9, 710.6 uW | tt | extracted | missed, pending |
-| Plan: kit-cell SAR in the loop (`gates`) | 0 | 0 at tt, 1 at ss_cold, sf_cold and fs_hot, 4 at ff_hot | | extracted | missed, pending |
+| Plan: logic power (`power`) | <= 160 uW | 107.8 uW | tt | extracted | met |
+| Plan: total power, and the amended plan's line (`power`) | <= 650, <= 680 uW | 679.0 uW | tt | extracted | 650 missed, pending; 680 met |
+| Plan: kit-cell SAR in the loop (`gates`) | 0 | 0 at tt and sf_cold, 1 at ss_cold and fs_hot (15 as 14), 2 at ff_hot (16 as 17) | | extracted | missed, pending |
+| Plan: comparator with held gates and the kit-cell RSTX and LATCH (`cmp_held`) | 0 of 21 wrong | 0 | every corner | schematic | met |
+| Amended plan: X against VCMP's source at each reset's end, net current within two units (`column`) | <= 3 mV | 51.5 to 64.1 mV | every corner | extracted | missed, pending |
+| Amended plan: X against XR at each window's start (`gates`) | <= 3 mV | 4.9 to 7.9 mV | every corner | extracted | missed, pending |
+| Amended plan: VBN's step at each reset and capture (`column`) | <= 2 mV | 6.6 to 9.4 mV, 7.6 to 11.2 mV | every corner | extracted | missed, pending |
 | Plan: error at X after a code change (`vbn`) | <= 0.05 LSB | 0.34 to 0.62 LSB (0.62 at fs_hot) | every corner | extracted | missed, pending |
 
 The layout of the core, drawn by `layout/rigmac_core.py` and rendered by `layout/render_core.py`:

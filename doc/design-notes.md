@@ -916,8 +916,8 @@ Experiments on copies of the `gates` deck, none kept as such:
 | XR's MIM 275 fF instead of 200 | | 1 (15 as 13) | 0 | 1 (15 as 14) | 1 |
 | reset shaper without its third delay gate | | 1 (15 as 11) | | | |
 
-A stiff VCMP mends the hot corners but not ss_cold, where the reset ends before X has settled on
-the new B. Ending the reset earlier makes ss_cold worse, so the window can only grow if B reaches
+x_reset in this table was read at RSTX's half-supply crossing. A stiff VCMP mends the hot corners
+but not ss_cold, where the reset ends before X has settled on the new B. Ending the reset earlier makes ss_cold worse, so the window can only grow if B reaches
 the DAC earlier.
 
 ## A local VCMP line, not kept
@@ -950,10 +950,9 @@ the trial register takes each decision when the comparator reports it.
   comparator.
 - `rigmac_column` buffered CMP (buf_2, the register's five inputs) and passed DEC through a
   dlygate4sd2_1, which covered CMP's three gates to the register's inputs and their setup.
-- In `rigmac_sar` B was clocked by DEC. testing and last came from a Johnson count of RSTX's rises,
-  not from B's marker, since a slow decision may write B after the next RSTX. CODE kept bit 0 from
-  CMP itself, since k5's DEC may come as late as k0's edge (with CODE taking B, the 1 read 0 at
-  ss_cold in `gates`).
+- In `rigmac_sar` B was clocked by DEC, and after k5 it held the whole code, which CODE took at k0.
+  testing and last came from a thermometer of RSTX's rises, not from B's marker, since a slow
+  decision may write B after the next RSTX.
 - `make sar_rtl` and `make sar_gates` read 116 conversions with 0 failures and 18020 samples with no
   unknown output bit.
 
@@ -975,9 +974,12 @@ undid it:
 | fs_hot | 2: both 11s read 12 |
 | sf_cold | not finished |
 
-`function_tt` was met before, so we went back to the register on RSTX. `power` at tt also read 718.9
-uW with the thermometer (logic 129.7 uW) and 706.4 uW with the Johnson count (logic 117.2 uW), against
-679.0 uW without DEC: the delay gate and DEC's five clock pins cost about 18 uW on the column's
-supply. Why the 11s read 12 with B written early has not been found. One difference that no run has
+`function_tt` was met before, so we went back to the register on RSTX. `power` at tt read 718.9 uW
+with the thermometer (logic 129.7 uW), against 679.0 uW without DEC. The column's own supply rose
+by 18 uW, from the delay gate, DEC's five clock pins, the buffer and the comparator's new gates
+(not split by a run). A Johnson count of three flip-flops in place of the thermometer's five read
+706.4 uW (logic 117.2 uW), but `gates` at ss_cold then read the 1 as 0: k5's DEC came as late as
+k0's edge, where CODE took B. Taking bit 0 from CMP itself, as the register on RSTX does, passed
+`make sar_rtl` and `make sar_gates` and was not run in the column. Why the 11s read 12 with B written early has not been found. One difference that no run has
 isolated: at tt B reached the DAC up to 0.6 ns before the reset, so bit 3's group switched while X
 floated in the latch half, where before it switched inside the reset.
