@@ -890,6 +890,14 @@ SL stayed within 11 uV of the sparse run. The column decks (`column`, `column60`
 shared machine and read every code (code_errors 0, cmp_margin_ns 1.143, x_reset_mv 64.2 with the
 reset's end read at RSTX's half-supply crossing).
 
+In the CI run of the six-cycle logic (clean clone, 8 cores) `column` took 33 to 36 minutes at each
+corner and `column60` 34 minutes, 208 of the run's 296 CPU minutes, and the run took 48.8 minutes of
+wall time, both over CI's budget. Two cheaper settings were tried on a 250 ns copy of `column` at
+tt: `trtol=14` gave the same 37788 time points (the option had no effect), and reltol 2e-4 gave
+29522 against 37788 and 602 s against 750 s, whose decisions we have not checked. Breakpoints every
+20 ps through each decision at reltol 1e-3 left the solver at about 4 ps steps there and saved
+little (7827 points in the first 60 ns). The cost is not cut yet (`ci-time` on the pending list).
+
 ## The integrating node under the kit-cell logic
 
 `gates` with the six-cycle logic (`signoff sim` at each corner, extracted core, reltol 1e-4) read
