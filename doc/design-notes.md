@@ -923,6 +923,7 @@ Experiments on copies of the `gates` deck, none kept as such:
 | bench's VCMP source at 1 mOhm (not a design) | | 1, x_reset 16 mV | 0 (earlier run) | | 0, x_reset 12 mV |
 | XR's MIM 275 fF instead of 200 | | 1 (15 as 13) | 0 | 1 (15 as 14) | 1 |
 | reset shaper without its third delay gate | | 1 (15 as 11) | | | |
+| XR's switch and dummy scaled by C_XR / C_X (3.4 and 1.13 um), so XR lags VCMP as X does | 0 | 1 (15 as 14) | 3 (16 as 17, 15 as 16) | 1 (15 as 14) | 1 (15 as 14) |
 
 x_reset in this table was read at RSTX's half-supply crossing. A stiff VCMP mends the hot corners
 but not ss_cold, where the reset ends before X has settled on the new B. Ending the reset earlier makes ss_cold worse, so the window can only grow if B reaches
