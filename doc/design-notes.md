@@ -915,7 +915,7 @@ We read X, XR, the trial bits and RSTX through each window:
   group took its charge from X 0.33 ns before the reset ended, so X was still 10 to 16 mV from its
   settled level as the window opened, and the window itself lasted 0.46 ns to the clock's fall.
 
-Experiments on copies of the `gates` deck, none kept as such:
+Experiments in `gates` (copies of its deck, or the sources changed for one run), none kept:
 
 | Copy | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
