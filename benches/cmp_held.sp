@@ -1,4 +1,5 @@
 rigmac_cmp bench: held gates 15 to 40 mV apart, kit-cell RSTX and LATCH, VCMP 0.19 to 0.25 V
+.include ../ip/rigmac_reset.sp
 
 .param tq=4.1667n edge=50p ts=4n iu=4u
 .param tp={tq/2} nt=24 nl=8
@@ -42,12 +43,7 @@ XLR4 lr4 rstx_l 0 rb vdd 0 sg13g2_dfrbpq_1
 XLR5 lr5 rstx_l 0 rb vdd 0 sg13g2_dfrbpq_1
 
 * COLUMN'S RESET SHAPER, DRIVERS AND WIRES
-* As rigmac_column has them: the reset ends three delay gates after the logic's RSTX rises.
-XRD1 rd1 rstx_l vdd 0 sg13g2_dlygate4sd3_1
-XRD2 rd2 rd1 vdd 0 sg13g2_dlygate4sd3_1
-XRD3 rd3 rd2 vdd 0 sg13g2_dlygate4sd1_1
-XRP rstx_p rd3 rstx_l vdd 0 sg13g2_nor2b_1
-XDR rstx rstx_p vdd 0 sg13g2_buf_2
+XRS rstx_l rstx vdd 0 rigmac_reset
 XDL latch latch_l vdd 0 sg13g2_buf_2
 cw_rstx rstx 0 5f
 cw_latch latch 0 5f

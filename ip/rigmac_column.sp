@@ -1,5 +1,6 @@
 * The whole analog column: bias, array, core, comparator, drivers, the logic's clock buffer, wire loads
 .include rigmac_array.sp
+.include rigmac_reset.sp
 
 .subckt rigmac_column ACT0 ACT1 ACT2 ACT3 ACT4 ACT5 ACT6 ACT7 ACT8 ACT9 ACT10 ACT11 ACT12 ACT13 ACT14 ACT15
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 BL BLB
@@ -21,15 +22,7 @@ XDB4 B4 BI4 VDD VSS sg13g2_buf_4    ; 40 um switch
 XDL LATCH LATCHI VDD VSS sg13g2_buf_2 ; the evaluate latch's NOR inputs, a sharp start to each decision
 
 * RESET PULSE
-* The logic's RSTX lasts the whole high half. The reset ends three delay gates after it rises, so
-* that the trial register's new B has reached the DAC and X has settled at every corner; the gates
-* track the register's clock-to-output and the bit drivers over the corners. Each delay gate costs
-* about 40 fJ a pulse, so the chain is no longer than ss_cold needs.
-XRD1 RSTXD1 RSTXI VDD VSS sg13g2_dlygate4sd3_1
-XRD2 RSTXD2 RSTXD1 VDD VSS sg13g2_dlygate4sd3_1
-XRD3 RSTXD3 RSTXD2 VDD VSS sg13g2_dlygate4sd1_1
-XRP RSTXP RSTXD3 RSTXI VDD VSS sg13g2_nor2b_1 ; RSTXI and not its delayed copy
-XDR RSTX RSTXP VDD VSS sg13g2_buf_2  ; two 6 um reset switches and the dummies' inverter
+XRS RSTXI RSTX VDD VSS rigmac_reset
 
 * CLOCK INPUT
 * The logic's own clock buffer sits on the logic supply VDDL, so that the logic's power counts the

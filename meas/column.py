@@ -151,11 +151,11 @@ def drift(t, node, frames):
     return worst
 
 
-def conversion_starts(frames, cycles=CYCLES):
+def conversion_starts(frames):
     """Per frame, the c0 edge that started its conversion (ACT moves only there) and the period."""
     starts = []
     for period, nominal in frame_edges(frames):
-        starts.append((nominal[-1] - 2 * cycles * period, period))
+        starts.append((nominal[-1] - 2 * CYCLES * period, period))
     return starts
 
 
@@ -194,7 +194,7 @@ def window_starts(t, rstx, vdd):
     return falls
 
 
-def near_count(t, rstx, bits, frames, vdd, units=2, cycles=CYCLES):
+def near_count(t, rstx, bits, frames, vdd, units=2):
     """The window starts (RSTX's falls) whose net current at X lies within the given units.
 
     The net current at X is 2N - 2b - 1 units for the count N that a frame converts and the trial
@@ -202,9 +202,9 @@ def near_count(t, rstx, bits, frames, vdd, units=2, cycles=CYCLES):
     A window with a larger net current starts off balance by that current through the reset switch,
     which only adds to its signal."""
     starts = []
-    for (start, period), (_, _, count) in zip(conversion_starts(frames, cycles), frames):
+    for (start, period), (_, _, count) in zip(conversion_starts(frames), frames):
         for end in window_starts(t, rstx, vdd):
-            if start < end <= start + 2 * cycles * period and abs(2 * count - 2 * code_at(t, bits, end, vdd) - 1) <= units:
+            if start < end <= start + 2 * CYCLES * period and abs(2 * count - 2 * code_at(t, bits, end, vdd) - 1) <= units:
                 starts.append(end)
     if not starts:
         raise MeasureError(f"no reset with a net current within {units} units inside the record")
@@ -236,10 +236,10 @@ def reset_residue(t, x, ends, level):
     return float(np.max(np.abs(np.interp(ends, t, x) - level)))
 
 
-def act_kick(t, sl, frames, level=0.25, window=2e-9, cycles=CYCLES):
+def act_kick(t, sl, frames, level=0.25, window=2e-9):
     """SL's largest departure from level within a window after each conversion's start."""
     worst = None
-    for start, _ in conversion_starts(frames, cycles):
+    for start, _ in conversion_starts(frames):
         if start < t[0] or start + window > t[-1]:
             continue
         inside = (t >= start) & (t <= start + window)
@@ -251,7 +251,7 @@ def act_kick(t, sl, frames, level=0.25, window=2e-9, cycles=CYCLES):
     return worst
 
 
-def extras(data, t, frames, vdd, source, vcmp=0.25, cycles=CYCLES):
+def extras(data, t, frames, vdd, source, vcmp=0.25):
     """Figures from the optional columns clk and cmp, x, vbn and mi, rstx (with vbn), sl, and x with
     rstx, xr and the trial code's bit lines b0..b4 (X against VCMP's source, vcmp, at each reset's end)."""
     figures = {}
@@ -260,7 +260,7 @@ def extras(data, t, frames, vdd, source, vcmp=0.25, cycles=CYCLES):
                                 frames, vdd)
         figures["cmp_margin_ns"] = margin * 1e9
     if "x" in data:
-        first = min(t_lo for t_lo, _, _ in frames) - 2 * cycles * (frames[0][1] - frames[0][0]) / 1.5
+        first = min(t_lo for t_lo, _, _ in frames) - 2 * CYCLES * (frames[0][1] - frames[0][0]) / 1.5
         x = real_column(data, "x", source)[t >= first]
         if not x.size:
             raise MeasureError(f"{source}: no samples of x after the first conversion starts")
@@ -275,12 +275,12 @@ def extras(data, t, frames, vdd, source, vcmp=0.25, cycles=CYCLES):
             figures["vbn_step_reset_mv"] = float(np.max(np.abs(steps))) * 1e3
         figures["vbn_step_capture_mv"] = float(np.max(np.abs(capture_steps(t, vbn, frames)))) * 1e3
     if "sl" in data:
-        figures["sl_act_kick_mv"] = act_kick(t, real_column(data, "sl", source), frames, cycles=cycles) * 1e3
+        figures["sl_act_kick_mv"] = act_kick(t, real_column(data, "sl", source), frames) * 1e3
     trial = [f"b{k}" for k in range(5)]
     if "rstx" in data and "x" in data and all(name in data for name in trial):
         x, rstx = real_column(data, "x", source), real_column(data, "rstx", source)
         bits = [real_column(data, name, source) for name in trial]
-        starts = near_count(t, rstx, bits, frames, vdd, cycles=cycles)
+        starts = near_count(t, rstx, bits, frames, vdd)
         figures["x_reset_mv"] = reset_residue(t, x, switches_closed(t, rstx, starts, vdd), vcmp) * 1e3
         if "xr" in data:
             figures["x_xr_start_mv"] = window_start_offset(t, x, real_column(data, "xr", source), starts) * 1e3
@@ -321,8 +321,6 @@ def main(argv=None):
                              "(the window holding DONE's rising edge), '#' comments")
     parser.add_argument("--vcmp", type=float, default=0.25,
                         help="VCMP's source in the bench, V (default: 0.25)")
-    parser.add_argument("--cycles", type=int, default=CYCLES,
-                        help=f"clock cycles a conversion (default: {CYCLES})")
     parser.add_argument("--vdd", type=float, default=None,
                         help="logic high level, V (default: $SIGNOFF_VDD, else the highest DONE level)")
     args = parse_args(parser, argv)
@@ -340,7 +338,7 @@ def main(argv=None):
     if not vdd > 0:
         raise MeasureError(f"VDD {vdd:g} V is not positive")
     lines, figures = check(t, done, bits, frames, vdd)
-    figures.update(extras(data, t, frames, vdd, path, args.vcmp, args.cycles))
+    figures.update(extras(data, t, frames, vdd, path, args.vcmp))
     print("\n".join(lines))
     print_figures(figures)
     return figures
