@@ -174,7 +174,8 @@ def logic_delays():
     """Kit cells between the bridges and the column, one for each cell that the synthesised netlist
     puts between the clock and the output: RSTX from a clock gate, LATCH from a NOR of the clock (a
     buffer here, as the bridge cannot invert), and B from a register on RSTX, whose clock-to-output a
-    delay gate and a buffer match within 20 ps at every corner."""
+    delay gate and a buffer stand for. They lead the synthesised netlist in the column (design notes,
+    the kit-cell logic's timing in the d_cosim decks)."""
     lines = [
         "* LOGIC DELAYS",
         "* The bridges switch 10 ps after the clock; these cells give each output the kit-cell logic's delay.",

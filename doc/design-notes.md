@@ -992,3 +992,30 @@ k0's edge, where CODE took B. Taking bit 0 from CMP itself, as the register on R
 `make sar_rtl` and `make sar_gates` and was not run in the column. Why the 11s read 12 with B written early has not been found. One difference that no run has
 isolated: at tt B reached the DAC up to 0.6 ns before the reset, so bit 3's group switched while X
 floated in the latch half, where before it switched inside the reset.
+
+## The kit-cell logic's timing in the d_cosim decks
+
+With d_cosim's 10 ps bridges `column` saw none of the logic's delay, while the kit-cell SAR in
+`gates` raised RSTX 0.35 to 0.8 ns after the clock and put B on the DAC 0.4 to 0.6 ns later (R22).
+We put kit cells in the bridges' outputs, one for each cell between the netlist's input and its
+output (RSTX through an lgcp_1, LATCH through a buf_1, each B through an lgcp_1, a dlygate4sd1_1 and a
+buf_1), and made the reset a block of its own, `rigmac_reset`: three delay gates after the logic's
+RSTX rises, a nor2b_1 ends the pulse, so that the reset lasts until the new B has reached the DAC.
+With these, the six-cycle logic and reltol 1e-4, `column` read every code at tt and ff_hot (CI
+run), where ff_hot had read both 11s as 12 before. The cold corners now read every 8 as 7, which the
+earlier decks did not show (design notes, eight read as seven); no run has separated the three
+changes.
+
+The two decks still do not see one timing. From the clock at the column's CLK pin to half supply
+(CI run, median of RSTX's rises, range over B's edges within 2 ns of a clock edge):
+
+| Corner | RSTX, `column` | RSTX, `gates` | B, `column` | B, `gates` |
+|---|---|---|---|---|
+| tt | 295 ps | 415 ps | 347 to 512 ps | 552 to 762 ps |
+| ss_cold | 450 ps | 666 ps | 535 to 797 ps | 883 to 1234 ps |
+| ff_hot | 221 ps | 285 ps | 259 to 368 ps | 383 to 549 ps |
+
+The cells in the bridges' outputs carry almost no load, where the netlist's RSTX drives six clock
+pins and its B outputs drive the column's bit buffers, so the d_cosim decks lead by 64 to 216 ps on
+RSTX and by up to 440 ps on B. Matching them needs those loads in the decks and a `column` run at
+each corner to check; it stays open (`cosim-timing` on the pending list).
