@@ -240,4 +240,6 @@ is missing or unmet stays open, and its row is on the pending list.
        core). ``cmp_held`` decides 21 of 21 right at every corner. A trial register clocked by the
        comparator's decision read every ``gates`` code but ff_hot's and broke ``column`` at tt (design
        notes, not kept). The wrong decisions at ff_hot came from the solver's step at reltol 1e-3.
-     - open (``gates_code_errors``, ``x_xr_start``)
+       The d_cosim decks' RSTX and B still lead the kit-cell SAR's by up to 0.22 and 0.44 ns (CI run,
+       ``column`` against ``gates``).
+     - open (``gates_code_errors``, ``x_xr_start``, ``cosim-timing``)
