@@ -56,7 +56,7 @@ that the group turns on while those devices take its charge.
 ## Results
 
 The figures are from the CI run of the present sources (`bash .ci/run` on a clean clone with an
-empty HOME, 2026-12-26, 48.8 minutes of wall time and 296 CPU minutes on 8 cores, over CI's 45 minutes
+empty HOME, 2026-12-26, 49.7 minutes of wall time and 303 CPU minutes on 8 cores, over CI's 45 minutes
 and 180 CPU minutes; see `ci-time` on the pending list), unless a row names another run. `signoff run signoff/core.toml` ended SIGNOFF PASS: DRC clean, LVS matched, the
 planted layout fault caught by LVS, and the excursion on the extracted core 6.8 to 11.1 mV over the
 five corners. `signoff run signoff/rigmac.toml` ended SIGNOFF OPEN, every failing row on the pending list.
