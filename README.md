@@ -48,7 +48,7 @@ that the group turns on while those devices take its charge.
 | WL0..WL15, BL, BLB | in | cell write: word lines and bit lines |
 | IREF | in | 5 uA reference current |
 | VCLAMP | in | 0.25 V clamp reference |
-| VCMP | in | 0.25 V comparator reset level |
+| VCMP | in | 0.25 V comparator reset level, from a source of 1 kOhm or less, which supplies each reset's net current |
 | CLKI, RST_N | in | 240 MHz clock (six times the conversion rate) into the IP's own clock buffer, asynchronous reset (synchronised inside) |
 | CODE[4:0], DONE | out | result and its one-cycle strobe |
 | VDD, VSS | supply | 1.2 V (1.08 to 1.32 V), -40 to 105 C |
@@ -91,7 +91,7 @@ the view says schematic. The corners are tt (1.2 V, 27 C), ss and sf (1.08 V, -4
 | Plan: gain error (`transfer`) | within 0.5 % | 0.93 % | ff_hot | extracted | missed, pending |
 | Plan: logic power (`power`) | <= 160 uW | 107.8 uW | tt | extracted | met |
 | Plan: total power, and the amended plan's line (`power`) | <= 650, <= 680 uW | 679.0 uW | tt | extracted | 650 missed, pending; 680 met |
-| Plan: kit-cell SAR in the loop (`gates`) | 0 | 0 at tt and sf_cold, 1 at ss_cold and fs_hot (15 as 14), 2 at ff_hot (16 as 17) | | extracted | missed, pending |
+| Plan: kit-cell SAR in the loop (`gates`) | 0 | 0 of 4 at tt and sf_cold, 1 of 4 at ss_cold and fs_hot (15 as 14), 2 of 4 at ff_hot (16 as 17) | | extracted | missed, pending |
 | Plan: comparator with held gates and the kit-cell RSTX and LATCH (`cmp_held`) | 0 of 21 wrong | 0 | every corner | schematic | met |
 | Amended plan: X against VCMP's source at each reset's end, net current within two units (`column`) | <= 3 mV | 51.5 to 64.1 mV | every corner | extracted | missed, pending |
 | Amended plan: X against XR at each window's start (`gates`) | <= 3 mV | 4.9 to 7.9 mV | every corner | extracted | missed, pending |
